@@ -1,0 +1,60 @@
+* shadowband ac: centre frequency, Q and gain at each code
+.include benches/fixture.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+
+* INPUT
+vsig sig 0 dc {vdd/2} ac 1
+rsig sig vin 1k
+
+* PINS
+vpd pdr 0 dc 0
+rpd pdr pd 1k
+vc0 c0r 0 dc 0
+rc0 c0r code0 1k
+vc1 c1r 0 dc 0
+rc1 c1r code1 1k
+
+* MACRO AND LOAD
+xdut vdd 0 vin vout iref pd code0 code1 shadowband
+xload vout 0 bench_load
+
+.control
+save vout vdd vdd#branch
+* unit tails
+save @m.xdut.xfb.xu0.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu1.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu2.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu3.xm5.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xfb.xu4.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu5.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu6.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu7.xm5.msky130_fd_pr__nfet_01v8[id]
+op
+let high = v(vdd)
+set vh = "$&high"
+foreach code 0 1 2 3
+  let b1 = floor($code/2)
+  let b0 = $code - 2*b1
+  let c0v = $vh*b0
+  let c1v = $vh*b1
+  alter vc0 dc = $&c0v
+  alter vc1 dc = $&c1v
+  op
+  let idd = -i(vdd)*1e6
+  let vo = v(vout)
+  let units = 0
+  foreach unit 0 1 2 3 4 5 6 7
+    let units = units + @m.xdut.xfb.xu{$unit}.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
+  end
+  echo "idd_c{$code}_ua = $&idd"
+  echo "units_c{$code}_ua = $&units"
+  echo "vout_c{$code}_v = $&vo"
+* an operating point that failed quietly writes no data, so the finder fails
+  if abs(vo - $vh/2) < 0.15
+    ac dec 200 1meg 100meg
+    wrdata ac_c{$code}.txt v(vout)
+  else
+    echo "operating point off at code $code"
+  end
+end
+.endc
+.end

@@ -1,0 +1,39 @@
+* shadowband hop: wake from power-down, codes through the pins, a step at each
+.include benches/fixture.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+
+* INPUT
+* 10 mV steps, 1 ns edges: up at 5 us, down at 6.5, up at 8, down at 9.5
+vsig sig 0 pwl(0 {vdd/2} 5u {vdd/2} 5.001u {vdd/2+0.01} 6.5u {vdd/2+0.01} 6.501u {vdd/2}
++ 8u {vdd/2} 8.001u {vdd/2+0.01} 9.5u {vdd/2+0.01} 9.501u {vdd/2})
+rsig sig vin 1k
+
+* PINS
+* power-down until 1 us
+vpd pdr 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rpd pdr pd 1k
+* codes: 0, 1 at 6 us, 2 at 7.5 (code1 leads, through 3), 3 at 9, 1 at 10.5,
+* 2 at 11 (code0 leads, through 0); 20 ns skew, 1 ns edges
+vc0 c0r 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 9u 0 9.001u {vdd} 11u {vdd} 11.001u 0)
+rc0 c0r code0 1k
+vc1 c1r 0 pwl(0 0 7.48u 0 7.481u {vdd} 10.5u {vdd} 10.501u 0 11.02u 0 11.021u {vdd})
+rc1 c1r code1 1k
+
+* MACRO AND LOAD
+xdut vdd 0 vin vout iref pd code0 code1 shadowband
+xload vout 0 bench_load
+
+.control
+save vout xdut.vbn xdut.vbnu vdd#branch
+* every node starts at VSS
+tran 0.2n 12u 0 0.5n uic
+wrdata hop.txt v(vout) v(xdut.vbn) v(xdut.vbnu)
+meas tran idd_pd avg i(vdd) from=0.5u to=1u
+meas tran idd_c3 avg i(vdd) from=10u to=10.5u
+.endc
+.end

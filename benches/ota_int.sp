@@ -1,0 +1,67 @@
+ota_int bench: transconductance, output resistance, delay
+* SUPPLY
+vdd vdd 0 {vdd}
+* BIAS STAND-IN: 10 uA reference, pfet mirror, cascoded W 10 L 1 diode
+iref p0 0 10u
+xp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1 vbn p0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp2 vbc p0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc vbn vbc xr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmr xr vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* holds xr near 0.25 V
+xmb vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+vss vss 0 0
+* INPUTS: mid-rail through 1 kOhm
+vsig sig 0 dc {vdd/2} ac 1
+vref ref 0 dc {vdd/2}
+xrp sig ip vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+xrn ref inn vss sky130_fd_pr__res_high_po w=2.85 l=7.5
+vami ip inp 0
+* DUT
+vamd vdd vddo 0
+xdut inp inn out vbn vddo vss ota_int
+* LOAD: next integrator, 2 pF and a gate, held at mid-rail
+vamo out oh 0
+vo oh 0 dc {vdd/2} ac 0
+xcl oh vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xgl vss oh vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.control
+op
+let itail_ua = 1e6*@m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]
+let idd_ua = 1e6*i(vamd)
+echo "itail_ua = $&itail_ua"
+echo "idd_ua = $&idd_ua"
+echo "vtail_v = $&v(xdut.tail)"
+echo "vd1_v = $&v(xdut.d1)"
+ac dec 50 100k 1g
+let vd = v(inp) - v(inn)
+let ym = i(vamo) / vd
+let gmr = real(ym)
+let ph = -180 / pi * cph(ym)
+let yin = i(vami) / vd
+let cin = imag(yin) / (2 * pi * frequency)
+meas ac gm_lf find gmr at=100k
+meas ac ph20 find ph at=20meg
+meas ac ph30 find ph at=30meg
+meas ac cin_f find cin at=10meg
+let gm_us = 1e6 * gm_lf
+let cin_ff = 1e15 * cin_f
+let gm_keep = gm_lf
+echo "gm_us = $&gm_us"
+echo "phase_20mhz_deg = $&ph20"
+echo "phase_30mhz_deg = $&ph30"
+echo "cin_ff = $&cin_ff"
+alter @vsig[acmag] = 0
+alter @vo[acmag] = 1
+ac dec 50 100k 1g
+let yo = -i(vamo)
+let go = real(yo)
+let co = imag(yo) / (2 * pi * frequency)
+meas ac go_lf find go at=100k
+meas ac cout_f find co at=10meg
+let gm_rout = ac1.gm_keep / go_lf
+let cout_ff = 1e15 * cout_f
+echo "gm_rout = $&gm_rout"
+echo "cout_ff = $&cout_ff"
+.endc
+.end

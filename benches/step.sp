@@ -1,0 +1,43 @@
+* shadowband step: 10 mV input step at each code
+.include benches/fixture.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+
+* INPUT
+* 10 mV step, 1 ns edge
+vsig sig 0 dc {vdd/2} pwl(0 {vdd/2} 100n {vdd/2} 101n {vdd/2+0.01})
+rsig sig vin 1k
+
+* PINS
+vpd pdr 0 dc 0
+rpd pdr pd 1k
+vc0 c0r 0 dc 0
+rc0 c0r code0 1k
+vc1 c1r 0 dc 0
+rc1 c1r code1 1k
+
+* MACRO AND LOAD
+xdut vdd 0 vin vout iref pd code0 code1 shadowband
+xload vout 0 bench_load
+
+.control
+save vout vdd vdd#branch
+op
+let high = v(vdd)
+set vh = "$&high"
+foreach code 0 1 2 3
+  let b1 = floor($code/2)
+  let b0 = $code - 2*b1
+  let c0v = $vh*b0
+  let c1v = $vh*b1
+  alter vc0 dc = $&c0v
+  alter vc1 dc = $&c1v
+  tran 0.1n 2.3u 0 0.5n
+  wrdata step_c{$code}.txt v(vout)
+end
+.endc
+.end

@@ -1,0 +1,153 @@
+Design failures
+===============
+
+Each failure met while designing, with its cause and its fix. Figures are from the
+schematic, in the run named beside them.
+
+Tail in triode at ss_cold
+-------------------------
+
+What failed
+  ota_int with a 24 uA tail and a 2 x 3.2 um pair: at ss_cold (1.62 V, -40 C,
+  common mode 0.81 V) the tail drain sat at 88 mV and the tail gave 21.9 uA
+  for 24 uA.
+
+Cause
+  The pair at 12 uA a side needs 0.72 V VGS at ss_cold with body effect,
+  which leaves the tail less than its saturation voltage.
+
+Fix
+  Tail 18 uA (W 18), pair 4 x 2 um at gm/ID 15.3. At ss_cold the tail drain
+  is at 128 mV and the tail gives 17.4 uA. gm stays at 139 uS at tt, and the
+  OTA draws 36 uA instead of 48 uA.
+
+Flicker noise of the nfet_01v8 output mirror
+--------------------------------------------
+
+What failed
+  biquad bench at tt: output noise from 1 to 50 MHz was 399 uVrms, against a
+  limit of 400 and a target of 300. The 1/f part was 266 uVrms, nearly all of
+  it from the nfet_01v8 output mirrors (W 0.7, L 0.5).
+
+Cause
+  The kit's nfet_01v8 flicker noise. The lvt pair devices added about 5 uVrms
+  each.
+
+Fix
+  Output mirror in nfet_01v8_lvt (W 0.45, L 0.5): 285 uVrms, of which
+  53 uVrms is 1/f. Longer nfet_01v8 mirrors (L 1 and L 2) gave 329 and
+  317 uVrms, but lagged 2.5 and 4.2 degrees at 20 MHz.
+
+Harmonic window of the biquad_hd3 bench
+---------------------------------------
+
+What failed
+  The first version of the bench gave an HD3 of -49.5 dBc, and the second
+  -64 dBc. ngspice fourier and a numpy FFT of the same waveform gave -67 dBc.
+
+Cause
+  First, ngspice's cut command left the vectors whole, so the DFT took in the
+  start-up transient. Then the window was 20 periods plus one sample, which
+  leaked the fundamental into the harmonic bins.
+
+Fix
+  The transient saves only the last 20 periods, at 256 points a period, and
+  the last point is dropped.
+
+gm_unit: one-unit gm short of 60 uS
+-----------------------------------
+
+What failed
+  With the input pair at W 0.75 um, L 0.5 um (gm/ID 12 by the lvt tt table), the fbamp
+  bench gave gu 53.6 uS and G 0.265 at code 0 (schematic, tt, plain ngspice run of
+  benches/fbamp.sp with the kit's tt model lines).
+
+Cause
+  The gm/ID tables hold the source at VSS. In the pair the common source sits at 0.2 V;
+  the body effect raises VGS by about 50 mV and drops gm/ID to 11.5 at the same ID/W.
+
+Fix
+  Pair W 1.0 um (table gm/ID 13.8 at 4.57 uA/um, 12.4 in place): gu 61.2 uS, G 0.302 at
+  code 0 (schematic, tt, signoff sim signoff/blk.toml fbamp --corner tt).
+
+VBNU copy at W 5
+----------------
+
+What failed
+  A W 5 L 1 copy on the W 10 reference's gate carried 4.69 uA for 5 uA (bias bench, tt,
+  VDS 0.25 V). W 14 and W 24 carried 14.06 and 24.22 uA.
+
+Cause
+  The kit's width bins. ID/W is not the same at every width.
+
+Fix
+  The copy is W 10, as the reference, with a 1:1 pfet mirror (5 uA more supply).
+
+IREF switch on nfet_01v8
+------------------------
+
+What failed
+  At ss_cold the IREF pin rose to 1.33 V and IREF fell to 9.59 uA, with the bench's pfet
+  mirror out of compliance (bias bench, ss_cold).
+
+Cause
+  The switch's source is VBN (0.71 V), so VGS was 0.91 V against a threshold of 0.93 V
+  with body effect.
+
+Fix
+  nfet_01v8_lvt W 4 L 0.5. The pin sits at 0.73 V and IREF is 9.89 uA.
+
+Bias bench read the wake time low
+---------------------------------
+
+What failed
+  The bias bench printed a wake time of 0.70 us while VCMR took 1.89 us.
+
+Cause
+  The bench took the largest of three times with nested vecmax(a, b), and ngspice's
+  vecmax takes one vector.
+
+Fix
+  The maximum is taken as (a + b + abs(a - b)) / 2.
+
+Injection current rang in the bias bench
+----------------------------------------
+
+What failed
+  A 14 uA injection into VCMR read 17.7 uA peak.
+
+Cause
+  Trapezoidal integration rings in the current of a capacitor driven by a voltage
+  source, in the bench only.
+
+Fix
+  The bench runs with method=gear.
+
+Hop bench ring window reached a code change
+-------------------------------------------
+
+What failed
+  The first hop run at tt read the code-1 ring at 11.7 MHz with Q 8.5, against 13.8 MHz
+  from the ac bench (signoff sim, hop, tt).
+
+Cause
+  Each ring was read over 1 us after its input step, and the code-1 window ran into the
+  pin change at 7.48 us, so the ring finder took the hop's glitch as part of the ring.
+
+Fix
+  The ring window is 0.9 us, which ends before the next code change. The code-1 ring
+  then read 13.7 MHz.
+
+Operating points lost to the plot scope
+---------------------------------------
+
+What failed
+  The first ac and hd3 runs stopped with "no such variable" and wrote no data.
+
+Cause
+  A vector made with let belongs to the plot in use, so the supply level taken after .op
+  was gone once .ac had made a new plot, and a save list without the supply node left
+  v(vdd) unsaved.
+
+Fix
+  The decks keep such levels in shell variables (set) and save every node they read.

@@ -1,0 +1,1 @@
+"""Design and measurement code of the shadowband band-pass filter."""

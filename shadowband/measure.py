@@ -1,0 +1,292 @@
+"""Finders that turn the benches' raw ngspice data into the filter's figures."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+DB3 = 10 * math.log10(2)
+
+
+class MeasureError(ValueError):
+    """Raised when data is missing, garbled or holds no answer."""
+
+
+# READING
+
+def read_columns(path, columns):
+    """Rows of a wrdata file with exactly the given number of columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: the sweep does not rise")
+    return data
+
+
+def read_ac(path):
+    """Frequency and complex response of one vector written by wrdata after .ac."""
+    data = read_columns(path, 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def read_wave(path):
+    """Time and value of one vector written by wrdata after .tran."""
+    data = read_columns(path, 2)
+    return data[:, 0], data[:, 1]
+
+
+# BAND-PASS RESPONSE
+
+def _crossing(x0, x1, y0, y1, level):
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def bandpass(freq, response):
+    """Centre frequency, Q and peak gain (dB) of a band-pass response.
+
+    The centre is the peak of |H|, refined by a parabola in log frequency;
+    Q is the centre over the bandwidth between the -3 dB points, which for a
+    second-order band-pass is exact.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = 20 * np.log10(np.maximum(np.abs(response), 1e-30))
+    peak = int(np.argmax(gain))
+    if peak == 0 or peak == len(gain) - 1:
+        raise MeasureError("the peak lies at the sweep's edge")
+    logf = np.log10(freq)
+    x = logf[peak - 1:peak + 2]
+    y = gain[peak - 1:peak + 2]
+    a, b, c = np.polyfit(x, y, 2)
+    if a < 0:
+        top = -b / (2 * a)
+        peak_db = c - b * b / (4 * a)
+    else:
+        top, peak_db = logf[peak], gain[peak]
+    level = peak_db - DB3
+
+    below = np.nonzero(gain[:peak] < level)[0]
+    above = np.nonzero(gain[peak:] < level)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise MeasureError("the sweep does not reach both -3 dB points")
+    low = below[-1]
+    high = peak + above[0]
+    f_low = 10 ** _crossing(logf[low], logf[low + 1], gain[low], gain[low + 1], level)
+    f_high = 10 ** _crossing(logf[high - 1], logf[high], gain[high - 1], gain[high], level)
+    f0 = 10 ** top
+    return {"f0": f0, "q": f0 / (f_high - f_low), "peak_db": peak_db}
+
+
+def code_figures(results):
+    """Figures over the codes, from {code: bandpass result}, codes 0 to 3."""
+    codes = sorted(results)
+    if codes != [0, 1, 2, 3]:
+        raise MeasureError(f"codes {codes}, expected 0 to 3")
+    f0 = [results[code]["f0"] for code in codes]
+    q = [results[code]["q"] for code in codes]
+    steps = [f0[k + 1] / f0[k] for k in range(3)]
+    return {
+        "ratio_c3_c0": f0[3] / f0[0],
+        "f0_c0_mhz": f0[0] / 1e6,
+        "f0_step_min": min(steps),
+        "q_min": min(q),
+        "q_max": max(q),
+    }
+
+
+# THIRD HARMONIC
+
+def harmonics(time, value, freq, cycles):
+    """Amplitudes of the fundamental and of the 2nd and 3rd harmonics.
+
+    Takes the last whole `cycles` periods of the record, resamples them on a
+    uniform grid with a cubic spline and reads the coherent DFT bins, so no
+    window is needed.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    period = 1.0 / freq
+    span = cycles * period
+    if time[-1] - time[0] < span * 1.0001:
+        raise MeasureError("the record is shorter than the cycles asked for")
+    points = 64 * cycles
+    grid = time[-1] - span + np.arange(points) * (span / points)
+    spline = CubicSpline(time, value)
+    spectrum = np.fft.rfft(spline(grid)) * 2 / points
+    return [abs(spectrum[cycles * k]) for k in (1, 2, 3)]
+
+
+def hd3_dbc(time, value, freq, cycles=8):
+    first, _, third = harmonics(time, value, freq, cycles)
+    if first <= 0:
+        raise MeasureError("no fundamental in the record")
+    return 20 * math.log10(max(third, 1e-30) / first)
+
+
+# STEP RESPONSE AND WAKE
+
+def settle_time(time, value, t_step, tolerance=0.01):
+    """Time after t_step until the response stays within tolerance x its peak.
+
+    The band is centred on the record's final value and its half-width is the
+    tolerance times the largest excursion from it after the step.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    after = time >= t_step
+    if np.count_nonzero(after) < 10:
+        raise MeasureError("the record holds too little after the step")
+    t, v = time[after], value[after]
+    tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
+    final = float(np.mean(v[tail]))
+    excursion = np.abs(v - final)
+    band = tolerance * float(np.max(excursion))
+    if band <= 0:
+        raise MeasureError("no response to the step")
+    if np.any(excursion[tail] > band):
+        raise MeasureError("the response has not settled by the end of the record")
+    outside = np.nonzero(excursion > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    t_in = _crossing(t[last], t[last + 1], excursion[last], excursion[last + 1], band)
+    return t_in - t_step
+
+
+def _peak(segment):
+    """Largest sample, refined by a parabola through it and its neighbours."""
+    top = int(np.argmax(segment))
+    if 0 < top < len(segment) - 1:
+        left, middle, right = segment[top - 1:top + 2]
+        curve = left - 2 * middle + right
+        if curve < 0:
+            return float(middle - (right - left) ** 2 / (8 * curve))
+    return float(segment[top])
+
+
+def wake_time(time, value, t_fall, t_first_step, settle_band):
+    """From the power-down pin's fall until the output stays within the band
+    of its level just before the first step."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = (time >= t_fall) & (time <= t_first_step)
+    if np.count_nonzero(keep) < 10:
+        raise MeasureError("too few points between the fall and the first step")
+    t, v = time[keep], value[keep]
+    reference = t >= t_first_step - 0.2 * (t_first_step - t_fall)
+    final = float(np.mean(v[reference]))
+    excursion = np.abs(v - final)
+    if np.any(excursion[reference] > settle_band):
+        raise MeasureError("the output has not settled before the first step")
+    outside = np.nonzero(excursion > settle_band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    return _crossing(t[last], t[last + 1], excursion[last], excursion[last + 1],
+                     settle_band) - t_fall
+
+
+def ring(time, value, t_start, final=None, floor=0.02):
+    """Natural frequency and Q of a damped ring after t_start.
+
+    The damped frequency comes from the spacing of zero crossings about the
+    final value and the decay rate from the log decrement of successive
+    extrema; the natural frequency is sqrt(wd^2 + alpha^2), not wd. Extrema
+    under `floor` times the first are left out.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    keep = time >= t_start
+    t, v = time[keep], value[keep]
+    if len(t) < 20:
+        raise MeasureError("the record holds too little after the start")
+    if final is None:
+        tail = t >= t[-1] - 0.1 * (t[-1] - t[0])
+        final = float(np.mean(v[tail]))
+    x = v - final
+    sign = np.sign(x)
+    index = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    crossings = np.array([_crossing(t[i], t[i + 1], x[i], x[i + 1], 0.0) for i in index])
+
+    extrema = []
+    for left, right in zip(crossings[:-1], crossings[1:]):
+        inside = (t > left) & (t < right)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError("too few points in a half period of the ring")
+        extrema.append(_peak(np.abs(x[inside])))
+    if len(extrema) < 2:
+        raise MeasureError("fewer than two half periods of ring")
+    extrema = np.array(extrema)
+    usable = int(np.argmax(extrema < floor * extrema[0])) if np.any(extrema < floor * extrema[0]) \
+        else len(extrema)
+    if usable < 2:
+        raise MeasureError("the ring dies within one half period")
+    extrema = extrema[:usable]
+    half_periods = np.diff(crossings[:usable + 1])
+    half = float(np.mean(half_periods))
+    wd = math.pi / half
+    slope = np.polyfit(np.arange(usable), np.log(extrema), 1)[0]
+    alpha = -slope / half
+    wn = math.hypot(wd, alpha)
+    q = wn / (2 * alpha) if alpha > 0 else math.inf
+    return {"fn": wn / (2 * math.pi), "fd": wd / (2 * math.pi), "q": q,
+            "half_periods": usable}
+
+
+# NOISE
+
+def noise_shares(path):
+    """Integrated output noise of each block (rms volts) from ngspice's noise2 plot.
+
+    Reads a `print all` listing of a .noise run with one summary point: the
+    per-device totals are grouped by the instance under the macro (xdut), and
+    R2 of the feedback amplifier is kept apart. Returns the shares and the total.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    totals = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("=")
+        if len(fields) != 2 or not fields[0].strip().startswith("onoise_total"):
+            continue
+        try:
+            totals[fields[0].strip()] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line[:60]}") from None
+    if "onoise_total" not in totals:
+        raise MeasureError(f"{path}: no onoise_total")
+    names = set(totals)
+    devices = [name for name in names if name.startswith("onoise_total_r.")
+               and not name.endswith(("_thermal", "_1overf"))]
+    devices += [name for name in names if name.startswith("onoise_total.")
+                and any(other.startswith(name + ".") for other in names)]
+    if not devices:
+        raise MeasureError(f"{path}: no per-device totals")
+    squares = {}
+    for name in devices:
+        parts = name.split(".")
+        block = parts[parts.index("xdut") + 1] if "xdut" in parts else "bench"
+        if ".xdut.xfb.xr2." in name:
+            block = "r2"
+        squares[block] = squares.get(block, 0.0) + totals[name] ** 2
+    if squares.get("r2", 0.0) <= 0:
+        raise MeasureError(f"{path}: R2 makes no thermal noise")
+    return {block: value ** 0.5 for block, value in squares.items()}, totals["onoise_total"]

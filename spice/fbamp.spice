@@ -1,0 +1,20 @@
+.subckt fbamp v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu vdd vss
+
+* GROUP 0, 1 UNIT
+xu0 v1 vcm vf en0 enb0 vbnu vdd vss gm_unit
+* GROUP 1, 1 UNIT
+xu1 v1 vcm vf en1 enb1 vbnu vdd vss gm_unit
+* GROUP 2, 2 UNITS
+xu2 v1 vcm vf en2 enb2 vbnu vdd vss gm_unit
+xu3 v1 vcm vf en2 enb2 vbnu vdd vss gm_unit
+* GROUP 3, 4 UNITS
+xu4 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
+xu5 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
+xu6 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
+xu7 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
+
+* R2
+* 5.0 kOhm at tt (320 Ohm/sq plus heads)
+xr2 vf vcmr vss sky130_fd_pr__res_high_po w=1 l=14.2
+
+.ends fbamp
