@@ -64,8 +64,9 @@ plan's second revision. The last column names what in this project checks the fi
      - medium
      - Ports corrected: fbamp takes en0..en3 and enb0..enb3, bias takes pd and pdb, ctrl
        buffers pdo and pdbo.
-     - ``ac`` bench prints the supply current per code from its operating points. ``hop``
-       bench records VBN through power-down and every code.
+     - ``ac`` bench prints the units' tail current per code from its operating points
+       (9.9, 19.8, 39.5 and 79.1 uA at tt, schematic). ``hop`` bench records VBN through
+       power-down and every code.
    * - R7
      - The mismatch row named no corner, so 30 samples could run at all five corners:
        150 ac runs and the 30-minute CI aim lost.
