@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and
 the plan. Each finding below came with a worked failing case; all were taken into the
-plan's second revision. The last column names what in this project checks the fix.
+plan's second revision. The figures in the failing cases are the reviewers' hand
+calculations, not simulations. The last column names what in this project checks the
+fix.
 
 .. list-table::
    :header-rows: 1

@@ -10,7 +10,7 @@ Tail in triode at ss_cold
 What failed
   ota_int with a 24 uA tail and a 2 x 3.2 um pair: at ss_cold (1.62 V, -40 C,
   common mode 0.81 V) the tail drain sat at 88 mV and the tail gave 21.9 uA
-  for 24 uA.
+  for 24 uA (ota_int bench, signoff sim at ss_cold).
 
 Cause
   The pair at 12 uA a side needs 0.72 V VGS at ss_cold with body effect,
@@ -19,14 +19,15 @@ Cause
 Fix
   Tail 18 uA (W 18), pair 4 x 2 um at gm/ID 15.3. At ss_cold the tail drain
   is at 128 mV and the tail gives 17.4 uA. gm stays at 139 uS at tt, and the
-  OTA draws 36 uA instead of 48 uA.
+  OTA draws 36 uA instead of 48 uA (ota_int bench, signoff sim at ss_cold and tt).
 
 Flicker noise of the nfet_01v8 output mirror
 --------------------------------------------
 
 What failed
-  biquad bench at tt: output noise from 1 to 50 MHz was 399 uVrms, against a
-  limit of 400 and a target of 300. The 1/f part was 266 uVrms, nearly all of
+  A development bench of the biquad alone (core, damping and summer, with VF tied
+  to VCMR; not kept in the project), signoff sim at tt: output noise from 1 to
+  50 MHz was 399 uVrms, against a limit of 400 and a target of 300. The 1/f part was 266 uVrms, nearly all of
   it from the nfet_01v8 output mirrors (W 0.7, L 0.5).
 
 Cause
@@ -35,14 +36,16 @@ Cause
 
 Fix
   Output mirror in nfet_01v8_lvt (W 0.45, L 0.5): 285 uVrms, of which
-  53 uVrms is 1/f. Longer nfet_01v8 mirrors (L 1 and L 2) gave 329 and
+  53 uVrms is 1/f, in the same bench. The whole macro's noise bench gives
+  278 uVrms at tt (signoff run). Longer nfet_01v8 mirrors (L 1 and L 2) gave 329 and
   317 uVrms, but lagged 2.5 and 4.2 degrees at 20 MHz.
 
-Harmonic window of the biquad_hd3 bench
----------------------------------------
+Harmonic window of a development HD3 bench
+------------------------------------------
 
 What failed
-  The first version of the bench gave an HD3 of -49.5 dBc, and the second
+  A development bench of the biquad alone (not kept in the project), run through
+  signoff sim at tt: its first version gave an HD3 of -49.5 dBc, and the second
   -64 dBc. ngspice fourier and a numpy FFT of the same waveform gave -67 dBc.
 
 Cause
@@ -52,7 +55,8 @@ Cause
 
 Fix
   The transient saves only the last 20 periods, at 256 points a period, and
-  the last point is dropped.
+  the last point is dropped. The project's hd3 bench reads the harmonics from
+  whole periods at the end of the record by a resampled, coherent DFT.
 
 gm_unit: one-unit gm short of 60 uS
 -----------------------------------
@@ -68,7 +72,7 @@ Cause
 
 Fix
   Pair W 1.0 um (table gm/ID 13.8 at 4.57 uA/um, 12.4 in place): gu 61.2 uS, G 0.302 at
-  code 0 (schematic, tt, signoff sim signoff/blk.toml fbamp --corner tt).
+  code 0 (schematic, tt, signoff sim of the fbamp bench).
 
 VBNU copy at W 5
 ----------------
