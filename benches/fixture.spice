@@ -1,5 +1,13 @@
 * macro surroundings shared by the whole-macro benches
 
+* LEAF CELLS
+* a configuration that lists a cell drops these copies and uses its own netlist
+.include spice/ota_int.spice
+.include spice/ota_gd.spice
+.include spice/gm_unit.spice
+.include spice/bias.spice
+.include spice/ctrl.spice
+
 * BLOCKS ABOVE THE LEAF CELLS
 .include spice/shadow_core.spice
 .include spice/ota_damp.spice

@@ -1,7 +1,8 @@
 .subckt ota_int inp inn out vbn vdd vss
 * INPUT PAIR
 * 9 uA a side on 4 um: gm/ID 17 at L 0.5 (lvt tt: 2.11 uA/um, fT 2.5 GHz); 15.3 with body effect
-* halves for a common-centroid quad
+* halves for a common-centroid row A B B A, each on its own diffusion as drawn
+* the row's end dummies have every terminal on vss and are left out here
 xm1a d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b d1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2a d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -9,7 +10,10 @@ xm2b d2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 * TAIL
 * 18 uA on VBN, 1 uA/um: gm/ID 17 at L 1 (nfet tt: 0.97 uA/um, VGS 0.65 V)
 * 18 not 24 uA: 24 uA puts the tail in triode at ss_cold
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* two fingers of 9 um, as drawn, one each side of the pair's row
+* fingers stay in the bias reference's width bin (w >= 7 um), so the copy ratio holds
+xmt1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmt2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * PFET DIODES AND MIRRORS, B = 1
 * gm/ID 6.6 at L 0.5 (pfet tt: 5.81 uA/um, fT 2.18 GHz, VSG 1.26 V, gm/gds 82)
 * low gm/ID for fT: the diode pole sets most of the delay
