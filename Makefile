@@ -11,7 +11,11 @@ PYTHON := $(abspath $(VENV))/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all venv gmid sim layout crossings signoff unit test clean
+CROSSINGS := crossings/crossings.toml
+CROSSING_BENCHES := ota_int ota_gd fbamp bias ac hd3
+PLOT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: all venv gmid sim layout figures crossings signoff unit test clean
 
 all: test
 
@@ -25,21 +29,42 @@ venv: $(VENV)/ready
 gmid: venv
 	$(PYTHON) -m shadowband.gmid build build/gmid
 
-sim: venv
+# the drawn core: the kit's Magic generators write the device cells, gdstk the rest
+layout: venv
+	$(PYTHON) layout/shadow_core.py
+
+# needs a Python with the klayout module (the machine's PYTHON_EXE)
+figures: layout
+	$(PLOT_PYTHON) doc/plot_layout.py build/gds/shadow_core.gds doc/shadow_core_layout.png
+
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv
+signoff: layout
 	signoff run $(CONFIG)
+
+# once, outside CI: the blocks' short benches and the ac bench where the specification's
+# ranges cross outside the locked corners; the table goes to doc/crossings.rst
+crossings: layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench --samples 0 > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	done
+	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst
 
 unit: venv
 	$(PYTHON) -m pytest -q
 
-# what CI runs: unit tests, the whole sign-off, then what is still open and how long each bench took
-test: venv
+# what CI runs: unit tests, the layout from source, both sign-offs whole, then what is
+# still open and how long each bench took
+test: layout
 	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG); status=$$?; \
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== bench times"; $(PYTHON) -m shadowband.times build/signoff/shadowband/report.json || status=1; \
+	echo "== bench times, $(CONFIG)"; $(PYTHON) -m shadowband.times build/signoff/shadowband/report.json || status=1; \
+	echo "== bench times, $(CORE_CONFIG)"; $(PYTHON) -m shadowband.times build/signoff/shadow_core/report.json || status=1; \
 	exit $$status
 
 clean:

@@ -27,7 +27,7 @@ xcl oh vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xgl vss oh vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .control
 op
-let itail_ua = 1e6*@m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]
+let itail_ua = 1e6*(@m.xdut.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmt2.msky130_fd_pr__nfet_01v8[id])
 let idd_ua = 1e6*i(vamd)
 echo "itail_ua = $&itail_ua"
 echo "idd_ua = $&idd_ua"

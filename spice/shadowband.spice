@@ -16,12 +16,18 @@ xsum VIN vf vcm vcmr VOUT v2 vbn VDD VSS summer
 xfb VOUT vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu VDD VSS fbamp
 
 * ESTIMATED WIRE LOADS
-* routes between blocks, about 0.1 fF/um on metal 2 to 3; dropped for a drawn block's own nets
-cw_vout VOUT VSS 25f
-cw_v2 v2 VSS 10f
+* routes between blocks, outside the drawn core, at about 0.1 fF/um on metal 2 to 4
+* the core's v1 bus runs along its top edge and v2, vcm, vbn along its bottom edge,
+* 126 um long; summer and damping OTA sit at its left end, fbamp above, bias below
+* VOUT: 40 um to summer and damping OTA, 80 um along fbamp's eight inputs, 60 um to the pin
+cw_vout VOUT VSS 20f
+* v2: summer's gx output to the core's bottom edge, 40 um, and its far end
+cw_v2 v2 VSS 8f
 cw_vf vf VSS 15f
-cw_vcm vcm VSS 30f
+* vcm: bias to the core, 30 um; summer and damping OTA, 40 um; fbamp's eight units, 150 um
+cw_vcm vcm VSS 25f
 cw_vcmr vcmr VSS 15f
-cw_vbn vbn VSS 30f
+* vbn: bias to the core, 30 um; summer and damping OTA tails, 80 um
+cw_vbn vbn VSS 15f
 cw_vbnu vbnu VSS 20f
 .ends shadowband
