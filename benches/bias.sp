@@ -22,19 +22,32 @@ xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xdut iref pd pdb vbn vbnu vcm vcmr vdda 0 bias
 
 * VBN LOAD
-* test tail w 24 at vds 0.3 V, a second at 0.15 V (ss_cold tail drain), the other 52 um of fixed tails
-vtest dt 0 0.3
-vtlo dtlo 0 0.15
+* integrator tail (ota_int: W 18 L 1) under a copy of its input pair and pfet diodes, so its
+* VDS is the real one; the two other integrator tails and the two ota_gd tails (W 10.5) as gates
+xti  ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+vti  tis ti 0
+xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp3 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp4 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtd1 tp1 tp1 vddb vddb sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xtd2 tp2 tp2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 vtl dl 0 0.3
-xt0 dt vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xt1 dtlo vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xt2 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xt3 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xt4 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xt2 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xt3 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xt4 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xt5 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * VBNU LOAD
 * groups 1, 1, 2 on; the 4-unit group switched on at 15 us
-xu1 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one unit as gm_unit: tail W 10 L 1 through its gate switch, under its pair and pfet diodes
+xsu  ug vddb vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vtu  tus tu 0
+xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xud1 up1 up1 vddb vddb sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2 up2 up2 vddb vddb sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xu2 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xu3 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xu4 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -50,6 +63,42 @@ xi2n enb en 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xgn vbnu en tg 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgp vbnu enb tg vddb sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgd tg enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SUPPLY SPREAD
+* the block again at 1.62 V and at 1.98 V, running, each with its own reference and the same
+* real tails, so the tails' currents against IREF read at both ends of the supply range
+.subckt spread vs
+ibref pgr 0 10u
+xpr  pgr pgr vs vs sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpm  mo pgr vs vs sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+viref mo iref 0
+* running: pd low through 1 kOhm, pdb from a kit inverter
+rpd 0 pd 1k
+xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb iref pd pdb vbn vbnu vcm vcmr vs 0 bias
+* integrator tail under its pair, as in the VBN LOAD above
+xti  ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+vti  tis ti 0
+xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp3 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtp4 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtd1 tp1 tp1 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xtd2 tp2 tp2 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* unit tail through its gate switch under its pair, as in the VBNU LOAD above
+xsu  ug vs vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vtu  tus tu 0
+xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xud1 up1 up1 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2 up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+.ends spread
+vlo vlo 0 1.62
+xlo vlo spread
+vhi vhi 0 1.98
+xhi vhi spread
 
 * VCMR FEEDBACK CURRENT
 * 14 uA peak at 20 MHz from 18 us, through a 1 pF kit capacitor
@@ -86,11 +135,22 @@ meas tran vbn_pk max v(vbn) from=5u to=14.8u
 * OPERATING POINT
 meas tran idd avg i(vdda) from=14u to=14.8u
 meas tran iref_on avg i(viref) from=14u to=14.8u
-meas tran itest avg i(vtest) from=14u to=14.8u
-meas tran itestlo avg i(vtlo) from=14u to=14.8u
+meas tran itail_int avg i(vti) from=14u to=14.8u
+meas tran itail_unit avg i(vtu) from=14u to=14.8u
+meas tran vtail_int find v(ti) at=14.8u
+meas tran vtail_unit find v(tu) at=14.8u
+* SUPPLY SPREAD
+meas tran iref_lo avg v.xlo.viref#branch from=14u to=14.8u
+meas tran int_lo avg v.xlo.vti#branch from=14u to=14.8u
+meas tran unit_lo avg v.xlo.vtu#branch from=14u to=14.8u
+meas tran iref_hi avg v.xhi.viref#branch from=14u to=14.8u
+meas tran int_hi avg v.xhi.vti#branch from=14u to=14.8u
+meas tran unit_hi avg v.xhi.vtu#branch from=14u to=14.8u
 meas tran vpin find v(iref) at=14.8u
 meas tran vxn find v(xdut.xn) at=14.8u
 meas tran vxu find v(xdut.xu) at=14.8u
+meas tran va5 find v(xdut.a5) at=14.8u
+meas tran vpg find v(xdut.pg) at=14.8u
 * HOP DIP
 meas tran vbnu_min min v(vbnu) from=15u to=17.9u
 let vbnu_dip_mv = (vbnu_f - vbnu_min) * 1e3
@@ -127,10 +187,46 @@ let t = (vcmr_f - vddv / 2) * 1e3
 echo "vcmr_err_mv = $&t"
 echo "vx_ref = $&vxn"
 echo "vxu_ref = $&vxu"
-let t = -itest * 1e6
-echo "itest_ua = $&t"
-let t = -itestlo * 1e6
-echo "itest_lo_ua = $&t"
+* VBNU copy: VSD of the mirror pair, and the VSD left to the input cascode
+let t = vddv - va5
+echo "vsd_copy_v = $&t"
+let t = va5 - vpg
+echo "vsd_casc_v = $&t"
+let t = itail_int * 1e6
+echo "itail_int_ua = $&t"
+let t = itail_unit * 1e6
+echo "itail_unit_ua = $&t"
+echo "vtail_int_v = $&vtail_int"
+echo "vtail_unit_v = $&vtail_unit"
+let t = itail_int / iref_on
+echo "ratio_int = $&t"
+let t = itail_unit / iref_on
+echo "ratio_unit = $&t"
+let t = iref_lo * 1e6
+echo "iref_1v62_ua = $&t"
+let t = int_lo * 1e6
+echo "itail_int_1v62_ua = $&t"
+let t = unit_lo * 1e6
+echo "itail_unit_1v62_ua = $&t"
+let rint_lo = int_lo / iref_lo
+echo "ratio_int_1v62 = $&rint_lo"
+let runit_lo = unit_lo / iref_lo
+echo "ratio_unit_1v62 = $&runit_lo"
+let t = iref_hi * 1e6
+echo "iref_1v98_ua = $&t"
+let t = int_hi * 1e6
+echo "itail_int_1v98_ua = $&t"
+let t = unit_hi * 1e6
+echo "itail_unit_1v98_ua = $&t"
+let rint_hi = int_hi / iref_hi
+echo "ratio_int_1v98 = $&rint_hi"
+let runit_hi = unit_hi / iref_hi
+echo "ratio_unit_1v98 = $&runit_hi"
+* change of each ratio from 1.62 to 1.98 V, against its mean
+let t = 200 * (rint_hi - rint_lo) / (rint_hi + rint_lo)
+echo "int_supply_pct = $&t"
+let t = 200 * (runit_hi - runit_lo) / (runit_hi + runit_lo)
+echo "unit_supply_pct = $&t"
 let t = -idd * 1e6
 echo "idd_ua = $&t"
 let t = iref_on * 1e6

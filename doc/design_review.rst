@@ -76,3 +76,51 @@ fix.
      - The mismatch row is locked at the typical corner. The ac bench is one ngspice
        session (one sweep a code).
      - CI prints each bench's time after the whole sign-off run.
+
+The first cut, every block as transistors, had a review of its own. The two rows below are
+the ones the bias block answers; their figures are from the schematic, in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - The specification names wide-swing cascode bias mirrors. The bias block had a
+       VCM-gated replica cascode in the VBN reference and a simple pfet copy for VBNU,
+       whose VSD follows VDD: the unit tail moved 3.2 % from 1.62 to 1.98 V at tt and
+       8.6 % at ss_cold, where it read 0.909 of IREF at 1.62 V.
+     - low
+     - The VBNU copy is a wide-swing cascode mirror (cascode gates at VSS, the diode's
+       gate taken at the cascode's drain), and the VBNU reference's replica cascode copies
+       the gm_unit pair: the unit tail moves 0.3 % at tt and 1.6 % at ss_cold, and reads
+       0.985 of IREF there. VBN keeps its VCM-gated replica, a departure from the
+       specification's wording: the fixed tails are single nfet_01v8 devices whose VDS is
+       VCM less the pair's VGS, and a wide-swing reference holds its own VDS apart from
+       VCM. With the cascode gates held at 0.90 V, as such a bias would hold them, the
+       integrator tail moved 3.4 % at tt, 5.3 % at ss_cold and 3.5 % at ff_cold; the
+       replica moves it 0.1 % at each. Cascoding the tails themselves needs a second bias
+       line into ota_int, ota_gd and gm_unit and about 0.25 V under each pair, where
+       ss_cold leaves 0.13 V.
+     - ``bias`` bench at every corner: integrator tail (W 18 L 1) and unit tail (W 10 L 1,
+       through its gate switch) under copies of their pairs, each against IREF at 1.62 and
+       1.98 V (``ratio_int_1v62`` to ``unit_supply_pct``). The 0.90 V runs were development
+       copies of that bench, not kept.
+   * - R10
+     - The power-down current, 0.60 uA at ff_hot, was read 7 to 9 us after PD rose, not
+       shown settled and not broken down: a slow discharge reads high, and a leaking branch
+       hides in the sum.
+     - medium
+     - Two windows, 30 to 45 and 45 to 60 us after PD rises; the later one is the figure.
+       The breakdown comes from the power-down operating point, checked against the later
+       window: at ff_hot 0.592 of 0.594 uA is the control logic, whose off L 0.15 pfets
+       leak 37 nA each; the bias block's dividers, mirrors and IREF switch together take
+       0.19 nA. The plan's 0.5 uA target waits for a change in the control logic, listed
+       in signoff/pending.
+     - ``power`` bench at tt and ff_hot prints ``ipd_w1_ua``, ``ipd_w2_ua``,
+       ``ipd_settle_pct``, ``ipd_op_ua`` and the branches ``ipd_div_ua``,
+       ``ipd_mirror_ua``, ``ipd_logic_ua``, ``ipd_irefsw_ua`` and ``ipd_rest_ua``.

@@ -155,3 +155,58 @@ Cause
 
 Fix
   The decks keep such levels in shell variables (set) and save every node they read.
+
+VBNU reference off the unit tails' drain level
+----------------------------------------------
+
+What failed
+  With the bias bench's unit tail under a copy of its gm_unit pair, the unit tail read
+  0.909 of IREF at 1.62 V and 0.991 at 1.98 V at ss_cold, and moved 3.2 % over the same
+  supplies at tt (bias bench, signoff sim at tt and ss_cold, before the fix).
+
+Cause
+  The VBNU reference's replica cascode had xm2's density (2.9 uA/um), so xu sat 41 mV
+  above the unit tails' drain at tt and 45 mV at ss_cold, where the tails run at 77 mV VDS,
+  close to triode. With the replica mended, the simple pfet copy still left 1.3 % over
+  supply at tt. A replica of one W 2 device was still 13 mV high at ss_cold: another
+  width bin than the pair's W 1 halves.
+
+Fix
+  The replica is two W 1 L 0.5 lvt halves, as the gm_unit pair, and the pfet copy is a
+  wide-swing cascode. The unit tail reads 0.985 of IREF at 1.62 V at ss_cold, and moves
+  1.6 % over supply there and 0.3 % at tt (bias bench, signoff sim at each corner).
+
+Power-down breakdown from transient device currents
+---------------------------------------------------
+
+What failed
+  The first power bench breakdown summed the control logic's pfet drain currents in the
+  transient to 0.690 uA, against a total of 0.596 uA (power bench, signoff sim at ff_hot).
+
+Cause
+  In the transient, devices that are on at near-zero VDS read nA of solver error: xpu1
+  read 4.7 nA and the power-down pull-down xpd1 3.4 nA, against 30 pA and 0.15 nA in the
+  operating point. The on pfets of the logic carry such errors too.
+
+Fix
+  The breakdown is taken from the power-down operating point after the transient, and the
+  bench prints that point's total against the transient's window (-0.1 % at ff_hot). A
+  first try of the loop over the logic's devices stopped with "d.: no such variable":
+  ngspice reads $d. as a variable name, so the names are written {$d}.
+
+Power-down windows disagreed at tt
+----------------------------------
+
+What failed
+  At tt the power-down current read 6.59 nA 5 to 7 us after PD rose and 5.87 nA 7 to 9 us
+  after, 12 % apart; the operating point gives 3.88 nA (power bench, signoff sim at tt).
+
+Cause
+  Diode-connected nodes creep toward their rails once the tails are off, with a current
+  that falls as 1/t: still 0.5 nA 30 us after PD at tt. At ff_hot the leakage is a hundred
+  times larger and hides it.
+
+Fix
+  The windows are 30 to 45 and 45 to 60 us after PD rises: 4.26 and 4.14 nA at tt, 2.9 %
+  apart, and 0.004 % apart at ff_hot (power bench, signoff sim at tt and ff_hot).
+

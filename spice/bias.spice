@@ -6,6 +6,9 @@
 xsw  iref pdb vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascode: replica of an OTA input device on vcm, so xn sits at the tails' drain level
 * gm/ID 16 at L 0.5 (lvt tt: 2.93 uA/um) -> 10 uA on w 3.4
+* kept in place of a wide-swing cascode bias: the tails are single devices whose VDS follows
+* VCM; a cascode gate held apart from VCM moved the integrator tail 3.4% from 1.62 to 1.98 V
+* (5.3% at ss_cold), this replica 0.1%
 xm2  vbn vcm xn vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 * reference, 1 uA/um at L 1 (tt: vgs 0.65 V, gm/ID 17.3, gm/gds 199)
 xm1  xn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -20,15 +23,25 @@ xm3  xc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 * as xm2
 xm4  pg vcm xc vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 * 1:1, 1 uA/um at L 1 (pfet tt: vsg 1.18 V, gm/ID 10.1; ss_cold: vsg 1.28 V)
-xm5  pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm6  vbnu pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm5  a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6  a6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wide-swing cascodes, gates at vss: equal current and gate, so a5 = a6 at any supply and
+* xm6 copies at xm5's VSD (VDD - VSGc); the diode's gate is taken at the cascode's drain,
+* so the input branch keeps the headroom of a simple mirror. Copy VSD 0.28 V at ss_cold,
+* input cascode VSD 0.34 V at ff_hot; unit tail 0.3% from 1.62 to 1.98 V at tt, 1.3% uncascoded
+xm5c pg vss a5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm6c vbnu vss a6 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * mirror off in power-down
 * pull-up: 41 uA/um at full drive (pfet tt L 0.5, gm/ID 2.1)
 xpu1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBNU REFERENCE
-* as xm2, xm1
-xm7  vbnu vcm xu vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* cascode: replica of the gm_unit pair on vcm, both its halves (w 1 each, 5 uA/um), so xu sits
+* at the unit tails' drain level; xm2's density left xu 40 mV above them, and one w 2 device
+* (another width bin) 13 mV above at ss_cold, where the tails' VDS is 77 mV
+xm7a vbnu vcm xu vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7b vbnu vcm xu vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* as xm1
 xm8  xu vbnu vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pull-down: 220 uA/um at full drive (nfet tt L 0.5, gm/ID 1.2)
 xpd2 vbnu pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -98,7 +98,9 @@ The hop bench (same sign-off run, tt) shows VBN moving by under 0.1 mV at every 
 change, while VBNU dips by up to 17 mV when a group's tail gates join it and the output
 glitch stays under 6 mV. The ring ratio at tt (1.58) agrees with the ac bench's
 1.59. The power-down current at ff_hot is above the plan's 0.5 uA target, though well
-inside the row; which devices leak has not been broken down yet. The design failures
+inside the row. The power bench breaks it down by branch: 0.592 of 0.594 uA is the
+control logic's off L 0.15 pfets, and the bias block's branches take 0.19 nA (schematic,
+`signoff sim signoff/shadowband.toml power --corner ff_hot`). The design failures
 met so far and the project's review of the plan are kept under doc/.
 
 ## Running it
