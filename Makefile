@@ -12,7 +12,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 CROSSINGS := crossings/crossings.toml
-CROSSING_BENCHES := ota_int ota_gd fbamp bias ac hd3
+CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
+CROSSING_CORNERS := tt ss_cold ss_hot ff_hot ff_cold ss_hv_cold ff_lv_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all venv gmid sim layout figures crossings signoff unit test clean
@@ -44,11 +45,18 @@ signoff: layout
 	signoff run $(CONFIG)
 
 # once, outside CI: the blocks' short benches and the ac bench where the specification's
-# ranges cross outside the locked corners; the table goes to doc/crossings.rst
+# ranges cross outside the locked corners; the table goes to doc/crossings.rst. The hd3
+# row is locked at tt alone, so its bench runs one corner at a time.
 crossings: layout
-	mkdir -p build/crossings
+	rm -rf build/crossings && mkdir -p build/crossings/runs
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim $(CROSSINGS) $$bench --samples 0 > build/crossings/$$bench.txt 2>&1 || exit 1; \
+	    cp -r build/signoff/crossings.sim.$$bench/spec/$$bench build/crossings/runs/; \
+	done
+	mkdir -p build/crossings/runs/hd3
+	for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) hd3 --corner $$corner --samples 0 > build/crossings/hd3.$$corner.txt 2>&1 || exit 1; \
+	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
 	done
 	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst
 

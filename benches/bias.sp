@@ -22,9 +22,10 @@ xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xdut iref pd pdb vbn vbnu vcm vcmr vdda 0 bias
 
 * VBN LOAD
-* integrator tail (ota_int: W 18 L 1) under a copy of its input pair and pfet diodes, so its
+* integrator tail (ota_int: two W 9 L 1 fingers) under a copy of its input pair and pfet diodes, so its
 * VDS is the real one; the two other integrator tails and the two ota_gd tails (W 10.5) as gates
-xti  ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xtia ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xtib ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 vti  tis ti 0
 xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,8 +34,10 @@ xtp4 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xtd1 tp1 tp1 vddb vddb sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xtd2 tp2 tp2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 vtl dl 0 0.3
-xt2 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xt3 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xt2a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xt2b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xt3a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xt3b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xt4 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 xt5 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
@@ -78,7 +81,8 @@ xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb iref pd pdb vbn vbnu vcm vcmr vs 0 bias
 * integrator tail under its pair, as in the VBN LOAD above
-xti  ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xtia ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xtib ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 vti  tis ti 0
 xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

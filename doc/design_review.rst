@@ -77,8 +77,9 @@ fix.
        session (one sweep a code).
      - CI prints each bench's time after the whole sign-off run.
 
-The first cut, every block as transistors, had a review of its own. The two rows below are
-the ones the bias block answers; their figures are from the schematic, in the runs named.
+The first cut, every block as transistors, had a review of its own, and the plan for the
+drawn core a further one (R16). Figures are from the schematic unless a row names the
+extracted core, in the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +90,15 @@ the ones the bias block answers; their figures are from the schematic, in the ru
      - severity
      - fix
      - covered by
+   * - R8
+     - On a fresh machine the README's two commands failed: ``make signoff`` ran every post
+       script with the system Python, which has no scipy, and ``make test`` found no
+       pytest. Only the CI script made the virtual environment.
+     - medium
+     - The Makefile makes the environment from requirements.txt as a prerequisite of
+       every target that runs Python or signoff, and puts it first on PATH. The CI script
+       installs system packages and calls ``make test``.
+     - A fresh clone run with an empty HOME through the README's two commands alone.
    * - R9
      - The specification names wide-swing cascode bias mirrors. The bias block had a
        VCM-gated replica cascode in the VBN reference and a simple pfet copy for VBNU,
@@ -106,7 +116,7 @@ the ones the bias block answers; their figures are from the schematic, in the ru
        replica moves it 0.1 % at each. Cascoding the tails themselves needs a second bias
        line into ota_int, ota_gd and gm_unit and about 0.25 V under each pair, where
        ss_cold leaves 0.13 V.
-     - ``bias`` bench at every corner: integrator tail (W 18 L 1) and unit tail (W 10 L 1,
+     - ``bias`` bench at every corner: integrator tail (two W 9 L 1 fingers) and unit tail (W 10 L 1,
        through its gate switch) under copies of their pairs, each against IREF at 1.62 and
        1.98 V (``ratio_int_1v62`` to ``unit_supply_pct``). The 0.90 V runs were development
        copies of that bench, not kept.
@@ -119,8 +129,38 @@ the ones the bias block answers; their figures are from the schematic, in the ru
        The breakdown comes from the power-down operating point, checked against the later
        window: at ff_hot 0.592 of 0.594 uA is the control logic, whose off L 0.15 pfets
        leak 37 nA each; the bias block's dividers, mirrors and IREF switch together take
-       0.19 nA. The plan's 0.5 uA target waits for a change in the control logic, listed
-       in signoff/pending.
+       0.19 nA. The control logic's pfets are now L 0.18, and the figure at ff_hot is
+       0.034 uA (``signoff sim signoff/shadowband.toml power --corner ff_hot``).
      - ``power`` bench at tt and ff_hot prints ``ipd_w1_ua``, ``ipd_w2_ua``,
        ``ipd_settle_pct``, ``ipd_op_ua`` and the branches ``ipd_div_ua``,
        ``ipd_mirror_ua``, ``ipd_logic_ua``, ``ipd_irefsw_ua`` and ``ipd_rest_ua``.
+   * - R11
+     - The worst tuning ratio lay at a crossing that no locked corner holds: ff, 1.62 V,
+       85 C gave 1.520 against 1.533 at ff_hot, and HD3 at ss_cold was -58.0 dBc against
+       -63.8 at tt.
+     - medium
+     - The crossings run, with a configuration of its own outside signoff/ and its table
+       in doc/crossings.rst, on the extracted core. No block stopped working there and no
+       row was missed, so no case became a new row. The worst ratio is 1.495 at ss
+       transistors with low R and C at 85 C (G at code 0 is 0.221 there), ff at 1.62 V and
+       85 C gives 1.522, and the worst HD3 is -57.0 dBc at ss with low R and C at -40 C.
+     - ``make crossings``, its figures in doc/crossings.rst.
+   * - R12
+     - The block benches (ota_int, ota_gd, fbamp, bias) are configured but no row uses
+       them, so the whole sign-off runs none of them, and no CI run makes the model's
+       inputs at a corner.
+     - medium
+     - The model's command bench will simulate the blocks it reads at its own corner
+       through the sign-off's header and netlist.
+     - Not covered yet: the model and its bench are listed in signoff/pending. The block
+       benches ran at all eleven corners in ``make crossings``.
+   * - R16
+     - Dropping the core's wire loads once it is drawn would drop the estimated routes
+       between blocks (VOUT, v2, vcm, vbn), which lie outside the core, and every
+       extracted f0 would read about 0.85 % high.
+     - low
+     - The loads between blocks stay in the macro, re-estimated from the drawn core's
+       port positions (its v1 bus along the top edge, v2, vcm and vbn along the bottom,
+       114 um long): VOUT 20 fF, v2 8 fF, vcm 25 fF, vbn 15 fF. The extraction adds only
+       the wiring inside the core.
+     - The README's results table, schematic and extracted columns side by side.

@@ -210,3 +210,131 @@ Fix
   The windows are 30 to 45 and 45 to 60 us after PD rises: 4.26 and 4.14 nA at tt, 2.9 %
   apart, and 0.004 % apart at ff_hot (power bench, signoff sim at tt and ff_hot).
 
+
+Integrator tail fingers in another width bin
+--------------------------------------------
+
+What failed
+  With the integrator tail drawn as four 4.5 um fingers (schematic to match), f0 at
+  code 0 fell from 12.25 to 11.75 MHz (schematic, tt, ``signoff sim
+  signoff/shadowband.toml ac --corner tt``) with nothing else changed.
+
+Cause
+  The kit's nfet_01v8 models are binned by width. The bias reference is W 10 (bin W >= 7
+  um) and 4.5 um fingers fall in the next bin down, so the tails copied IREF low and gm
+  fell.
+
+Fix
+  Two fingers of 9 um, one each side of the pair's row, in the reference's bin. The bias
+  bench's test tails are drawn the same way.
+
+Magic drew over a cell from the run before
+------------------------------------------
+
+What failed
+  After the tail fingers changed to 9 um, Magic's DRC and the kit's KLayout deck failed
+  22 checks along the nfet row's ring (licon, li, diff spacing, poly overhang), and LVS
+  found extra nfets with open gates (``signoff run signoff/shadow_core.toml --only
+  drc,lvs,pex``).
+
+Cause
+  The layout script loads each device cell by name in Magic before the generator draws
+  it, and Magic loaded the 4.5 um cell left in build/layout by the earlier run, so the new
+  device was drawn on top of the old one's gate contact.
+
+Fix
+  The script deletes the cells of an earlier run before Magic starts.
+
+Output and mirror node shorted on metal 3
+-----------------------------------------
+
+What failed
+  The first extraction of the integrator alone (Magic, while drawing) showed no node dn:
+  the output mirror's diode and the pfet copy M5 sat on the output.
+
+Cause
+  The metal 3 columns between the rows were placed half a pitch right of M6 and half a
+  pitch left of M5, which is the same x.
+
+Fix
+  Each column sits right of its own device, at a distinct x.
+
+Metal 2 notch between via pads
+------------------------------
+
+What failed
+  Magic reported met2.2 spacing errors where a via1 pad and a via2 pad met on one track.
+
+Cause
+  The via2 landing on metal 2 was 0.37 um square on a 0.32 um track, so the track had a
+  25 nm step beside the via1 pad.
+
+Fix
+  The via2 landing is 0.37 by 0.32 um, the track's height; its enclosure of 0.06 um across
+  the track meets the rule.
+
+Via4 on a MIM top plate
+-----------------------
+
+What failed
+  Magic reported that layers could not overlap or abut between cells where C2's metal 5
+  came down onto a unit's top plate.
+
+Cause
+  The kit's MIM cell covers its whole top plate with its own via3 contacts, and Magic does
+  not let a via4 sit on them.
+
+Fix
+  C2's corner units carry metal 4 tabs off the array's top and bottom edges, and the
+  metal 5 lands there.
+
+Rz's via stack beside the MIM array
+-----------------------------------
+
+What failed
+  Magic reported capm.11 (MIM spacing to unrelated metal 3 under 1.34 um) at Rz's upper
+  contact.
+
+Cause
+  The stack from Rz up to C2's metal 5 put a metal 3 landing 0.9 um below the array.
+
+Fix
+  The stack sits 1.9 um below the array and metal 4 carries the node the rest of the way.
+
+Extraction lowered the centre frequency by 6 %
+----------------------------------------------
+
+What failed
+  The first drawn core, with C1 and C2 as 0.5 pF units (15.66 um square), gave 11.48 MHz
+  at code 0 extracted against 12.25 MHz on the schematic (tt, ``signoff sim
+  signoff/shadow_core.toml ac --corner tt``). signoff reported 366 fF of wiring in the
+  core, 107 fF of it on v1 and 120 fF on C2's node, against the plan's 50 fF on v1 and v2.
+
+Cause
+  Magic extracts about 28 fF from each MIM unit's top plate to its bottom plate besides
+  the device itself (22 fF for a lone unit in a development extraction, not kept), and the kit's model
+  already holds a perimeter term. On the three C1 units that is 84 fF of the 107. Narrow
+  links between the units' bottom plates in place of one plate changed it by 3 fF and
+  broke capm.2b, capm.11 and met3.3c, so the plate stayed whole.
+
+Fix
+  The unit is 15.0 um square (0.46 pF by the model), so that with what the extraction adds
+  the code-0 centre frequency is 12.33 MHz at tt, extracted, as the plan centres it. The
+  schematic, which lacks the edge capacitance, now reads about 7 % higher. signoff's
+  extraction now gives 98 fF on v1 (about 80 fF of it the units' edges), 36 fF on v2 and
+  112 fF on C2's node (``signoff extract signoff/shadow_core.toml shadow_core``).
+
+Analog configuration lost the control logic
+-------------------------------------------
+
+What failed
+  The first ac run of the core's analog configuration stopped with "unknown subckt ...
+  ctrl".
+
+Cause
+  That configuration lists only shadow_core, and the whole-macro decks included only the
+  levels above the leaf cells, so nothing defined the leaf cells there.
+
+Fix
+  The benches' fixture includes every leaf file too; a configuration that lists a cell
+  drops that copy and uses its own netlist.

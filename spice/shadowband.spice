@@ -18,7 +18,7 @@ xfb VOUT vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu VDD VSS fbamp
 * ESTIMATED WIRE LOADS
 * routes between blocks, outside the drawn core, at about 0.1 fF/um on metal 2 to 4
 * the core's v1 bus runs along its top edge and v2, vcm, vbn along its bottom edge,
-* 126 um long; summer and damping OTA sit at its left end, fbamp above, bias below
+* 114 um long; summer and damping OTA sit at its left end, fbamp above, bias below
 * VOUT: 40 um to summer and damping OTA, 80 um along fbamp's eight inputs, 60 um to the pin
 cw_vout VOUT VSS 20f
 * v2: summer's gx output to the core's bottom edge, 40 um, and its far end
