@@ -58,7 +58,7 @@ crossings: layout
 	    signoff sim $(CROSSINGS) hd3 --corner $$corner --samples 0 > build/crossings/hd3.$$corner.txt 2>&1 || exit 1; \
 	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
 	done
-	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst
+	$(PYTHON) -m shadowband.crossings build/crossings doc/crossings.rst
 
 unit: venv
 	$(PYTHON) -m pytest -q

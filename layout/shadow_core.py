@@ -1,9 +1,3 @@
-"""Draws shadow_core: both integrators, C1, C2 and Rz, into build/gds/shadow_core.gds.
-
-The kit's Magic generators write the device cells and the tap rings; this script places
-them and draws the wiring. Run from the project's root: python layout/shadow_core.py
-"""
-
 import os
 import pathlib
 import subprocess
@@ -319,8 +313,8 @@ def integrator(cells, name):
         if gate == "vdd":
             prow.tie_gate_to(device, "left")
     # diodes: gate bar over the diode's drain and on to its copy's gate
-    for diode, copy in ((m3, m6), (m5, m4)):
-        prow.tie_gate_to(m3 if diode is m3 else m4, "right")
+    for diode in (m3, m4):
+        prow.tie_gate_to(diode, "right")
     draw.rect(M1, m3["gate"][0], m3["gate"][1], m6["gate"][2], m3["gate"][3])
     draw.rect(M1, m5["gate"][0], m5["gate"][1], m4["right"][2], m5["gate"][3])
 
@@ -349,8 +343,6 @@ def integrator(cells, name):
 
     # IMPLANT AND THRESHOLD COVER over whole rows
     draw.rect(NSDM, nx0 - 0.125, 0 - 0.125, nx1 + 0.125, max(d["diff"][3] for d in nrow.devices) + 0.125)
-    for device in pair + mirror:
-        x0, y0, x1, y1 = device["diff"]
     lv = [d for d in nrow.devices if d["kind"] != "tail"]
     for group in (lv[:6], lv[6:]):
         gx0 = min(d["diff"][0] for d in group)
@@ -527,7 +519,6 @@ def main():
             draw.via3(x, y_vss + dy)
 
     # PORTS
-    xl = (bus_x0 + ax0) / 2
     for name, y in (("v1", y_v1), ("vdd", y_vdd), ("v2", y_v2), ("vcm", y_vcm), ("vbn", y_vbn), ("vss", y_vss)):
         draw.label(M4, name, bus_x0 + 0.5, y)
 

@@ -14,7 +14,8 @@ FIGURES = ["f0_c0_mhz", "ratio_c3_c0", "q_max", "vout_c0_v"]
 NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
-def sample_figures(folder):
+def read_figures(folder):
+    """Every "name = number" line of a run's deck and post script logs."""
     found = {}
     logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
     if not logs:
@@ -24,6 +25,11 @@ def sample_figures(folder):
             match = NUMBER.match(line)
             if match:
                 found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def sample_figures(folder):
+    found = read_figures(folder)
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise KeyError(f"{folder}: no {', '.join(missing)}")

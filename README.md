@@ -7,9 +7,11 @@ sqrt(1 + G). Two static code pins switch G through G, 2G, 4G and 8G by enabling
 binary-weighted gm units, while the integrators, their bias and their capacitors stay
 untouched. Nothing is trimmed.
 
-The macro is a first cut: every block is transistors and the kit's resistors and
-capacitors, simulated as a schematic with junction areas and estimated wire loads. No
-block is drawn yet.
+Every block is transistors and the kit's resistors and capacitors. The biquad core
+(`shadow_core`: both integrators with their common-centroid input pairs, C1, C2 and Rz) is
+drawn, passes DRC and LVS, and every whole-macro row simulates its extracted netlist. The
+other blocks are schematics with junction areas and estimated wire loads for the routes
+between blocks.
 
 ## Block diagram
 
@@ -56,24 +58,44 @@ term only.
 
 ## Results
 
-Every figure below is from the schematic (no extracted layout yet), in the whole
-sign-off run `signoff run signoff/shadowband.toml` of this revision, unless the row names
-a `signoff sim` run. The worst corner is given where the row covers every corner.
+Every figure below is from the whole sign-off run of this revision (`.ci/run` on a clean
+clone, which runs `signoff run signoff/shadowband.toml` and `signoff run
+signoff/shadow_core.toml`), unless the row names another run. In that run the core is its
+extracted netlist and the other blocks are schematics. The worst corner is given where the
+row covers every corner.
+
+The four rows that the specification holds on the extracted core, with the same benches run
+on the core's schematic beside them (`signoff sim signoff/shadowband.toml ac --schematic`
+and `... noise --corner tt --schematic`):
+
+| row | limit | schematic | extracted | where |
+|---|---|---|---|---|
+| centre-frequency ratio, code 3 to code 0 | >= 1.4 | 1.532 (1.532 to 1.663) | 1.531 (1.531 to 1.662) | ff_hot |
+| code-0 centre frequency | 8 to 20 MHz | 10.26 to 17.50 MHz | 9.66 to 16.24 MHz | ss_hot to ff_cold |
+| code-0 centre frequency, 30 mismatch samples | 8 to 20 MHz | 12.31 to 14.23 MHz | 11.73 to 13.14 MHz | tt |
+| output noise, 1 to 50 MHz, code 0 | <= 400 uVrms | 288.1 uVrms | 285.4 uVrms | tt |
+
+The schematic reads about 7 % higher in f0 because it lacks what the extraction adds: about
+27 fF at the edges of each MIM unit and the wiring inside the core. The MIM units are sized
+so that the extracted core sits at the plan's 12.3 MHz (see doc/failures.rst). signoff
+prints these rows as "met on the schematic", which is its word for a row that names no
+cell; the runs' netlists (`cells.spice` in each run folder) hold the core as Magic
+extracted it, and the core's own configuration, whose row names the cell, reports the same
+code-0 figures (12.356, 11.914, 9.660, 12.700 and 16.237 MHz) as measured on the layout.
+
+The other rows, extracted core:
 
 | row | limit | result | where |
 |---|---|---|---|
-| centre-frequency ratio, code 3 to code 0 | >= 1.4 | 1.53 | ff_hot (1.53 to 1.65 over corners) |
-| code-0 centre frequency | 8 to 20 MHz | 9.61 to 16.24 MHz | ss_hot to ff_cold |
-| code-0 centre frequency, 30 mismatch samples | 8 to 20 MHz | 11.59 to 12.80 MHz | tt |
 | smallest step between adjacent codes | >= 1.01 | 1.095 | ff_hot |
-| Q over codes | 1 to 8 | 1.79 to 3.39 | ss_hot, ff_cold |
-| step settling, slowest code | <= 2 us | 0.29 us | ss_hot |
-| HD3, 50 mVpp at the code-0 centre | <= -40 dBc | -63.8 dBc | tt |
-| output noise, 1 to 50 MHz, code 0 | <= 400 uVrms | 278 uVrms | tt |
+| Q over codes | 1 to 8 | 1.85 to 3.77 | ss_hot, ff_cold |
+| step settling, slowest code | <= 2 us | 0.35 us | ss_hot |
+| HD3, 50 mVpp at the code-0 centre | <= -40 dBc | -63.2 dBc | tt |
 | supply current, code 3 | <= 1.6 mA | 0.28 mA | tt |
-| power-down current, I(VDD) + I(IREF) | <= 2 uA | 0.60 uA, of which I(IREF) 0.15 nA | ff_hot |
-| whole macro through its pins: ring ratio, code 3 to code 0 | >= 1.4 | 1.58 at tt, 1.54 worst | tt; ff_hot |
-| wake from power-down, nodes at VSS | <= 10 us | 0.93 us | ss_hot |
+| power-down current, I(VDD) + I(IREF) | <= 2 uA | 0.034 uA, of which I(IREF) 0.15 nA | ff_hot |
+| whole macro through its pins: ring ratio, code 3 to code 0 | >= 1.4 | 1.59 at tt, 1.53 worst | tt; ff_hot |
+| wake from power-down, nodes at VSS | <= 10 us | 0.94 us | ss_hot |
+| code-0 centre frequency, core's own configuration | 8 to 20 MHz | 9.66 to 16.24 MHz | ss_hot to ff_cold |
 | model against transistors | <= 5 % | not built | pending |
 | control logic bench, reset test, flow | | not built | pending |
 
@@ -81,27 +103,77 @@ The tt figures per code, from the `ac` bench in the same run:
 
 | code | f0 (MHz) | Q | peak gain (dB) | unit tail current (uA) |
 |---|---|---|---|---|
-| 0 | 12.34 | 1.86 | -0.55 | 9.9 |
-| 1 | 13.66 | 2.08 | -0.46 | 19.8 |
-| 2 | 15.95 | 2.48 | -0.29 | 39.5 |
-| 3 | 19.62 | 3.18 | +0.05 | 79.1 |
+| 0 | 12.36 | 1.93 | -0.13 | 10.0 |
+| 1 | 13.69 | 2.18 | +0.02 | 20.0 |
+| 2 | 15.99 | 2.64 | +0.32 | 40.0 |
+| 3 | 19.66 | 3.47 | +0.89 | 79.9 |
 
-Block benches, schematic, `signoff sim signoff/shadowband.toml BENCH --corner tt`:
+Block benches, schematic, tt, from `make crossings` (doc/crossings.rst holds every corner):
 
-| block | gm | gm*Rout | phase lag at 20 / 30 MHz | Cin / Cout |
+| block | gm | gm*Rout | phase lag at 20 MHz | tail |
 |---|---|---|---|---|
-| ota_int (g1, g2, gx) | 138.9 uS | 91 | 1.95 / 2.92 degrees | 8.8 / 1.3 fF |
-| ota_gd (gd, gin) | 80.7 uS | 85 | 2.02 / 3.03 degrees | 5.1 / 0.9 fF |
-| fbamp | G = 0.302, 0.598, 1.171, 2.248 by code; one unit 61.2 uS | | -2.03 / -3.34 degrees at code 3 | VF node 24 fF, pole 1.43 GHz |
+| ota_int (g1, g2, gx) | 138.1 uS | 91 | 1.96 degrees | 18.0 uA |
+| ota_gd (gd, gin) | 80.7 uS | 85 | 2.02 degrees | 10.5 uA |
+| fbamp | G = 0.302 at code 0, 2.248 at code 3; one unit 61.2 uS | | | VF pole 1.43 GHz |
 
 The hop bench (same sign-off run, tt) shows VBN moving by under 0.1 mV at every code
 change, while VBNU dips by up to 17 mV when a group's tail gates join it and the output
-glitch stays under 6 mV. The ring ratio at tt (1.58) agrees with the ac bench's
-1.59. The power-down current at ff_hot is above the plan's 0.5 uA target, though well
-inside the row. The power bench breaks it down by branch: 0.592 of 0.594 uA is the
-control logic's off L 0.15 pfets, and the bias block's branches take 0.19 nA (schematic,
-`signoff sim signoff/shadowband.toml power --corner ff_hot`). The design failures
-met so far and the project's review of the plan are kept under doc/.
+glitch stays under 6 mV. The ring ratio at tt (1.59) agrees with the ac bench's 1.59.
+The power bench takes the power-down current in two windows, 30 to 45 and 45 to 60 us
+after PD rises: at ff_hot they read 0.03354 and 0.03350 uA, of which the control logic
+takes 0.0314 uA and the bias block's dividers, mirrors and IREF switch 0.19 nA. At tt the
+figure is 0.63 nA and still falling by 18 % between the windows. The bias bench prints the
+integrator and unit tail currents against IREF at 1.62 and 1.98 V: 1.802 and 1.800 times
+IREF for an integrator tail, 0.997 and 1.001 for a unit tail at tt (schematic, `make
+crossings`, which has every corner).
+
+### Mismatch
+
+The fixed-seed mismatch run (30 samples at tt, the `ac` bench of the same sign-off run),
+summarised by `python -m shadowband.spread build/signoff/shadowband/spec/ac`:
+
+The last column names the devices whose matching mainly sets each figure, from the
+circuit's equations; no run splits the spread by device.
+
+| figure | mean | sigma | least | greatest | mainly set by the matching of |
+|---|---|---|---|---|---|
+| f0 code 0 | 12.26 MHz | 0.32 MHz | 11.73 MHz | 13.14 MHz | the integrator tails against the bias reference (VBN), the pfet mirrors in each integrator, then C1 and C2 |
+| ratio, code 3 to code 0 | 1.585 | 0.023 | 1.535 | 1.627 | the unit tails against the VBNU reference, the units' pairs, and R2 against the gx and g2 OTAs |
+| highest Q | 3.43 | 0.20 | 3.08 | 3.82 | gd against the integrators' gm (damping and integrator tails), and the loop's excess delay |
+| VOUT DC level, code 0 | 0.905 V | 9.1 mV | 0.886 V | 0.925 V | the offset of integrator 2's lvt pair and the gx pair, which close the DC loop on node 1 |
+
+### The drawn core
+
+![shadow_core layout](doc/shadow_core_layout.png)
+
+The picture is generated from build/gds/shadow_core.gds by `make figures`
+(doc/plot_layout.py, with the klayout module). `layout/shadow_core.py` draws the core:
+the kit's Magic generators write the device cells, and the script places and wires them.
+Each integrator has its input pair as one row A B B A with a dummy at each end, flanked by
+its two 9 um tail fingers, with the output mirror at the row's end, all in one p-tap ring.
+The pfet diodes sit beside their copies in one n-well with an n-tap ring. C1 (three units,
+the middle column) and C2 (four units, the corners) share a 3 x 3 array of equal MIM
+units, common-centroid, with the two remaining units as dummies. Rz is one straight
+res_high_po body under the array. The two integrators are mirror images about the core's
+axis.
+
+| figure | value | run |
+|---|---|---|
+| size, area | 114.5 x 73.5 um, 8412.6 um2 (`shadow_core.area_um2`) | sign-off run above |
+| DRC (Magic full rules and the kit's KLayout deck), LVS, extraction | pass, match, capacitance only | sign-off run above |
+| wiring capacitance in the core (`shadow_core.wiring_fF`) | 351.2 fF | sign-off run above |
+| wiring on v1, v2 and C2's node | 98, 36 and 112 fF | `signoff extract signoff/shadow_core.toml shadow_core` |
+
+The plan allowed 50 fF of wiring on v1 and v2. v2 is inside it. On v1 about 80 fF of the
+98 fF is the three C1 units' edges, which the extraction finds in every unit and the units'
+size allows for; the wiring itself is about 18 fF. The planted layout fault (an A B B A
+drain slipped to the other side's node, tests/faults/core_pair_drain.patch) is caught by
+LVS in the core's configuration.
+
+The crossings of the specification's ranges outside the locked corners (slow transistors
+at high supply and cold, fast at low supply and hot, passives against transistors) are
+run by `make crossings` and tabulated in doc/crossings.rst. Every row holds there; the
+worst ratio is 1.495, with ss transistors and low R and C at 85 C.
 
 ## Running it
 
@@ -110,12 +182,20 @@ The main run is the sign-off, and the tests are the README's test command:
     make signoff          # signoff run signoff/shadowband.toml
     make test             # pytest, the whole sign-off, then signoff/pending and each bench's time
 
-`make gmid` builds the gm/ID tables in build/gmid, and `make sim BENCH=ac CORNER=tt` runs
-one bench at one corner. `.ci/run` installs the Python packages in a virtual environment
-and calls `make test`.
+Both make their own Python environment (build/venv, from requirements.txt) first, and put
+it first on PATH so that signoff's post scripts use it. `make test` builds the layout from
+source, runs pytest, runs `signoff run` whole on both configurations in signoff/, then
+prints signoff/pending and each bench's time. `.ci/run` installs the system packages it
+needs and calls `make test`.
+
+`make layout` draws the core into build/gds/shadow_core.gds, `make sim BENCH=ac CORNER=tt`
+runs one bench at one corner, `make gmid` builds the gm/ID tables in build/gmid, `make
+crossings` runs the crossings (outside CI), and `make figures` redraws the layout picture
+(with a Python that has the klayout module, `PYTHON_EXE` by default).
 
 The project needs the machine's `signoff` command (the project's sign-off, which it
-neither contains nor tests), ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run
+neither contains nor tests), ngspice 45, Magic and netgen, and the SKY130 kit under
+`$PDK_ROOT`. Only a run
 whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN,
 and everything still unmet or unbuilt is listed in `signoff/pending`, with its reason.
 
@@ -128,8 +208,10 @@ carry that, and are the place to read it.
 | path | contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
+| layout/ | the script that draws shadow_core |
+| crossings/ | the crossings configuration |
 | benches/ | plain ngspice decks; fixture.spice holds the bench reference and load |
 | shadowband/ | gm/ID tables, the finders and the post scripts the benches call |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, crossings, the layout picture and its script |
