@@ -13,7 +13,6 @@ export TMPDIR ?= /tmp
 
 CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
-CROSSING_CORNERS := tt ss_cold ss_hot ff_hot ff_cold ss_hv_cold ff_lv_hot ss_lowrc_cold ss_lowrc_hot ff_highrc_cold ff_highrc_hot
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all venv gmid sim layout figures crossings signoff unit test clean
@@ -54,7 +53,8 @@ crossings: layout
 	    cp -r build/signoff/crossings.sim.$$bench/spec/$$bench build/crossings/runs/; \
 	done
 	mkdir -p build/crossings/runs/hd3
-	for corner in $(CROSSING_CORNERS); do \
+	corners=$$($(PYTHON) -m shadowband.crossings corners) || exit 1; \
+	for corner in $$corners; do \
 	    signoff sim $(CROSSINGS) hd3 --corner $$corner --samples 0 > build/crossings/hd3.$$corner.txt 2>&1 || exit 1; \
 	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
 	done
