@@ -17,13 +17,12 @@ M3, VIA3 = (70, 20), (70, 44)
 M4, VIA4 = (71, 20), (71, 44)
 M5 = (72, 20)
 LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
-PIN = {M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
 NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
-DIFF, POLY, NWELL = (65, 20), (66, 20), (64, 20)
+DIFF = (65, 20)
 
 # DEVICES
 # sizes as in spice/ota_int.spice and spice/shadow_core.spice
-MIM_SIDE = 15.0  # 0.46 pF unit; the edges add 27 fF in extraction, and wiring the rest of f0's 6%
+MIM_SIDE = 15.0  # 0.46 pF unit: extraction adds 27 fF at its edges, so f0 lands at 12.3 MHz
 DEVICES = {
     "pair": ("sky130_fd_pr__nfet_01v8_lvt", "w 2 l 0.5"),
     "mirror_n": ("sky130_fd_pr__nfet_01v8_lvt", "w 0.45 l 0.5"),
@@ -39,12 +38,14 @@ def snap(value):
 
 
 # MAGIC
-def magic_cells(rings):
+def magic_cells(devices, rings):
     """Device cells and tap rings from the kit's generators, written as GDS."""
     BUILD.mkdir(parents=True, exist_ok=True)
+    names = list(devices) + list(rings)
     # magic would draw over a cell left from an earlier run
-    for old in list(BUILD.glob("*.mag")) + list(BUILD.glob("*.gds")):
-        old.unlink()
+    for name in names:
+        for old in (BUILD / f"core_{name}.mag", BUILD / f"core_{name}.gds"):
+            old.unlink(missing_ok=True)
     lines = [
         "proc device {name kind params} {",
         "    load $name -silent",
@@ -62,7 +63,7 @@ def magic_cells(rings):
         "    gds write $name.gds",
         "}",
     ]
-    for name, (kind, params) in DEVICES.items():
+    for name, (kind, params) in devices.items():
         extra = "" if kind.startswith("sky130_fd_pr__cap") or "res" in kind else " nf 1 botc 0"
         lines.append(f"device core_{name} {kind} {{{params}{extra} guard 0}}")
     for name, (kind, width, height) in rings.items():
@@ -76,7 +77,7 @@ def magic_cells(rings):
     if done.returncode != 0:
         sys.exit(f"magic failed, see {BUILD / 'magic.log'}")
     cells = {}
-    for name in list(DEVICES) + list(rings):
+    for name in names:
         path = BUILD / f"core_{name}.gds"
         if not path.exists():
             sys.exit(f"magic wrote no {path}")
@@ -101,7 +102,7 @@ class Mos:
         self.cell = cell
         (self.dx0, self.dy0, self.dx1, self.dy1), = boxes(cell, DIFF)
         metal = boxes(cell, M1)
-        strips = sorted((b for b in metal if b[3] - b[1] >= 0.4 or b[1] < self.dy1), key=lambda b: b[0])
+        strips = sorted((b for b in metal if b[1] < self.dy1), key=lambda b: b[0])
         self.left, self.right = strips[0], strips[-1]
         self.gate = max(metal, key=lambda b: b[3])
 
@@ -173,6 +174,12 @@ class Drawing:
 TRACK = 0.32  # metal 2 track width; tracks sit 0.5 apart
 
 
+def widen(spans, net, x):
+    """Grow a net's track to reach x."""
+    lo, hi = spans.get(net, (x, x))
+    spans[net] = (min(lo, x), max(hi, x))
+
+
 class Row:
     """MOSFETs side by side on one baseline, gates up, sources and drains down."""
 
@@ -211,6 +218,15 @@ class Row:
         xc = (x0 + x1) / 2
         self.draw.rect(M1, xc - 0.16, top - 0.1, xc + 0.16, y)
         self.draw.via1(xc, y)
+
+    def wire_strips(self, device, supply, ring_y, tracks, spans):
+        """Sources and drains: the supply's down to the ring, the others to their tracks."""
+        for side, net in zip(("left", "right"), device["nets"][:2]):
+            if net == supply:
+                self.strip_down(device, side, ring_y)
+            else:
+                self.strip_to_track(device, side, tracks[net])
+                widen(spans, net, (device[side][0] + device[side][2]) / 2)
 
     def tie_gate_to(self, device, side):
         """Gate pad joined on metal 1 to one strip (diodes and dummies)."""
@@ -260,27 +276,16 @@ def integrator(cells, name):
     ring_x1 = nx1 + 1.0
 
     spans = {}
-
-    def touch(net, x):
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-
     for device in nrow.devices:
-        left, right, gate = device["nets"]
-        if device in (mirror[1],):
+        gate = device["nets"][2]
+        if device is mirror[1]:
             nrow.tie_gate_to(device, "right")
-        for side, net in (("left", left), ("right", right)):
-            xc = (device[side][0] + device[side][2]) / 2
-            if net == "vss":
-                nrow.strip_down(device, side, nring_y0)
-            else:
-                nrow.strip_to_track(device, side, below[net])
-                touch(net, xc)
+        nrow.wire_strips(device, "vss", nring_y0, below, spans)
         if gate == "vss":
             nrow.tie_gate_to(device, "left")
         elif gate in above:
             nrow.gate_to_track(device, above[gate])
-            touch(gate, (device["gate"][0] + device["gate"][2]) / 2)
+            widen(spans, gate, (device["gate"][0] + device["gate"][2]) / 2)
     # mirror gates: one bar from the diode over to its copy
     g1, g2 = mirror[1]["gate"], mirror[2]["gate"]
     draw.rect(M1, g1[0], g1[1], g2[2], g1[3])
@@ -294,23 +299,15 @@ def integrator(cells, name):
                  ("vdd", "dn", "d2"), ("vdd", "d2", "d2"), ("vdd", "vdd", "vdd")):
         prow_devices.append(prow.place("mirror_p", px, nets))
         px += 1.6
-    dummy_l, m3, m6, m5, m4, dummy_r = prow_devices
+    _, m3, m6, m5, m4, _ = prow_devices
     pbelow = {"d1": py0 - 0.6, "d2": py0 - 1.1, "dn": py0 - 1.6, "out": py0 - 2.1}
     pring_y0 = py0 - 2.6
     ptop = max(d["gate"][3] for d in prow_devices)
     pring_y1 = ptop + 0.9
     pspans = {}
     for device in prow_devices:
-        left, right, gate = device["nets"]
-        for side, net in (("left", left), ("right", right)):
-            if net == "vdd":
-                prow.strip_down(device, side, pring_y0)
-            else:
-                prow.strip_to_track(device, side, pbelow[net])
-                xc = (device[side][0] + device[side][2]) / 2
-                lo, hi = pspans.get(net, (xc, xc))
-                pspans[net] = (min(lo, xc), max(hi, xc))
-        if gate == "vdd":
+        prow.wire_strips(device, "vdd", pring_y0, pbelow, pspans)
+        if device["nets"][2] == "vdd":
             prow.tie_gate_to(device, "left")
     # diodes: gate bar over the diode's drain and on to its copy's gate
     for diode in (m3, m4):
@@ -321,21 +318,18 @@ def integrator(cells, name):
     # VERTICALS on metal 3 between the rows
     columns = {"d1": m3["x"] - 0.8, "out": m6["x"] + 0.8, "dn": m5["x"] + 0.8, "d2": m4["x"] + 0.8}
     for net, xv in columns.items():
-        touch(net, xv)
-        lo, hi = pspans[net]
-        pspans[net] = (min(lo, xv), max(hi, xv))
+        widen(spans, net, xv)
+        widen(pspans, net, xv)
         draw.via2(xv, below[net])
         draw.via2(xv, pbelow[net])
         draw.vline(M3, xv, below[net], pbelow[net], 0.3)
     exits["out"] = (columns["out"], below["out"], pbelow["out"])
 
     # TRACKS
-    for net, y in below.items():
-        lo, hi = spans[net]
-        draw.hline(M2, lo - 0.16, hi + 0.16, y, TRACK)
-    for net, y in pbelow.items():
-        lo, hi = pspans[net]
-        draw.hline(M2, lo - 0.16, hi + 0.16, y, TRACK)
+    for tracks, reach in ((below, spans), (pbelow, pspans)):
+        for net, y in tracks.items():
+            lo, hi = reach[net]
+            draw.hline(M2, lo - 0.16, hi + 0.16, y, TRACK)
     for net, y in above.items():
         lo, hi = spans[net]
         draw.hline(M2, lo - 0.16, ring_x1 + 1.2, y, TRACK)
@@ -417,20 +411,20 @@ def capacitors(draw, cells, x0, y0):
 
 # TOP
 def main():
-    # first pass: the integrator's rows, to size its rings
-    probe = magic_cells({})
-    _, exits = integrator(probe, "probe")
+    cells = magic_cells(DEVICES, {})
+    ota, exits = integrator(cells, "core_integrator")
+
+    # rings around the rows just placed
     specs = {}
     for name, (x0, y0, x1, y1) in exits["rings"].items():
         kind = "subconn_guard" if name == "ptap" else "nwell"
         specs[name] = (kind, snap(x1 - x0), snap(y1 - y0))
-    cells = magic_cells(specs)
+    cells.update(magic_cells({}, specs))
+    for name, (x0, y0, x1, y1) in exits["rings"].items():
+        ota.add(gdstk.Reference(cells[name], (snap(x0), snap(y0))))
 
     top = gdstk.Cell("shadow_core")
     draw = Drawing(top)
-    ota, exits = integrator(cells, "core_integrator")
-    for name, (x0, y0, x1, y1) in exits["rings"].items():
-        ota.add(gdstk.Reference(cells[name], (snap(x0), snap(y0))))
     ox0, oy0, ox1, oy1 = exits["bbox"]
     gate_x = {"inp": 1.0, "inn": 2.0, "vbn": 3.0}  # gate exits: verticals beyond the ring
 
