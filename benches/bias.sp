@@ -21,9 +21,11 @@ xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 xdut iref pd pdb vbn vbnu vcm vcmr vdda 0 bias
 
-* VBN LOAD
-* integrator tail (ota_int: two W 9 L 1 fingers) under a copy of its input pair and pfet diodes, so its
-* VDS is the real one; the two other integrator tails and the two ota_gd tails (W 10.5) as gates
+* TEST TAILS
+* each under a copy of its pair and pfet diodes, so its VDS is the real one;
+* the 0 V source reads its current
+* integrator tail, as ota_int: two W 9 L 1 fingers
+.subckt tail_int vbn vcm vs
 xtia ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xtib ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 vti  tis ti 0
@@ -31,8 +33,24 @@ xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtp3 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtp4 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtd1 tp1 tp1 vddb vddb sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xtd2 tp2 tp2 vddb vddb sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xtd1 tp1 tp1 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xtd2 tp2 tp2 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+.ends tail_int
+* unit tail, as gm_unit: W 10 L 1 through its gate switch
+.subckt tail_unit vbnu vcm vs
+xsu  ug vs vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vtu  tus tu 0
+xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xud1 up1 up1 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2 up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+.ends tail_unit
+
+* VBN LOAD
+* one integrator tail under its pair; the two other integrator tails and the two ota_gd
+* tails (W 10.5) as gates
+xint vbn vcm vddb tail_int
 vtl dl 0 0.3
 xt2a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xt2b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -43,14 +61,8 @@ xt5 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=
 
 * VBNU LOAD
 * groups 1, 1, 2 on; the 4-unit group switched on at 15 us
-* one unit as gm_unit: tail W 10 L 1 through its gate switch, under its pair and pfet diodes
-xsu  ug vddb vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vtu  tus tu 0
-xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xud1 up1 up1 vddb vddb sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xud2 up2 up2 vddb vddb sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* one unit's tail under its pair
+xunit vbnu vcm vddb tail_unit
 xu2 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xu3 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xu4 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -80,24 +92,8 @@ rpd 0 pd 1k
 xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb iref pd pdb vbn vbnu vcm vcmr vs 0 bias
-* integrator tail under its pair, as in the VBN LOAD above
-xtia ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xtib ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-vti  tis ti 0
-xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtp3 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtp4 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtd1 tp1 tp1 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xtd2 tp2 tp2 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* unit tail through its gate switch under its pair, as in the VBNU LOAD above
-xsu  ug vs vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-vtu  tus tu 0
-xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xud1 up1 up1 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xud2 up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xint vbn vcm vs tail_int
+xunit vbnu vcm vs tail_unit
 .ends spread
 vlo vlo 0 1.62
 xlo vlo spread
@@ -139,17 +135,17 @@ meas tran vbn_pk max v(vbn) from=5u to=14.8u
 * OPERATING POINT
 meas tran idd avg i(vdda) from=14u to=14.8u
 meas tran iref_on avg i(viref) from=14u to=14.8u
-meas tran itail_int avg i(vti) from=14u to=14.8u
-meas tran itail_unit avg i(vtu) from=14u to=14.8u
-meas tran vtail_int find v(ti) at=14.8u
-meas tran vtail_unit find v(tu) at=14.8u
+meas tran itail_int avg v.xint.vti#branch from=14u to=14.8u
+meas tran itail_unit avg v.xunit.vtu#branch from=14u to=14.8u
+meas tran vtail_int find v(xint.ti) at=14.8u
+meas tran vtail_unit find v(xunit.tu) at=14.8u
 * SUPPLY SPREAD
 meas tran iref_lo avg v.xlo.viref#branch from=14u to=14.8u
-meas tran int_lo avg v.xlo.vti#branch from=14u to=14.8u
-meas tran unit_lo avg v.xlo.vtu#branch from=14u to=14.8u
+meas tran int_lo avg v.xlo.xint.vti#branch from=14u to=14.8u
+meas tran unit_lo avg v.xlo.xunit.vtu#branch from=14u to=14.8u
 meas tran iref_hi avg v.xhi.viref#branch from=14u to=14.8u
-meas tran int_hi avg v.xhi.vti#branch from=14u to=14.8u
-meas tran unit_hi avg v.xhi.vtu#branch from=14u to=14.8u
+meas tran int_hi avg v.xhi.xint.vti#branch from=14u to=14.8u
+meas tran unit_hi avg v.xhi.xunit.vtu#branch from=14u to=14.8u
 meas tran vpin find v(iref) at=14.8u
 meas tran vxn find v(xdut.xn) at=14.8u
 meas tran vxu find v(xdut.xu) at=14.8u

@@ -263,7 +263,8 @@ Metal 2 notch between via pads
 ------------------------------
 
 What failed
-  Magic reported met2.2 spacing errors where a via1 pad and a via2 pad met on one track.
+  Magic's DRC of the layout, run while drawing, reported met2.2 spacing errors where a
+  via1 pad and a via2 pad met on one track.
 
 Cause
   The via2 landing on metal 2 was 0.37 um square on a 0.32 um track, so the track had a
@@ -277,8 +278,8 @@ Via4 on a MIM top plate
 -----------------------
 
 What failed
-  Magic reported that layers could not overlap or abut between cells where C2's metal 5
-  came down onto a unit's top plate.
+  Magic's DRC of the layout, run while drawing, reported that layers could not overlap or
+  abut between cells where C2's metal 5 came down onto a unit's top plate.
 
 Cause
   The kit's MIM cell covers its whole top plate with its own via3 contacts, and Magic does
@@ -292,8 +293,8 @@ Rz's via stack beside the MIM array
 -----------------------------------
 
 What failed
-  Magic reported capm.11 (MIM spacing to unrelated metal 3 under 1.34 um) at Rz's upper
-  contact.
+  Magic's DRC of the layout, run while drawing, reported capm.11 (MIM spacing to unrelated
+  metal 3 under 1.34 um) at Rz's upper contact.
 
 Cause
   The stack from Rz up to C2's metal 5 put a metal 3 landing 0.9 um below the array.
