@@ -339,3 +339,63 @@ Cause
 Fix
   The benches' fixture includes every leaf file too; a configuration that lists a cell
   drops that copy and uses its own netlist.
+
+Power-down current above the plan's target
+------------------------------------------
+
+What failed
+  0.594 uA in power-down at ff_hot against the plan's 0.5 uA target, inside the 2 uA row;
+  the breakdown put 0.592 uA in the control logic (power bench, signoff sim at ff_hot).
+
+Cause
+  The control logic's off pfets were L 0.15. An off W 0.84 pfet leaks 37 nA at L 0.15
+  and 1.4 nA at L 0.18 at ff and 85 C.
+
+Fix
+  Every pfet of the control logic is L 0.18: 0.034 uA at ff_hot, of which the logic takes
+  0.031 uA (whole sign-off run). The hop bench still reads a ring ratio of 1.59 at tt.
+
+Power-down windows apart again at tt
+------------------------------------
+
+What failed
+  With the control logic's pfets at L 0.18 the power-down current at tt is 0.77 nA in the
+  first window and 0.63 nA in the second, 18 % apart (whole sign-off run, power bench at
+  tt; ``ipd_settle_pct``).
+
+Cause
+  The logic's leakage fell from about 4 nA to about 0.1 nA at tt, so the creep of the
+  diode-connected nodes described above is now most of what the windows read.
+
+Fix
+  None. The row's corner, ff_hot, reads 0.03354 and 0.03350 uA, within 0.13 %. At tt the
+  bench prints both windows and their difference, and the README states that the figure
+  is still falling there.
+
+ota_int bench lost its tail current
+-----------------------------------
+
+What failed
+  After the integrator's tail became two fingers, the ota_int bench stopped with "no such
+  device or model name m.xdut.xmt" (``signoff sim crossings/crossings.toml ota_int``).
+
+Cause
+  The bench read the tail current from the one device xmt, which no longer exists.
+
+Fix
+  The bench adds the currents of the two fingers xmt1 and xmt2.
+
+HD3 crossings ran at tt alone
+-----------------------------
+
+What failed
+  The first ``make crossings`` stopped in its table script with no run.log for hd3 at
+  ss_cold: ``signoff sim`` had run the hd3 bench at tt only.
+
+Cause
+  The hd3 row is locked at tt, and a run of a bench over every corner takes the corners
+  of the rows that read it.
+
+Fix
+  ``make crossings`` runs the hd3 bench one corner at a time, naming each corner, and keeps
+  each run's folder before the next run empties it.
