@@ -393,8 +393,8 @@ What failed
   ss_cold: ``signoff sim`` had run the hd3 bench at tt only.
 
 Cause
-  The hd3 row is locked at tt, and a run of a bench over every corner takes the corners
-  of the rows that read it.
+  The hd3 row is locked at tt, and ``signoff sim`` with no corner named ran its bench at
+  tt alone.
 
 Fix
   ``make crossings`` runs the hd3 bench one corner at a time, naming each corner, and keeps
