@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings signoff unit test clean
+.PHONY: all venv gmid sim layout figures crossings signoff unit model-check test clean
 
 all: test
 
@@ -59,6 +59,13 @@ crossings: layout
 	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
 	done
 	$(PYTHON) -m shadowband.crossings build/crossings doc/crossings.rst
+
+# the model's own budget test: its G at code 0 from the fbamp bench at every locked corner
+# against the plan's 0.23 to 0.40
+MODEL_RUNS := build/signoff/shadowband.sim.fbamp/spec/fbamp
+model-check: venv
+	signoff sim $(CONFIG) fbamp --samples 0 > build/model-check.log 2>&1 || { cat build/model-check.log; exit 1; }
+	$(PYTHON) -m shadowband.modelbench check $(MODEL_RUNS)/*/
 
 unit: venv
 	$(PYTHON) -m pytest -q

@@ -1,5 +1,4 @@
 fbamp feedback amplifier bench
-.include spice/fbamp.spice
 
 * SUPPLY
 vsup vdd 0 {vdd}
@@ -7,26 +6,18 @@ vsup vdd 0 {vdd}
 vmdd vdd vddfb dc 0
 vmss vssfb 0 dc 0
 
-* BIAS STAND-IN
-* 10 uA reference, pfet mirror: 1.24 uA/um at L 1 (pfet tt, VSG 1.19 V)
-iref pref 0 dc 10u
-xp0 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp1 vbnu pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xp2 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* VBNU reference W 10 L 1, wide-swing cascode holds its drain near 0.25 V
-xn0 nx vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn1 vbnu vcas nx 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* cascode gate: 9.8 uA/um at L 2, VGS 0.95 V (nfet tt)
-xn2 vcas vcas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* VCM AND VCMR
-* two 10 kOhm dividers, 10 pF MIM each
-xrc1 vdd vcm 0 sky130_fd_pr__res_high_po w=1 l=29
-xrc2 vcm 0 0 sky130_fd_pr__res_high_po w=1 l=29
-xcc vcm 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-xrr1 vdd vcmr 0 sky130_fd_pr__res_high_po w=1 l=29
-xrr2 vcmr 0 0 sky130_fd_pr__res_high_po w=1 l=29
-xcr vcmr 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* BIAS: the macro's own bias cell, fed as in the macro by the test set's 10 uA through a
+* pfet mirror, so the tails run at the currents they have in the macro at each corner
+.include benches/fixture.spice
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+* power-down pins held at run through 10 kOhm, as the control logic's buffers drive them
+vpdr pdr 0 dc 0
+vpdbr pdbr 0 dc {vdd}
+xrpd pdr pd 0 sky130_fd_pr__res_high_po w=1 l=29
+xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
+xbias iref pd pdb vbn vbnu vcm vcmr vdd 0 bias
 
 * V1 DRIVE
 * 1 kOhm source impedance, referred to VCM
@@ -60,7 +51,7 @@ xfb v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu vddfb vssfb fbamp
 xg1 vdd vf gxs 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xg2 vdd vcmr gxs 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 10 uA tail
-xg3 gxs vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xg3 gxs vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VF IMPEDANCE PROBE
 * AC 1 only for the VF impedance runs
@@ -70,6 +61,9 @@ iinj 0 vf dc 0 ac 0
 
 .control
 let pi2 = 2*3.14159265358979
+
+* G is read at 10 MHz, in the band, where VCMR's 10 pF holds R2's return as in the
+* filter; at 100 kHz the divider's 12 kOhm would take a part of the units' current
 
 * CODE 0
 alterparam s0=1
@@ -82,18 +76,21 @@ let itail = i(vmss)*1e6
 let vos = (v(vf)-v(vcmr))*1e3
 echo "itail_c0_ua = $&itail"
 echo "vf_offset_c0_mv = $&vos"
-ac lin 1 100k 100k
+ac lin 1 10meg 10meg
 let g = real((v(vf)-v(vcmr))/(v(v1)-v(vcm)))
 echo "g_c0 = $&g"
 set gc0 = "$&g"
 * one unit: G over the VF node resistance
 alter vsig ac = 0
 alter iinj ac = 1
-ac lin 1 100k 100k
+ac lin 1 10meg 10meg
 let gu = $gc0/mag(v(vf)-v(vcmr))*1e6
 echo "gu_us = $&gu"
 alter vsig ac = 1
 alter iinj ac = 0
+* VF noise at code 0: the units and R2, from the post script
+noise v(vf,vcmr) vsig lin 1 10meg 10meg 1
+print all > fbamp_noise_c0.txt
 
 * CODE 1
 alterparam s1=1
@@ -103,9 +100,12 @@ let itail = i(vmss)*1e6
 let vos = (v(vf)-v(vcmr))*1e3
 echo "itail_c1_ua = $&itail"
 echo "vf_offset_c1_mv = $&vos"
-ac lin 1 100k 100k
+ac lin 1 10meg 10meg
 let g = real((v(vf)-v(vcmr))/(v(v1)-v(vcm)))
 echo "g_c1 = $&g"
+* VF noise at code 1: the units and R2, from the post script
+noise v(vf,vcmr) vsig lin 1 10meg 10meg 1
+print all > fbamp_noise_c1.txt
 
 * CODE 2
 alterparam s2=1
@@ -115,9 +115,12 @@ let itail = i(vmss)*1e6
 let vos = (v(vf)-v(vcmr))*1e3
 echo "itail_c2_ua = $&itail"
 echo "vf_offset_c2_mv = $&vos"
-ac lin 1 100k 100k
+ac lin 1 10meg 10meg
 let g = real((v(vf)-v(vcmr))/(v(v1)-v(vcm)))
 echo "g_c2 = $&g"
+* VF noise at code 2: the units and R2, from the post script
+noise v(vf,vcmr) vsig lin 1 10meg 10meg 1
+print all > fbamp_noise_c2.txt
 
 * CODE 3
 alterparam s3=1
@@ -129,9 +132,12 @@ echo "itail_c3_ua = $&itail"
 echo "vf_offset_c3_mv = $&vos"
 let vtail = v(xfb.xu7.ns)
 echo "vtail_c3_v = $&vtail"
-ac lin 1 100k 100k
+ac lin 1 10meg 10meg
 let g = real((v(vf)-v(vcmr))/(v(v1)-v(vcm)))
 echo "g_c3 = $&g"
+* VF noise at code 3: the units and R2, from the post script
+noise v(vf,vcmr) vsig lin 1 10meg 10meg 1
+print all > fbamp_noise_c3.txt
 * phase of G at code 3
 ac lin 1 20meg 20meg
 let ph20 = 180/pi*cph((v(vf)-v(vcmr))/(v(v1)-v(vcm)))
@@ -145,17 +151,16 @@ echo "delay_30mhz_ps = $&delay"
 ac lin 1 10meg 10meg
 let cin = imag(-i(vsig)/(v(v1)-v(vcm)))/(pi2*10e6)*1e15
 echo "cin_v1_ff = $&cin"
-* VF node at code 3
+* VF node at code 3: its admittance against VCMR at 100 MHz, where VCMR's 10 pF holds R2's
+* return; the conductance over the capacitance gives the pole, whatever its frequency
 alter vsig ac = 0
 alter iinj ac = 1
-ac dec 40 100k 10g
-let z = mag(v(vf)-v(vcmr))
-let zlf = z[0]
-let zp = zlf/sqrt(2)
-meas ac fpole when z = zp fall=1
-let fpm = fpole/1e6
-let cvf = 1/(pi2*fpole*zlf)*1e15
-let tau = zlf*cvf*1e-6
+ac lin 1 100meg 100meg
+let yvf = 1/(v(vf)-v(vcmr))
+let gvf = real(yvf)
+let cvf = imag(yvf)/(pi2*100e6)*1e15
+let fpm = gvf/(pi2*cvf*1e-15)/1e6
+let tau = cvf*1e-6/gvf
 echo "vf_pole_mhz = $&fpm"
 echo "cout_vf_ff = $&cvf"
 echo "r2_cvf_ns = $&tau"

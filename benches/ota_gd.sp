@@ -1,15 +1,18 @@
 ota_gd bench: transconductance, output resistance, delay
 * SUPPLY
 vdd vdd 0 {vdd}
-* BIAS STAND-IN: 10 uA reference, pfet mirror, cascoded W 10 L 1 diode
-iref p0 0 10u
-xp0 p0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp1 vbn p0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xp2 vbc p0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmc vbn vbc xr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr xr vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* holds xr near 0.25 V
-xmb vbc vbc vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* BIAS: the macro's own bias cell, fed as in the macro by the test set's 10 uA through a
+* pfet mirror, so the tails run at the currents they have in the macro at each corner
+.include benches/fixture.spice
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+* power-down pins held at run through 10 kOhm, as the control logic's buffers drive them
+vpdr pdr 0 dc 0
+vpdbr pdbr 0 dc {vdd}
+xrpd pdr pd 0 sky130_fd_pr__res_high_po w=1 l=29
+xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
+xbias iref pd pdb vbn vbnu vcm vcmr vdd 0 bias
 vss vss 0 0
 * INPUTS: mid-rail through 1 kOhm
 vsig sig 0 dc {vdd/2} ac 1
@@ -25,6 +28,8 @@ vamo out oh 0
 vo oh 0 dc {vdd/2} ac 0
 xcl oh vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xgl vss oh vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NOISE PROBE: the output current read as a voltage, for the noise run alone
+hno nno 0 vamo 1
 .control
 op
 let itail_ua = 1e6*@m.xdut.xmt.msky130_fd_pr__nfet_01v8[id]
@@ -63,5 +68,11 @@ let gm_rout = ac1.gm_keep / go_lf
 let cout_ff = 1e15 * cout_f
 echo "gm_rout = $&gm_rout"
 echo "cout_ff = $&cout_ff"
+* NOISE: output noise current density at 10 MHz with the output held at mid-rail;
+* the post script keeps the OTA's own devices, not the bench's source resistors
+alter @vsig[acmag] = 1
+alter @vo[acmag] = 0
+noise v(nno) vsig lin 1 10meg 10meg 1
+print all > ota_gd_noise.txt
 .endc
 .end

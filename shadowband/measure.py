@@ -290,3 +290,45 @@ def noise_shares(path):
     if squares.get("r2", 0.0) <= 0:
         raise MeasureError(f"{path}: R2 makes no thermal noise")
     return {block: value ** 0.5 for block, value in squares.items()}, totals["onoise_total"]
+
+
+def block_noise(path, block):
+    """Output noise density of one block's own devices, from a one-point .noise listing.
+
+    Reads a `print all` of ngspice's noise spectrum at one frequency: each device's total
+    is an entry with entries of its own below it (onoise.m.X... with .id, .1overf and so
+    on; onoise_r.X.rbody with _thermal and _1overf). Sums the squares of the totals whose
+    instance path holds `block` (such as xdut), and checks that every device's totals add
+    up to the listing's onoise_spectrum. Returns the block's density (units of the
+    output per root hertz).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("=")
+        if len(fields) != 2:
+            continue
+        name = fields[0].strip()
+        if not name.startswith("onoise"):
+            continue
+        try:
+            values[name] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line[:60]}") from None
+    if "onoise_spectrum" not in values:
+        raise MeasureError(f"{path}: no onoise_spectrum (one noise point expected)")
+    names = sorted(name for name in values if name not in ("onoise_spectrum", "onoise_total"))
+    devices = [name for name in names
+               if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
+    if not devices:
+        raise MeasureError(f"{path}: no per-device noise")
+    total = sum(values[name] ** 2 for name in devices)
+    whole = values["onoise_spectrum"] ** 2
+    if abs(total - whole) > 0.01 * whole:
+        raise MeasureError(f"{path}: device totals {total:.4g} do not add up to {whole:.4g}")
+    own = [name for name in devices if f".{block}." in name]
+    if not own:
+        raise MeasureError(f"{path}: no device under {block}")
+    return sum(values[name] ** 2 for name in own) ** 0.5

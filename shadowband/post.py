@@ -112,6 +112,19 @@ def hop(folder, args):
             emit(f"hop{number}_{name}_dip_mv", (reference - low) * 1e3)
 
 
+SCALES = {"_pa": 1e12, "_nv": 1e9}
+
+
+def blocknoise(folder, args):
+    """Each FIGURE=FILE pair: the block's own noise density from a .noise listing."""
+    for pair in args.figures:
+        name, _, filename = pair.partition("=")
+        scale = [value for suffix, value in SCALES.items() if name.endswith(suffix)]
+        if not filename or len(scale) != 1:
+            raise MeasureError(f"figure {pair}: expected NAME_pa=FILE or NAME_nv=FILE")
+        emit(name, measure.block_noise(folder / filename, args.block) * scale[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
@@ -129,6 +142,9 @@ def main(argv=None):
     hopping.add_argument("--ring-window", type=float, default=1e-6)
     hopping.add_argument("--t-hops", type=float, nargs="+", required=True)
     hopping.add_argument("--hop-window", type=float, default=0.5e-6)
+    ownnoise = sub.add_parser("blocknoise")
+    ownnoise.add_argument("--block", required=True, help="instance of the block, such as xdut")
+    ownnoise.add_argument("figures", nargs="+", help="FIGURE=FILE, FIGURE ending _pa or _nv")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
@@ -136,7 +152,9 @@ def main(argv=None):
         args.t_steps = list(args.t_steps)
     folder = Path(args.dir)
     try:
-        {"ac": ac, "noise": noise, "hd3": hd3, "step": step, "hop": hop}[args.bench](folder, args)
+        benches = {"ac": ac, "noise": noise, "hd3": hd3, "step": step, "hop": hop,
+                   "blocknoise": blocknoise}
+        benches[args.bench](folder, args)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,265 @@
+"""The shadowband biquad as its node equations, with each block's measured parameters.
+
+Architecture, section 1 (small signal, every voltage against its mid-rail reference):
+
+    node 1:  C1 dV1/dt = gin*VIN - g1*V2 - (gd + go1)*V1
+    node 2:  C2 in series with Rz, and the node's own capacitance Cp2:
+             I2 = g2*V1 + gx*(VF - VCMR) - go2*V2
+    VF - VCMR = G_k*V1,  G_k = N*gu*R2,  N = 1, 2, 4, 8
+
+Each transconductance g carries its excess delay tau as g*exp(-s*tau) (section 4), and
+the feedback gain the VF pole (R2 with the VF node's capacitance) and the units' own
+delay. C1 is C1's MIM units, the next stage (0.5 pF and its input gate) and every
+parasitic on node 1: wiring, the OTAs' input and output capacitance, the units' inputs.
+Node 2 holds C2's MIM units (with the wiring of their top plate) behind Rz, and its own
+wiring and pin capacitance on the node itself.
+
+In phasors, with Y the node admittance matrix:
+
+    [ sC1 + gd(s) + go1        g1(s)               ] [V1]   [gin(s)*VIN]
+    [ -(g2(s) + gx(s)G(s))     sCp2 + go2 + Yc2(s) ] [V2] = [0         ]
+    Yc2(s) = sC2 / (1 + s*Rz*C2)
+
+The response V1/VIN is swept and read by the same finder as the transistors' ac bench
+(shadowband.measure.bandpass): f0 at the peak, Q from the -3 dB points, the peak gain.
+Output noise: each block's output noise current (white, from its block bench) into its
+node, and the VF node's noise voltage through gx, through the inverse of Y, integrated
+from 1 to 50 MHz.
+
+Error of f0 against the ideal design values (architecture, section 2), split among its
+causes: each group of parameters below moves from its ideal to its measured value, and
+a group's share is its Shapley value, its mean step in f0 over every order in which the
+groups can move. The shares add up to the whole error by construction, and a group that
+alone differs from the ideal takes the whole error.
+"""
+
+from dataclasses import dataclass, replace
+from itertools import combinations
+from math import factorial
+
+import numpy as np
+
+from . import measure
+
+K_BOLTZMANN = 1.380649e-23
+UNITS = (1, 2, 4, 8)
+CODES = range(4)
+SWEEP = np.logspace(6, 8, 401)        # 1 to 100 MHz, 200 points a decade, as the ac bench
+NOISE_BAND = np.logspace(6, np.log10(50e6), 681)   # 1 to 50 MHz, the noise row's band
+
+# Causes of the centre frequency's error, in print order.
+GROUPS = ("gm", "gain", "caps", "parasitics", "rout", "delay")
+
+
+@dataclass(frozen=True)
+class Ota:
+    """One OTA: transconductance, output conductance, excess delay, pin capacitance."""
+    gm: float                 # S
+    go: float = 0.0           # S, output conductance
+    tau: float = 0.0          # s, excess delay of the transconductance (phase / omega)
+    cin: float = 0.0          # F, each input
+    cout: float = 0.0         # F, output
+    noise: float = 0.0        # A^2/Hz, output noise current density
+
+    def y(self, s):
+        return self.gm * np.exp(-s * self.tau)
+
+
+@dataclass(frozen=True)
+class Design:
+    """Every parameter of the node equations, at one corner."""
+    g1: Ota                   # integrator 1, node 2 into node 1
+    g2: Ota                   # integrator 2, node 1 into node 2
+    gx: Ota                   # the feedback's input into node 2 (the integrator's cell)
+    gd: Ota                   # damping: node 1 to VCM
+    gin: Ota                  # input OTA into node 1
+    gain: tuple               # G at codes 0 to 3
+    c1_mim: float             # F, C1's MIM units
+    c2_mim: float             # F, C2's MIM units
+    c_load: float = 0.5e-12   # F, the next stage's capacitor (exact in every bench)
+    c_gate: float = 0.0       # F, the next stage's input gate
+    c1_wire: float = 0.0      # F, wiring on node 1: core extraction and routes between blocks
+    c2_wire: float = 0.0      # F, wiring on node 2 itself
+    cz_wire: float = 0.0      # F, wiring on C2's top plate, behind Rz
+    c_units: float = 0.0      # F, the feedback units' inputs on node 1
+    rz: float = 0.0           # Ohm
+    vf_pole: float = np.inf   # Hz, R2 with the VF node's capacitance
+    tau_u: float = 0.0        # s, the units' excess delay, beyond the VF pole
+    vf_noise: tuple = (0.0, 0.0, 0.0, 0.0)   # V^2/Hz at VF against VCMR, codes 0 to 3
+    r_source: float = 1e3     # Ohm, the input's source resistance
+    temp: float = 27.0        # C
+
+    # node capacitances
+    def c1_parasitic(self):
+        return (self.c_gate + self.c1_wire + self.c_units + self.g1.cout + self.g2.cin
+                + self.gd.cout + self.gd.cin + self.gin.cout)
+
+    def c1(self):
+        return self.c1_mim + self.c_load + self.c1_parasitic()
+
+    def cp2(self):
+        return self.c2_wire + self.g2.cout + self.gx.cout + self.g1.cin
+
+    def c2(self):
+        return self.c2_mim + self.cz_wire
+
+    # losses
+    def go1(self):
+        return self.g1.go + self.gd.go + self.gin.go
+
+    def go2(self):
+        return self.g2.go + self.gx.go
+
+    def feedback(self, code, s):
+        """G(s): the units' gain with the VF pole and their excess delay."""
+        return self.gain[code] * np.exp(-s * self.tau_u) / (1 + s / (2 * np.pi * self.vf_pole))
+
+    def admittance(self, code, s):
+        """Y(s) of the node equations, shape (len(s), 2, 2)."""
+        s = np.asarray(s, dtype=complex)
+        yc2 = s * self.c2() / (1 + s * self.rz * self.c2())
+        y = np.empty(s.shape + (2, 2), dtype=complex)
+        y[..., 0, 0] = s * self.c1() + self.gd.y(s) + self.go1()
+        y[..., 0, 1] = self.g1.y(s)
+        y[..., 1, 0] = -(self.g2.y(s) + self.gx.y(s) * self.feedback(code, s))
+        y[..., 1, 1] = s * self.cp2() + self.go2() + yc2
+        return y
+
+
+def response(design, code, freq=SWEEP):
+    """V1/VIN at each frequency."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    y = design.admittance(code, s)
+    det = y[..., 0, 0] * y[..., 1, 1] - y[..., 0, 1] * y[..., 1, 0]
+    return design.gin.y(s) * y[..., 1, 1] / det
+
+
+def bandpass(design, code):
+    """f0 (Hz), Q and peak gain (dB) at one code, by the ac bench's finder."""
+    return measure.bandpass(SWEEP, response(design, code))
+
+
+def noise_density(design, code, freq=NOISE_BAND):
+    """Output noise density at VOUT (V^2/Hz) from each block, as a dict of arrays."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    y = design.admittance(code, s)
+    det = y[..., 0, 0] * y[..., 1, 1] - y[..., 0, 1] * y[..., 1, 0]
+    z11 = y[..., 1, 1] / det          # V1 per current into node 1
+    z12 = -y[..., 0, 1] / det         # V1 per current into node 2
+    kt4 = 4 * K_BOLTZMANN * (design.temp + 273.15)
+    gx = np.abs(design.gx.y(s)) ** 2
+    gin = np.abs(design.gin.y(s)) ** 2
+    return {
+        "core": np.abs(z11) ** 2 * design.g1.noise + np.abs(z12) ** 2 * design.g2.noise,
+        "damp": np.abs(z11) ** 2 * design.gd.noise,
+        "summer": np.abs(z11) ** 2 * design.gin.noise + np.abs(z12) ** 2 * design.gx.noise,
+        "feedback": np.abs(z12) ** 2 * gx * design.vf_noise[code],
+        "source": np.abs(z11) ** 2 * gin * kt4 * design.r_source,
+    }
+
+
+def noise_rms(design, code, freq=NOISE_BAND):
+    """Output noise (V rms) integrated over the band: the total and each block's share."""
+    shares = {name: float(np.sqrt(np.trapezoid(value, freq)))
+              for name, value in noise_density(design, code, freq).items()}
+    total = float(np.sqrt(sum(value ** 2 for value in shares.values())))
+    return total, shares
+
+
+def predict(design):
+    """f0 (Hz), Q, peak gain (dB) and output noise (V rms) at each code."""
+    result = {}
+    for code in CODES:
+        found = bandpass(design, code)
+        found["noise"] = noise_rms(design, code)[0]
+        result[code] = found
+    return result
+
+
+# IDEAL DESIGN VALUES: architecture, section 2
+
+def ideal():
+    """The plan's nominal design: no parasitic, no loss, no delay, no Rz."""
+    integrator = Ota(gm=139e-6)
+    damping = Ota(gm=81e-6)
+    return Design(g1=integrator, g2=integrator, gx=integrator, gd=damping, gin=damping,
+                  gain=tuple(0.30 * n for n in UNITS), c1_mim=1.5e-12, c2_mim=2.0e-12)
+
+
+def ideal_f0(code, g=139e-6, c1=2.0e-12, c2=2.0e-12, gain0=0.30):
+    """f0 = sqrt(g1*(g2 + G*gx)/(C1*C2))/(2*pi), with g1 = g2 = gx = g."""
+    return np.sqrt(g * g * (1 + gain0 * UNITS[code]) / (c1 * c2)) / (2 * np.pi)
+
+
+def _ota_mix(ideal_ota, actual_ota, moved):
+    return Ota(
+        gm=(actual_ota if "gm" in moved else ideal_ota).gm,
+        go=(actual_ota if "rout" in moved else ideal_ota).go,
+        tau=(actual_ota if "delay" in moved else ideal_ota).tau,
+        cin=(actual_ota if "parasitics" in moved else ideal_ota).cin,
+        cout=(actual_ota if "parasitics" in moved else ideal_ota).cout,
+        noise=actual_ota.noise,
+    )
+
+
+def mix(base, actual, moved):
+    """The design with the groups in `moved` at their measured values, the rest ideal."""
+    moved = set(moved)
+    unknown = moved - set(GROUPS)
+    if unknown:
+        raise KeyError(f"unknown groups {sorted(unknown)}")
+
+    def pick(group, name):
+        return getattr(actual if group in moved else base, name)
+
+    return replace(
+        base,
+        g1=_ota_mix(base.g1, actual.g1, moved),
+        g2=_ota_mix(base.g2, actual.g2, moved),
+        gx=_ota_mix(base.gx, actual.gx, moved),
+        gd=_ota_mix(base.gd, actual.gd, moved),
+        gin=_ota_mix(base.gin, actual.gin, moved),
+        gain=pick("gain", "gain"),
+        c1_mim=pick("caps", "c1_mim"),
+        c2_mim=pick("caps", "c2_mim"),
+        c_load=actual.c_load,
+        c_gate=pick("parasitics", "c_gate"),
+        c1_wire=pick("parasitics", "c1_wire"),
+        c2_wire=pick("parasitics", "c2_wire"),
+        cz_wire=pick("parasitics", "cz_wire"),
+        c_units=pick("parasitics", "c_units"),
+        rz=pick("delay", "rz"),
+        vf_pole=pick("delay", "vf_pole"),
+        tau_u=pick("delay", "tau_u"),
+        vf_noise=actual.vf_noise,
+        r_source=actual.r_source,
+        temp=actual.temp,
+    )
+
+
+def error_shares(actual, code, base=None):
+    """Error of f0 against the ideal design (% of the ideal f0) and each group's share.
+
+    Returns (total, {group: share}); the shares add up to the total.
+    """
+    base = ideal() if base is None else base
+    reference = bandpass(base, code)["f0"]
+    n = len(GROUPS)
+    cache = {}
+
+    def error(subset):
+        key = frozenset(subset)
+        if key not in cache:
+            cache[key] = 100 * (bandpass(mix(base, actual, key), code)["f0"] / reference - 1)
+        return cache[key]
+
+    shares = {}
+    for group in GROUPS:
+        others = [other for other in GROUPS if other != group]
+        share = 0.0
+        for size in range(n):
+            weight = factorial(size) * factorial(n - size - 1) / factorial(n)
+            for subset in combinations(others, size):
+                share += weight * (error(subset + (group,)) - error(subset))
+        shares[group] = share
+    return error(GROUPS), shares

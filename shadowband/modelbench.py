@@ -1,0 +1,365 @@
+"""The model's command bench: block simulations at one corner, the model, the transistors.
+
+Run by signoff once for each corner (`[[bench]] name = "model"`), from the project's
+root, with $SIGNOFF_HEADER (the corner's models, temperature and supply),
+$SIGNOFF_NETLIST (the listed cells, the drawn core extracted) and $SIGNOFF_DIR (the run
+folder). In that folder it writes and runs, each in its own ngspice session:
+
+    ota_int, ota_gd, fbamp   the block benches' own decks: gm, output resistance, excess
+                             phase, pin capacitance, noise current; G at each code, the VF
+                             pole and the VF node's noise
+    model_caps               one MIM unit, Rz and the next stage's gate at the corner
+    ac                       the whole macro's ac bench: the transistors' f0 and Q
+
+The wiring is read from the netlist (the extracted core's capacitors) and from the
+macro's estimated loads between blocks. It prints the model's f0, Q, peak gain and
+noise at each code beside the transistors' f0 and Q, the error shares of f0 against
+the ideal design, and f0_err_pct, the worst centre-frequency error over the codes. It
+exits non-zero when a simulation fails or a figure it reads is missing.
+
+The same inputs, read from finished block-bench runs, feed `python -m
+shadowband.modelbench check RUNS...`: the model's own budget test (architecture,
+section 4: G at code 0 from 0.23 to 0.40 over the corners).
+"""
+
+import os
+import re
+import tomllib
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model
+from .measure import MeasureError
+
+ROOT = Path.cwd()
+BLOCK_DECKS = ("ota_int", "ota_gd", "fbamp")
+CELLS_LISTED = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+# The plan's budget for G at code 0 over the corners (architecture, section 4).
+GAIN0_BUDGET = (0.23, 0.40)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def _expand(path, depth=0):
+    """The deck's lines with the project's own includes written in place."""
+    if depth > 8:
+        raise BenchError(f"{path}: includes nested too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            lines += _expand(ROOT / match.group(1), depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def _drop_cells(lines, names):
+    """Drop the deck's own copies of cells that the netlist defines."""
+    kept, skipping = [], False
+    for line in lines:
+        match = CELLS_LISTED.match(line)
+        if match and match.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and re.match(r"^\s*\.ends\b", line, re.IGNORECASE):
+            skipping = False
+    return kept
+
+
+def assemble(deck, header, netlist):
+    """A deck of the project under the corner's header, with the netlist's cells."""
+    text = Path(netlist).read_text()
+    names = {match.group(1).lower() for match in map(CELLS_LISTED.match, text.splitlines()) if match}
+    lines = _expand(ROOT / deck)
+    body = _drop_cells(lines[1:], names)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run_deck(name, deck, env):
+    """Run one deck in the run folder; its figures, or BenchError."""
+    folder = Path(env["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(assemble(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+    for line in text.splitlines():
+        if re.match(r"^\s*(error|fatal)\b", line, re.IGNORECASE):
+            raise BenchError(f"{name}: {line.strip()}; see {log}")
+    return read_figures(text, name)
+
+
+def read_figures(text, name="bench"):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if not found:
+        raise BenchError(f"{name}: printed no figure")
+    return found
+
+
+def need(figures, names, bench):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{bench}: no {', '.join(missing)}")
+    bad = [name for name in names if not np.isfinite(figures[name])]
+    if bad:
+        raise BenchError(f"{bench}: {', '.join(bad)} not a number")
+    return [figures[name] for name in names]
+
+
+# THE NETLIST'S CAPACITORS
+
+def core_capacitors(netlist):
+    """MIM units on each plate net, the MIM unit size, Rz's device, and the wiring.
+
+    Reads the subcircuit shadow_core: MIM units by their top plate (v1: C1, nz: C2,
+    vss: dummies), and every wiring capacitor, summed on each of v1, v2 and nz.
+    """
+    lines = Path(netlist).read_text().splitlines()
+    inside, units, sizes, rz, wire = False, {}, set(), None, {"v1": 0.0, "v2": 0.0, "nz": 0.0}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "shadow_core"
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0].startswith("*"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if "sky130_fd_pr__cap_mim_m3_1" in words:
+            units[words[1]] = units.get(words[1], 0) + 1
+            sizes.add((float(params["w"]), float(params["l"])))
+        elif "sky130_fd_pr__res_high_po_5p73" in words:
+            rz = (words[1], words[2], float(params["l"]))
+        elif words[0][0] in "cC":
+            value = _spice_number(words[3])
+            for node in words[1:3]:
+                if node in wire:
+                    wire[node] += value
+    if not units.get("v1") or not units.get("nz"):
+        raise BenchError(f"{netlist}: no MIM units on v1 and nz in shadow_core")
+    if sizes != {(15.0, 15.0)}:
+        raise BenchError(f"{netlist}: MIM units of {sorted(sizes)}, the caps deck measures 15 x 15 um")
+    if rz is None or rz[2] != 4.0:
+        raise BenchError(f"{netlist}: no res_high_po_5p73 of l 4 in shadow_core")
+    return units, wire
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _spice_number(word):
+    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$", word)
+    if not match:
+        raise BenchError(f"unreadable value {word}")
+    scale = SUFFIX.get(match.group(2)[:1].lower(), 1.0) if match.group(2) else 1.0
+    if match.group(2).lower().startswith("meg"):
+        scale = 1e6
+    return float(match.group(1)) * scale
+
+
+def route_loads(path=None):
+    """The macro's estimated wire loads between blocks (cw_* lines), by node."""
+    path = ROOT / "spice" / "shadowband.spice" if path is None else Path(path)
+    loads = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("cw_"):
+            loads[words[1].lower()] = loads.get(words[1].lower(), 0.0) + _spice_number(words[3])
+    for node in ("vout", "v2"):
+        if node not in loads:
+            raise BenchError(f"{path}: no estimated load on {node}")
+    return loads
+
+
+# THE MODEL'S INPUTS
+
+def ota(figures, bench):
+    """An Ota from a block bench's figures (ota_int.sp, ota_gd.sp)."""
+    gm_us, gm_rout, ph20, cin_ff, cout_ff, noise = need(
+        figures, ["gm_us", "gm_rout", "phase_20mhz_deg", "cin_ff", "cout_ff", "in_pa"], bench)
+    gm = gm_us * 1e-6
+    return model.Ota(gm=gm, go=gm / gm_rout, tau=ph20 / 360 / 20e6, cin=cin_ff * 1e-15,
+                     cout=cout_ff * 1e-15, noise=(noise * 1e-12) ** 2)
+
+
+def feedback(figures):
+    """G per code, the VF pole, the units' delay and input load, the VF node's noise."""
+    names = [f"g_c{code}" for code in model.CODES]
+    names += ["vf_pole_mhz", "phase_20mhz_deg", "cin_v1_ff"]
+    names += [f"vf_noise_c{code}_nv" for code in model.CODES]
+    values = need(figures, names, "fbamp")
+    gain = tuple(values[:4])
+    pole_mhz, ph20, cin_ff = values[4:7]
+    lag_pole = np.degrees(np.arctan(20 / pole_mhz))
+    tau_u = max(0.0, (-ph20 - lag_pole) / 360 / 20e6)
+    vf_noise = tuple((value * 1e-9) ** 2 for value in values[7:])
+    return dict(gain=gain, vf_pole=pole_mhz * 1e6, tau_u=tau_u, c_units=cin_ff * 1e-15,
+                vf_noise=vf_noise)
+
+
+def design_from(blocks, caps, units, wire, loads, temp):
+    """The Design at one corner from its block figures, capacitors and wiring."""
+    integrator = ota(blocks["ota_int"], "ota_int")
+    damping = ota(blocks["ota_gd"], "ota_gd")
+    unit_ff, gate_ff, rz = need(caps, ["c_mim_unit_ff", "c_gate_ff", "rz_ohm"], "model_caps")
+    return model.Design(
+        g1=integrator, g2=integrator, gx=integrator, gd=damping, gin=damping,
+        c1_mim=units["v1"] * unit_ff * 1e-15,
+        c2_mim=units["nz"] * unit_ff * 1e-15,
+        c_gate=gate_ff * 1e-15,
+        c1_wire=wire["v1"] + loads["vout"],
+        c2_wire=wire["v2"] + loads["v2"],
+        cz_wire=wire["nz"],
+        rz=rz, temp=temp,
+        **feedback(blocks["fbamp"]),
+    )
+
+
+def transistors(folder):
+    """The macro's f0 and Q at each code from the ac deck's data."""
+    result = {}
+    for code in model.CODES:
+        freq, response = measure.read_ac(Path(folder) / f"ac_c{code}.txt")
+        result[code] = measure.bandpass(freq, response)
+    return result
+
+
+# PRINTING
+
+def emit(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def report(design, measured):
+    predicted = model.predict(design)
+    worst = 0.0
+    emit("g1_us", design.g1.gm * 1e6)
+    emit("gd_us", design.gd.gm * 1e6)
+    emit("c1_pf", design.c1() * 1e12)
+    emit("c1_parasitic_ff", design.c1_parasitic() * 1e15)
+    emit("c2_pf", design.c2() * 1e12)
+    emit("cp2_ff", design.cp2() * 1e15)
+    emit("rz_ohm", design.rz)
+    for code in model.CODES:
+        emit(f"gain_c{code}", design.gain[code])
+    for code in model.CODES:
+        mine, theirs = predicted[code], measured[code]
+        error = 100 * (mine["f0"] / theirs["f0"] - 1)
+        worst = max(worst, abs(error))
+        emit(f"model_f0_c{code}_mhz", mine["f0"] / 1e6)
+        emit(f"f0_c{code}_mhz", theirs["f0"] / 1e6)
+        emit(f"f0_err_c{code}_pct", error)
+        emit(f"model_q_c{code}", mine["q"])
+        emit(f"q_c{code}", theirs["q"])
+        emit(f"model_peak_c{code}_db", mine["peak_db"])
+        emit(f"peak_c{code}_db", theirs["peak_db"])
+        total, shares = model.noise_rms(design, code)
+        emit(f"model_noise_c{code}_uvrms", total * 1e6)
+        if code == 0:
+            for name, value in shares.items():
+                emit(f"model_noise_c0_{name}_uvrms", value * 1e6)
+        whole, parts = model.error_shares(design, code)
+        emit(f"ideal_f0_c{code}_mhz", model.bandpass(model.ideal(), code)["f0"] / 1e6)
+        emit(f"err_c{code}_total_pct", whole)
+        for group, value in parts.items():
+            emit(f"err_c{code}_{group}_pct", value)
+    emit("f0_err_pct", worst)
+    return worst
+
+
+def main_bench():
+    env = dict(os.environ)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        if not env.get(key):
+            raise BenchError(f"${key} is not set: run this as signoff's command bench")
+    blocks = {name: run_deck(name, f"benches/{name}.sp", env) for name in BLOCK_DECKS}
+    folder = Path(env["SIGNOFF_DIR"])
+    for name in ("ota_int", "ota_gd"):
+        blocks[name]["in_pa"] = measure.block_noise(folder / f"{name}_noise.txt", "xdut") * 1e12
+    for code in model.CODES:
+        blocks["fbamp"][f"vf_noise_c{code}_nv"] = measure.block_noise(
+            folder / f"fbamp_noise_c{code}.txt", "xfb") * 1e9
+    caps = run_deck("model_caps", "benches/model_caps.sp", env)
+    units, wire = core_capacitors(env["SIGNOFF_NETLIST"])
+    design = design_from(blocks, caps, units, wire, route_loads(), float(env["SIGNOFF_TEMP"]))
+    run_deck("ac", "benches/ac.sp", env)
+    measured = transistors(env["SIGNOFF_DIR"])
+    report(design, measured)
+
+
+def locked_corners(path=None):
+    """The corner names of the specification's locked limits."""
+    path = ROOT / "signoff" / "shadowband.limits.toml" if path is None else Path(path)
+    with open(path, "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not corners:
+        raise BenchError(f"{path}: no corners")
+    return corners
+
+
+def check_budget(folders, corners=None):
+    """The model's own budget test: its G at code 0 from each finished fbamp run."""
+    corners = locked_corners() if corners is None else corners
+    found = sorted(Path(folder).name for folder in folders)
+    if found != sorted(corners):
+        raise BenchError(f"fbamp runs at {found or 'no corner'}, expected {sorted(corners)}")
+    failed = []
+    low, high = GAIN0_BUDGET
+    for folder in folders:
+        folder = Path(folder)
+        logs = [folder / name for name in ("run.log", "post.log")]
+        missing = [str(log) for log in logs if not log.is_file()]
+        if missing:
+            raise BenchError(f"{', '.join(missing)}: no such file")
+        text = "\n".join(log.read_text(errors="replace") for log in logs)
+        gain0 = feedback(read_figures(text, str(folder)))["gain"][0]
+        inside = low <= gain0 <= high
+        print(f"{folder.name}: G at code 0 = {gain0:.4f} ({'inside' if inside else 'outside'} {low} to {high})")
+        if not inside:
+            failed.append(folder.name)
+    if failed:
+        print(f"model budget: G at code 0 outside the budget at {', '.join(failed)}")
+        return 1
+    print(f"model budget: G at code 0 inside {low} to {high} at {len(folders)} corners")
+    return 0
+
+
+def main(argv):
+    try:
+        if argv and argv[0] == "check":
+            return check_budget(argv[1:])
+        main_bench()
+    except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
