@@ -1,0 +1,275 @@
+"""The model's equations, its error shares, and its command bench's readers."""
+
+from dataclasses import replace
+from math import pi, sqrt
+
+import pytest
+
+from shadowband import model, modelbench
+from shadowband.measure import MeasureError, block_noise
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def f0(design, code=0):
+    return model.bandpass(design, code)["f0"]
+
+
+def scaled(ota, factor):
+    return replace(ota, gm=ota.gm * factor)
+
+
+# THE IDEAL BIQUAD
+
+@pytest.mark.parametrize("code", model.CODES)
+def test_ideal_parameters_give_the_ideal_biquad(code):
+    design = model.ideal()
+    found = model.bandpass(design, code)
+    c1 = 2.0e-12                      # 1.5 pF MIM and the 0.5 pF next stage
+    w0 = sqrt(139e-6 * 139e-6 * (1 + 0.30 * model.UNITS[code]) / (c1 * 2.0e-12))
+    assert found["f0"] == pytest.approx(w0 / (2 * pi), rel=1e-4)
+    assert found["f0"] == pytest.approx(model.ideal_f0(code), rel=1e-4)
+    assert found["q"] == pytest.approx(w0 * c1 / 81e-6, rel=2e-3)
+    assert found["peak_db"] == pytest.approx(0.0, abs=1e-3)      # gin / gd = 1
+
+
+def test_ideal_steps_as_the_square_root_of_one_plus_g():
+    design = model.ideal()
+    assert f0(design, 3) / f0(design, 0) == pytest.approx(sqrt(3.4 / 1.3), rel=1e-4)
+
+
+# FACTOR-OF-2 CATCH
+
+def test_doubled_c1_lowers_f0_by_the_square_root_of_two():
+    design = model.ideal()
+    doubled = replace(design, c1_mim=2 * design.c1() - design.c_load)
+    assert doubled.c1() == pytest.approx(2 * design.c1())
+    assert f0(design) / f0(doubled) == pytest.approx(sqrt(2), rel=1e-3)
+
+
+def test_halved_integrator_gm_lowers_f0_by_the_square_root_of_two():
+    design = model.ideal()
+    halved = replace(design, g1=scaled(design.g1, 0.5))
+    assert f0(design) / f0(halved) == pytest.approx(sqrt(2), rel=1e-3)
+
+
+# THE CAPACITORS AT THE CORNER
+
+FIGURES = {
+    "ota_int": dict(gm_us=139.0, gm_rout=90.0, phase_20mhz_deg=2.0, cin_ff=9.0, cout_ff=1.3, in_pa=3.8),
+    "ota_gd": dict(gm_us=81.0, gm_rout=85.0, phase_20mhz_deg=2.0, cin_ff=5.0, cout_ff=0.9, in_pa=3.0),
+    "fbamp": dict(g_c0=0.30, g_c1=0.60, g_c2=1.20, g_c3=2.35, vf_pole_mhz=1300.0,
+                  phase_20mhz_deg=-1.9, cin_v1_ff=16.0, vf_noise_c0_nv=15.0,
+                  vf_noise_c1_nv=19.0, vf_noise_c2_nv=25.0, vf_noise_c3_nv=33.0),
+}
+CAPS = dict(c_mim_unit_ff=460.0, c_gate_ff=45.0, rz_ohm=300.0)
+UNITS = {"v1": 3, "nz": 4}
+WIRE = {"v1": 98e-15, "v2": 36e-15, "nz": 112e-15}
+LOADS = {"vout": 20e-15, "v2": 8e-15}
+
+
+def corner_design(density=1.0):
+    caps = dict(CAPS, c_mim_unit_ff=CAPS["c_mim_unit_ff"] * density)
+    return modelbench.design_from(FIGURES, caps, UNITS, WIRE, LOADS, 27.0)
+
+
+@pytest.mark.parametrize("density", [1.115, 0.885])
+def test_mim_density_moves_f0_by_about_its_square_root(density):
+    nominal, moved = corner_design(), corner_design(density)
+    # C2 moves with the density; C1 only in its MIM part, beside the fixed load
+    c1_ratio = moved.c1() / nominal.c1()
+    c2_ratio = moved.c2() / nominal.c2()
+    assert c2_ratio == pytest.approx(density, rel=0.01)
+    expected = 1 / sqrt(c1_ratio * c2_ratio)
+    ratio = f0(moved) / f0(nominal)
+    assert ratio == pytest.approx(expected, rel=0.005)
+    # between the square root of the density (one capacitor moved) and the density
+    # itself (both moved whole): the fixed load and wiring hold part of C1 and C2
+    assert min(1 / density, 1 / sqrt(density)) < ratio < max(1 / density, 1 / sqrt(density))
+
+
+def test_design_takes_the_wiring_and_the_units_count():
+    design = corner_design()
+    assert design.c1_mim == pytest.approx(3 * 460e-15)
+    assert design.c2() == pytest.approx(4 * 460e-15 + 112e-15)
+    assert design.c1_wire == pytest.approx(118e-15)
+    assert design.gain == (0.30, 0.60, 1.20, 2.35)
+
+
+# ERROR SHARES
+
+def test_shares_add_up_to_the_whole():
+    design = corner_design()
+    for code in model.CODES:
+        whole, shares = model.error_shares(design, code)
+        assert set(shares) == set(model.GROUPS)
+        assert sum(shares.values()) == pytest.approx(whole, abs=1e-9)
+        expected = 100 * (f0(design, code) / f0(model.ideal(), code) - 1)
+        assert whole == pytest.approx(expected, abs=1e-9)
+
+
+def only(group, factor):
+    """The ideal design with one cause moved by a factor (or added, for the zero ones)."""
+    base = model.ideal()
+    if group == "gm":
+        return replace(base, g1=scaled(base.g1, factor), g2=scaled(base.g2, factor),
+                       gx=scaled(base.gx, factor), gd=scaled(base.gd, factor),
+                       gin=scaled(base.gin, factor))
+    if group == "gain":
+        return replace(base, gain=tuple(value * factor for value in base.gain))
+    if group == "caps":
+        return replace(base, c1_mim=base.c1_mim * factor, c2_mim=base.c2_mim * factor)
+    if group == "parasitics":
+        return replace(base, c1_wire=100e-15 * factor, cz_wire=100e-15 * factor)
+    if group == "rout":
+        go = 1.5e-6 * factor
+        return replace(base, g1=replace(base.g1, go=go), g2=replace(base.g2, go=go),
+                       gx=replace(base.gx, go=go), gd=replace(base.gd, go=go))
+    raise KeyError(group)
+
+
+# for each cause: the sign of its share when the cause grows, and the factors that span
+# both directions around a middle value
+DIRECTIONS = {
+    "gm": (+1, 0.9, 1.1),          # more transconductance, higher f0
+    "gain": (+1, 0.8, 1.2),        # more feedback gain, higher f0
+    "caps": (-1, 0.885, 1.115),    # more capacitance, lower f0
+    "parasitics": (-1, 0.5, 2.0),  # more parasitic capacitance, lower f0
+    "rout": (+1, 0.5, 2.0),        # more output conductance adds (gd+go1)*go2 to w0^2
+}
+
+
+@pytest.mark.parametrize("group", sorted(DIRECTIONS))
+def test_each_share_moves_the_right_way_alone(group):
+    sign, low, high = DIRECTIONS[group]
+    results = {}
+    for factor in (low, 1.0, high):
+        whole, shares = model.error_shares(only(group, factor), 0)
+        others = [value for name, value in shares.items() if name != group]
+        assert max(abs(value) for value in others) < 1e-9, "a cause that did not move took a share"
+        assert shares[group] == pytest.approx(whole, abs=1e-9)
+        results[factor] = shares[group]
+    # both directions: the share rises with the cause (for sign +1) from low to high
+    assert sign * (results[high] - results[1.0]) > 0
+    assert sign * (results[1.0] - results[low]) > 0
+    if group in ("gm", "gain", "caps"):
+        # at its ideal value the cause takes nothing, and the two sides have opposite signs
+        assert results[1.0] == pytest.approx(0.0, abs=1e-9)
+        assert sign * results[high] > 0 > sign * results[low]
+
+
+def test_delay_alone_takes_the_whole_error():
+    base = model.ideal()
+    delayed = replace(base, g1=replace(base.g1, tau=0.3e-9), g2=replace(base.g2, tau=0.3e-9),
+                      rz=300.0)
+    whole, shares = model.error_shares(delayed, 3)
+    assert shares["delay"] == pytest.approx(whole, abs=1e-9)
+    assert abs(whole) > 0
+
+
+# NOISE
+
+def test_noise_of_the_ideal_biquad_from_one_current():
+    """A white current into node 1 of the ideal biquad: its integral over all
+    frequencies is i^2 / (4 C1 gd) (the band-pass's noise bandwidth times its peak)."""
+    base = model.ideal()
+    current = 1e-23
+    design = replace(base, gd=replace(base.gd, noise=current))
+    freq = __import__("numpy").logspace(3, 11, 20001)
+    total, shares = model.noise_rms(design, 0, freq)
+    assert shares["damp"] ** 2 == pytest.approx(current / (4 * design.c1() * 81e-6), rel=0.01)
+    assert shares["core"] == 0.0
+
+
+# READERS: a missing or garbled block-bench file fails
+
+def test_missing_figure_fails():
+    figures = dict(FIGURES["ota_int"])
+    del figures["gm_rout"]
+    with pytest.raises(modelbench.BenchError, match="gm_rout"):
+        modelbench.ota(figures, "ota_int")
+
+
+def test_garbled_log_fails():
+    text = (CASES / "garbled_ota_int.log").read_text()
+    figures = modelbench.read_figures(text, "ota_int")
+    with pytest.raises(modelbench.BenchError):
+        modelbench.ota(figures, "ota_int")
+
+
+def test_log_with_no_figure_fails():
+    with pytest.raises(modelbench.BenchError, match="no figure"):
+        modelbench.read_figures("ngspice went wrong\n", "ota_gd")
+
+
+def test_missing_noise_listing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        block_noise(tmp_path / "ota_int_noise.txt", "xdut")
+
+
+def test_garbled_noise_listing_fails():
+    with pytest.raises(MeasureError):
+        block_noise(CASES / "block_noise_garbled.txt", "xdut")
+
+
+def test_noise_listing_that_does_not_add_up_fails():
+    with pytest.raises(MeasureError, match="do not add up"):
+        block_noise(CASES / "block_noise_short.txt", "xdut")
+
+
+def test_noise_listing_keeps_the_block_alone():
+    # two devices under xdut of 3 and 4 units, the bench's resistor of 12 units
+    assert block_noise(CASES / "block_noise.txt", "xdut") == pytest.approx(5.0)
+
+
+def test_netlist_without_mim_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt shadow_core v1 v2 vcm vbn vdd vss\n.ends\n")
+    with pytest.raises(modelbench.BenchError, match="MIM"):
+        modelbench.core_capacitors(netlist)
+
+
+def test_netlist_wiring_is_summed_on_each_node():
+    units, wire = modelbench.core_capacitors(CASES / "core_netlist.spice")
+    assert units == {"v1": 3, "nz": 4, "vss": 2}
+    assert wire["v1"] == pytest.approx(4.5e-15 + 80e-15)
+    assert wire["nz"] == pytest.approx(4.5e-15 + 100e-15)
+    assert wire["v2"] == pytest.approx(12e-15)
+
+
+# THE MODEL'S BUDGET TEST
+
+def write_run(folder, gain0, corner):
+    path = folder / corner
+    path.mkdir()
+    lines = [f"{name} = {value}" for name, value in FIGURES["fbamp"].items() if name != "g_c0"]
+    (path / "run.log").write_text("\n".join(lines + [f"g_c0 = {gain0}"]) + "\n")
+    (path / "post.log").write_text("")
+    return path
+
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
+
+
+def test_budget_passes_inside(tmp_path, capsys):
+    folders = [write_run(tmp_path, 0.30, corner) for corner in CORNERS]
+    assert modelbench.check_budget(folders, CORNERS) == 0
+
+
+def test_budget_fails_with_r2_a_decade_low(tmp_path, capsys):
+    folders = [write_run(tmp_path, 0.031, corner) for corner in CORNERS]
+    assert modelbench.check_budget(folders, CORNERS) == 1
+    assert "outside the budget" in capsys.readouterr().out
+
+
+def test_budget_fails_with_a_corner_missing(tmp_path):
+    folders = [write_run(tmp_path, 0.30, corner) for corner in CORNERS[:4]]
+    with pytest.raises(modelbench.BenchError, match="expected"):
+        modelbench.check_budget(folders, CORNERS)
+
+
+def test_budget_fails_with_a_log_missing(tmp_path):
+    folders = [write_run(tmp_path, 0.30, corner) for corner in CORNERS]
+    (folders[0] / "post.log").unlink()
+    with pytest.raises(modelbench.BenchError, match="no such file"):
+        modelbench.check_budget(folders, CORNERS)
