@@ -31,5 +31,8 @@ setplot noise2
 let vn_uvrms = onoise_total*1e6
 echo "vn_uvrms = $&vn_uvrms"
 print all > noise_all.txt
+* the output noise density, for the datasheet's plot
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

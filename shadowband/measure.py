@@ -273,13 +273,17 @@ def noise_shares(path):
             raise MeasureError(f"{path}: unreadable line {line[:60]}") from None
     if "onoise_total" not in totals:
         raise MeasureError(f"{path}: no onoise_total")
-    names = set(totals)
-    devices = [name for name in names if name.startswith("onoise_total_r.")
-               and not name.endswith(("_thermal", "_1overf"))]
-    devices += [name for name in names if name.startswith("onoise_total.")
-                and any(other.startswith(name + ".") for other in names)]
+    names = sorted(set(totals) - {"onoise_total"})
+    # a device's total is an entry with entries of its own below it: onoise_total.m.X...
+    # with .id, .1overf; onoise_total_r.X.rbody and plain resistors with _thermal, _1overf
+    devices = [name for name in names
+               if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
     if not devices:
         raise MeasureError(f"{path}: no per-device totals")
+    whole = totals["onoise_total"] ** 2
+    summed = sum(totals[name] ** 2 for name in devices)
+    if abs(summed - whole) > 0.01 * whole:
+        raise MeasureError(f"{path}: device totals {summed:.4g} do not add up to {whole:.4g}")
     squares = {}
     for name in devices:
         parts = name.split(".")

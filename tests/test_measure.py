@@ -253,14 +253,15 @@ def test_wake_fails_when_the_output_never_settles():
 
 def test_noise_shares_group_by_block():
     shares, total = measure.noise_shares(CASES / "noise_all.txt")
-    assert total == pytest.approx(5e-4)
+    assert total == pytest.approx(5.1662e-4, rel=1e-4)
+    assert shares["bench"] == pytest.approx(1.2e-4)
     assert shares["xcore"] == pytest.approx(3e-4)
     assert shares["xdamp"] == pytest.approx(4e-4)
     assert shares["r2"] == pytest.approx(5e-5)
     assert shares["xdamp"] > shares["xcore"]
 
 
-@pytest.mark.parametrize("name", ["noise_silent_r2.txt", "noise_garbled.txt", "missing.txt",
+@pytest.mark.parametrize("name", ["noise_silent_r2.txt", "noise_garbled.txt", "noise_short.txt", "missing.txt",
                                   "empty.txt"])
 def test_noise_shares_fail_on_bad_listings(name):
     with pytest.raises(MeasureError):
