@@ -1,7 +1,8 @@
 """Wall time of each bench's runs in the last sign-off run, from its run folders.
 
 A run's time is from its deck's command file to the last log it wrote (the
-post script's, where the bench has one).
+post script's, where the bench has one); a command bench's run, from its
+command.log.cmd to its command.log.
 """
 
 import sys
@@ -9,8 +10,11 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    start = folder / "run.log.cmd"
-    logs = [folder / name for name in ("post.log", "run.log") if (folder / name).is_file()]
+    if (folder / "command.log.cmd").is_file():
+        start, names = folder / "command.log.cmd", ("command.log",)
+    else:
+        start, names = folder / "run.log.cmd", ("post.log", "run.log")
+    logs = [folder / name for name in names if (folder / name).is_file()]
     if not start.is_file() or not logs:
         raise FileNotFoundError(f"{folder}: no run.log.cmd or log")
     return max(log.stat().st_mtime for log in logs) - start.stat().st_mtime
