@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings signoff unit model-check test clean
+.PHONY: all venv gmid sim layout figures crossings signoff unit model-check test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -66,6 +66,25 @@ MODEL_RUNS := build/signoff/shadowband.sim.fbamp/spec/fbamp
 model-check: venv
 	signoff sim $(CONFIG) fbamp --samples 0 > build/model-check.log 2>&1 || { cat build/model-check.log; exit 1; }
 	$(PYTHON) -m shadowband.modelbench check $(MODEL_RUNS)/*/
+
+# ctrl through the kit's stock OpenROAD flow, all of it written to build/flow; prints the
+# flow bench's figures, and leaves the routed netlist at build/flow/ctrl.v
+export FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(abspath build/flow)
+ORFS = $(MAKE) --no-print-directory -C $(FLOW_WORK) -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(abspath flow/ctrl/config.mk) WORK_HOME=$(FLOW_WORK)
+
+flow: venv
+	$(PYTHON) -m shadowband.flow run
+
+# run by shadowband.flow: the stock flow to its final stage, and the flow's corners
+flow-orfs:
+	mkdir -p $(FLOW_WORK)
+	$(ORFS) finish
+	cp $(FLOW_WORK)/results/sky130hd/ctrl/base/6_final.v $(FLOW_WORK)/ctrl.v
+
+flow-corners:
+	@$(ORFS) -s print-CORNERS print-SLOW_LIB_FILES print-FAST_LIB_FILES
 
 unit: venv
 	$(PYTHON) -m pytest -q
