@@ -399,3 +399,35 @@ Cause
 Fix
   ``make crossings`` runs the hd3 bench one corner at a time, naming each corner, and keeps
   each run's folder before the next run empties it.
+
+Control logic's port buffers were delay cells
+---------------------------------------------
+
+What failed
+  The first run of the control logic through the stock OpenROAD flow (``make flow``)
+  buffered all 13 ports with sky130_fd_sc_hd__clkdlybuf4s15_1: 13 of the netlist's 20
+  cells were delay cells, and the shortest path, pd to pdo, took 1.30 ns through two of
+  them at the slow corner (flow/ctrl/sta.tcl on that run's routed netlist).
+
+Cause
+  The flow's buffer_ports, given no cell, chose the delay cell.
+
+Fix
+  flow/ctrl/config.mk names the buffer: BUFFER_PORTS_ARGS = -buffer_cell
+  sky130_fd_sc_hd__buf_2. The ports now have buf_2, and the flow bench reads setup slack
+  5.87 ns and hold slack 0.413 ns (``signoff sim signoff/shadowband.toml flow``).
+
+Control logic synthesised with no delay target
+----------------------------------------------
+
+What failed
+  In the same first run, Yosys's log named the clock-period file but set no period, and
+  the file was empty: ABC mapped the logic without a delay target.
+
+Cause
+  The stock flow takes ABC's target from the number after -period in the SDC, and the
+  SDC's create_clock gave the period as a Tcl variable.
+
+Fix
+  flow/ctrl/config.mk sets ABC_CLOCK_PERIOD_IN_PS = 20000, the virtual clock's 20 ns; the
+  log now reads "Setting clock period to 20000".
