@@ -191,11 +191,15 @@ needs and calls `make test`.
 `make layout` draws the core into build/gds/shadow_core.gds, `make sim BENCH=ac CORNER=tt`
 runs one bench at one corner, `make gmid` builds the gm/ID tables in build/gmid, `make
 crossings` runs the crossings (outside CI), and `make figures` redraws the layout picture
-(with a Python that has the klayout module, `PYTHON_EXE` by default).
+(with a Python that has the klayout module, `PYTHON_EXE` by default). `make flow` takes the
+control logic's RTL through the stock OpenROAD-flow-scripts at `$FLOW_HOME` (sky130hd, slow
+and fast corners) into build/flow, prints the flow bench's slacks and route violations, and
+leaves the routed netlist at build/flow/ctrl.v.
 
 The project needs the machine's `signoff` command (the project's sign-off, which it
-neither contains nor tests), ngspice 45, Magic and netgen, and the SKY130 kit under
-`$PDK_ROOT`. Only a run
+neither contains nor tests), ngspice 45, Magic and netgen, OpenROAD-flow-scripts under
+`$FLOW_HOME` (`/opt/orfs/flow` by default) with its OpenROAD, Yosys, OpenSTA and KLayout, and
+the SKY130 kit under `$PDK_ROOT`. Only a run
 whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN,
 and everything still unmet or unbuilt is listed in `signoff/pending`, with its reason.
 
