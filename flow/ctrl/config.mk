@@ -15,12 +15,14 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # The stock flow repairs one corner unless given two. Slow: ss at 1.60 V, -40 C (below the
-# macro's 1.62 V; sky130's temperature inversion makes -40 C the slower end at low supply).
-# Fast: ff at 1.95 V, 100 C (the kit's nearest view to 1.98 V; hot is the faster end).
+# macro's 1.62 V). Fast: ff at 1.95 V, -40 C (the kit's nearest view to 1.98 V). Both are
+# the -40 C views: timing the routed netlist at the four ss and ff views gave worst setup
+# slack 5.870 ns at ss -40 C against 5.905 at ss 100 C, and worst hold slack 0.400 ns at
+# ff -40 C against 0.413 at ff 100 C.
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # timing repair aims at 50 ps of slack, setup and hold, at both corners (the SDC's 5% derate
 # included)
 export HOLD_SLACK_MARGIN = 0.05
