@@ -24,15 +24,31 @@ rc0 c0r code0 1k
 vc1 c1r 0 pwl(0 0 7.48u 0 7.481u {vdd} 10.5u {vdd} 10.501u 0 11.02u 0 11.021u {vdd})
 rc1 c1r code1 1k
 
+* TIME-STEP GUIDES
+* flat 0 V sources, each on a node of its own: their corners, every 30 ps for 4.9 ns from
+* 0.2 ns after each pin edge, make ngspice step finely where the enable pairs switch, so
+* that an EN and ENB overlap shorter than the 0.5 ns step elsewhere is resolved (the post
+* script refuses a crossing it cannot resolve)
+vg_wake g_wake 0 pulse(0 0 1.0002u 30p 30p 30p 90p 54)
+vg_hop0 g_hop0 0 pulse(0 0 6.0002u 30p 30p 30p 90p 54)
+vg_hop1a g_hop1a 0 pulse(0 0 7.4802u 30p 30p 30p 90p 54)
+vg_hop1b g_hop1b 0 pulse(0 0 7.5002u 30p 30p 30p 90p 54)
+vg_hop2 g_hop2 0 pulse(0 0 9.0002u 30p 30p 30p 90p 54)
+vg_hop3 g_hop3 0 pulse(0 0 10.5002u 30p 30p 30p 90p 54)
+vg_hop4a g_hop4a 0 pulse(0 0 11.0002u 30p 30p 30p 90p 54)
+vg_hop4b g_hop4b 0 pulse(0 0 11.0202u 30p 30p 30p 90p 54)
+
 * MACRO AND LOAD
 xdut vdd 0 vin vout iref pd code0 code1 shadowband
 xload vout 0 bench_load
 
 .control
-save vout xdut.vbn xdut.vbnu vdd#branch
+* xctrl's enable pairs, as the fbamp's switches see them, for their EN and ENB overlap
+save vout xdut.vbn xdut.vbnu vdd#branch vdd xdut.en0 xdut.en1 xdut.en2 xdut.en3 xdut.enb0 xdut.enb1 xdut.enb2 xdut.enb3
 * every node starts at VSS
 tran 0.2n 12u 0 0.5n uic
 wrdata hop.txt v(vout) v(xdut.vbn) v(xdut.vbnu)
+wrdata hop_en.txt v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3)
 meas tran idd_pd avg i(vdd) from=0.5u to=1u
 meas tran idd_c3 avg i(vdd) from=10u to=10.5u
 .endc

@@ -203,6 +203,48 @@ def wake_time(time, value, t_fall, t_first_step, settle_band):
                      settle_band) - t_fall
 
 
+# BREAK-BEFORE-MAKE
+
+def switches(value, level):
+    """True when a waveform crosses the level (a switching enable)."""
+    above = np.asarray(value, dtype=float) > level
+    return bool(np.any(above[1:] != above[:-1]))
+
+
+def crossing_step(time, value, level):
+    """The widest interval between samples in which the waveform crosses the level
+    (0 when it never crosses)."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) > level
+    where = np.nonzero(above[1:] != above[:-1])[0]
+    if len(where) == 0:
+        return 0.0
+    return float(np.max(time[where + 1] - time[where]))
+
+
+def overlap_time(time, first, second, level):
+    """Time during which both waveforms stand above the level.
+
+    Linear between samples: an interval where the lower of the two crosses the level
+    counts up to the crossing.
+    """
+    time = np.asarray(time, dtype=float)
+    low = np.minimum(np.asarray(first, dtype=float), np.asarray(second, dtype=float)) - level
+    if len(time) < 2 or len(low) != len(time):
+        raise MeasureError("too few points for an overlap")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the time axis does not rise")
+    dt = np.diff(time)
+    a, b = low[:-1], low[1:]
+    both = (a > 0) & (b > 0)
+    total = float(np.sum(dt[both]))
+    one = (a > 0) != (b > 0)
+    high = np.where(a > 0, a, b)[one]
+    below = np.where(a > 0, b, a)[one]
+    total += float(np.sum(dt[one] * high / (high - below)))
+    return total
+
+
 def ring(time, value, t_start, final=None, floor=0.02):
     """Natural frequency and Q of a damped ring after t_start.
 

@@ -84,6 +84,24 @@ def window(time, value, start, stop):
     return time[keep], value[keep]
 
 
+def mean_level(time, value):
+    """Time average, so that finely stepped stretches weigh no more than others."""
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)) / (time[-1] - time[0]))
+
+
+def event_windows(args):
+    """(label, open, close) of the wake and of each hop: each opens args.hop_lead before
+    its nominal time and closes args.hop_window after it, or where the next one opens."""
+    events = [("wake", args.t_wake)] + [(f"hop{n}", t) for n, t in enumerate(args.t_hops)]
+    windows = []
+    for index, (label, nominal) in enumerate(events):
+        stop = nominal + args.hop_window
+        if index + 1 < len(events):
+            stop = min(stop, events[index + 1][1] - args.hop_lead)
+        windows.append((label, nominal - args.hop_lead, stop))
+    return windows
+
+
 def hop(folder, args):
     data = measure.read_columns(folder / "hop.txt", 6)
     time, vout, vbn, vbnu = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
@@ -99,17 +117,57 @@ def hop(folder, args):
         emit(f"q_ring_c{code}", result["q"])
     emit("ring_ratio", rings[3]["fn"] / rings[0]["fn"])
 
-    for number, start in enumerate(args.t_hops):
-        before = time < start
-        if np.count_nonzero(before) < 10:
-            raise MeasureError(f"no record before the hop at {start}")
-        t, v = window(time, vout, start, start + args.hop_window)
-        level = float(np.mean(window(time, vout, start - 0.2e-6, start)[1]))
-        emit(f"hop{number}_glitch_mv", float(np.max(np.abs(v - level))) * 1e3)
+    # each hop's window opens args.hop_lead before its nominal time (a skewed hop's first
+    # pin moves before it) and the level before it is the time average of the 0.2 us
+    # before that
+    for label, start, stop in event_windows(args)[1:]:
+        t, v = window(time, vout, start, stop)
+        level = mean_level(*window(time, vout, start - 0.2e-6, start))
+        emit(f"{label}_glitch_mv", float(np.max(np.abs(v - level))) * 1e3)
         for name, node in (("vbn", vbn), ("vbnu", vbnu)):
-            reference = float(np.mean(window(time, node, start - 0.2e-6, start)[1]))
-            low = float(np.min(window(time, node, start, start + args.hop_window)[1]))
-            emit(f"hop{number}_{name}_dip_mv", (reference - low) * 1e3)
+            reference = mean_level(*window(time, node, start - 0.2e-6, start))
+            low = float(np.min(window(time, node, start, stop)[1]))
+            emit(f"{label}_{name}_dip_mv", (reference - low) * 1e3)
+
+    overlaps(folder, args)
+
+
+def overlaps(folder, args):
+    """Each switching enable pair's EN and ENB overlap, at the wake and at each hop.
+
+    The overlap is the time during which EN and ENB of one pair both stand above half
+    the supply, zero when break-before-make holds; the dead time, during which both
+    stand below it, shows the margin; each in the window that event_windows gives. A
+    crossing between samples further apart than args.edge_step is not resolved, and fails.
+    """
+    data = measure.read_columns(folder / "hop_en.txt", 18)
+    time, vdd = data[:, 0], data[:, 1]
+    en = [data[:, 3 + 2 * group] for group in range(4)]
+    enb = [data[:, 11 + 2 * group] for group in range(4)]
+    supply = float(np.mean(vdd))
+    half = supply / 2
+    worst = 0.0
+    for label, start, stop in event_windows(args):
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 10:
+            raise MeasureError(f"too few points at the {label} from {start}")
+        t = time[keep]
+        switching = [g for g in range(4) if measure.switches(en[g][keep], half)
+                     or measure.switches(enb[g][keep], half)]
+        if not switching:
+            raise MeasureError(f"no enable pair switches at the {label} from {start}")
+        for group in switching:
+            a, b = en[group][keep], enb[group][keep]
+            step = max(measure.crossing_step(t, a, half), measure.crossing_step(t, b, half))
+            if step > args.edge_step:
+                raise MeasureError(f"pair {group} at the {label}: a crossing between samples "
+                                   f"{step * 1e9:.3f} ns apart is not resolved")
+            overlap = measure.overlap_time(t, a, b, half)
+            dead = measure.overlap_time(t, supply - a, supply - b, half)
+            emit(f"{label}_en{group}_overlap_ns", overlap * 1e9)
+            emit(f"{label}_en{group}_dead_ns", dead * 1e9)
+            worst = max(worst, overlap)
+    emit("overlap_max_ns", worst * 1e9)
 
 
 SCALES = {"_pa": 1e12, "_nv": 1e9}
@@ -142,6 +200,8 @@ def main(argv=None):
     hopping.add_argument("--ring-window", type=float, default=1e-6)
     hopping.add_argument("--t-hops", type=float, nargs="+", required=True)
     hopping.add_argument("--hop-window", type=float, default=0.5e-6)
+    hopping.add_argument("--hop-lead", type=float, default=0.1e-6)
+    hopping.add_argument("--edge-step", type=float, default=0.05e-9)
     ownnoise = sub.add_parser("blocknoise")
     ownnoise.add_argument("--block", required=True, help="instance of the block, such as xdut")
     ownnoise.add_argument("figures", nargs="+", help="FIGURE=FILE, FIGURE ending _pa or _nv")

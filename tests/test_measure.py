@@ -266,3 +266,55 @@ def test_noise_shares_group_by_block():
 def test_noise_shares_fail_on_bad_listings(name):
     with pytest.raises(MeasureError):
         measure.noise_shares(CASES / name)
+
+
+# BREAK-BEFORE-MAKE OVERLAP
+
+def ramp(time, t_edge, rise, start, end):
+    """A linear edge from start to end between t_edge and t_edge + rise."""
+    frac = np.clip((time - t_edge) / rise, 0.0, 1.0)
+    return start + (end - start) * frac
+
+
+@pytest.mark.parametrize("gap", [0.3e-9, 0.0, -0.2e-9, -0.5e-9])
+def test_overlap_of_two_edges_either_order(gap):
+    # ENB falls 0 to 1.8 V over 0.2 ns from 10 ns; EN rises gap later over 0.2 ns:
+    # both stand above 0.9 V from EN's half-way point to ENB's, if that is later
+    time = np.linspace(0, 20e-9, 4001)
+    enb = ramp(time, 10e-9, 0.2e-9, 1.8, 0.0)
+    en = ramp(time, 10e-9 + gap, 0.2e-9, 0.0, 1.8)
+    expected = max(0.0, (10e-9 + 0.1e-9) - (10e-9 + gap + 0.1e-9))
+    for first, second in ((en, enb), (enb, en)):
+        assert measure.overlap_time(time, first, second, 0.9) == pytest.approx(expected, abs=2e-12)
+
+
+def test_overlap_sums_two_pulses_and_tells_a_doubled_one():
+    time = np.linspace(0, 100e-9, 20001)
+    high = np.full_like(time, 1.8)
+    one = ramp(time, 10e-9, 0.1e-9, 0.0, 1.8) - ramp(time, 12e-9, 0.1e-9, 0.0, 1.8)
+    two = one + ramp(time, 50e-9, 0.1e-9, 0.0, 1.8) - ramp(time, 52e-9, 0.1e-9, 0.0, 1.8)
+    wide = ramp(time, 10e-9, 0.1e-9, 0.0, 1.8) - ramp(time, 14e-9, 0.1e-9, 0.0, 1.8)
+    assert measure.overlap_time(time, one, high, 0.9) == pytest.approx(2e-9, rel=1e-3)
+    assert measure.overlap_time(time, two, high, 0.9) == pytest.approx(4e-9, rel=1e-3)
+    assert measure.overlap_time(time, wide, high, 0.9) == pytest.approx(4e-9, rel=1e-3)
+
+
+def test_crossing_step_is_the_widest_interval_at_a_crossing():
+    time = np.array([0.0, 1.0, 1.1, 3.0, 3.5, 6.0])
+    value = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert measure.crossing_step(time, value, 0.9) == pytest.approx(0.5)
+    assert measure.crossing_step(time, np.zeros(6), 0.9) == 0.0
+
+
+def test_switches_tells_an_edge_from_a_flat_level():
+    time = np.linspace(0, 20e-9, 401)
+    assert measure.switches(ramp(time, 10e-9, 0.2e-9, 0.0, 1.8), 0.9)
+    assert not measure.switches(np.full_like(time, 1.8), 0.9)
+    assert not measure.switches(ramp(time, 10e-9, 0.2e-9, 0.0, 0.8), 0.9)
+
+
+@pytest.mark.parametrize("time", [[0.0], [0.0, 1e-9, 1e-9]])
+def test_overlap_fails_on_a_bad_time_axis(time):
+    level = np.full(len(time), 1.8)
+    with pytest.raises(MeasureError):
+        measure.overlap_time(time, level, level, 0.9)
