@@ -97,7 +97,9 @@ The other rows, extracted core:
 | wake from power-down, nodes at VSS | <= 10 us | 0.94 us | ss_hot |
 | code-0 centre frequency, core's own configuration | 8 to 20 MHz | 9.66 to 16.24 MHz | ss_hot to ff_cold |
 | model against transistors | <= 5 % | not built | pending |
-| control logic bench, reset test, flow | | not built | pending |
+| control logic, self-checking bench on the RTL: mismatching outputs | 0 | 0 of 1472 checks | once (`signoff sim signoff/shadowband.toml logic --corner tt`) |
+| control logic, reset test: outputs X or Z after PD settles | 0 | 0 in 4002 samples | once (same run) |
+| control logic through the OpenROAD flow | | not built | pending |
 
 The tt figures per code, from the `ac` bench in the same run:
 
@@ -116,9 +118,13 @@ Block benches, schematic, tt, from `make crossings` (doc/crossings.rst holds eve
 | ota_gd (gd, gin) | 80.7 uS | 85 | 2.02 degrees | 10.5 uA |
 | fbamp | G = 0.302 at code 0, 2.248 at code 3; one unit 61.2 uS | | | VF pole 1.43 GHz |
 
-The hop bench (same sign-off run, tt) shows VBN moving by under 0.1 mV at every code
-change, while VBNU dips by up to 17 mV when a group's tail gates join it and the output
-glitch stays under 6 mV. The ring ratio at tt (1.59) agrees with the ac bench's 1.59.
+The hop bench (`signoff sim signoff/shadowband.toml hop --corner tt`, extracted core,
+schematic ctrl) shows VBN moving by at most 0.11 mV at a code change, while VBNU dips by
+up to 25.8 mV when a group's tail gates join it (the skewed 1-to-2 hop, which passes
+through code 3) and the output glitch stays under 6 mV. No enable pair's EN and ENB are both above half
+the supply at any hop or at the wake (overlap 0); both stand below it for 0.12 to
+0.13 ns at each switch, the break-before-make dead time. The ring ratio at tt (1.59)
+agrees with the ac bench's 1.59.
 The power bench takes the power-down current in two windows, 30 to 45 and 45 to 60 us
 after PD rises: at ff_hot they read 0.03354 and 0.03350 uA, of which the control logic
 takes 0.0314 uA and the bias block's dividers, mirrors and IREF switch 0.19 nA. At tt the
@@ -194,11 +200,15 @@ crossings` runs the crossings (outside CI), and `make figures` redraws the layou
 (with a Python that has the klayout module, `PYTHON_EXE` by default). `make flow` takes the
 control logic's RTL through the stock OpenROAD-flow-scripts at `$FLOW_HOME` (sky130hd, slow
 and fast corners) into build/flow, prints the flow bench's slacks and route violations, and
-leaves the routed netlist at build/flow/ctrl.v.
+leaves the routed netlist at build/flow/ctrl.v. `python3 -m shadowband.logic` runs the
+control logic's two Icarus benches on rtl/ctrl.sv, and `--netlist FILE` runs them on a
+gate-level netlist of sky130_fd_sc_hd cells written without power pins, with the kit's
+cell models.
 
 The project needs the machine's `signoff` command (the project's sign-off, which it
-neither contains nor tests), ngspice 45, Magic and netgen, OpenROAD-flow-scripts under
-`$FLOW_HOME` (`/opt/orfs/flow` by default) with its OpenROAD, Yosys, OpenSTA and KLayout, and
+neither contains nor tests), ngspice 45, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts
+under `$FLOW_HOME` (`/opt/orfs/flow` by default) with its OpenROAD, Yosys, OpenSTA and
+KLayout, and
 the SKY130 kit under `$PDK_ROOT`. Only a run
 whose last line reads SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN,
 and everything still unmet or unbuilt is listed in `signoff/pending`, with its reason.
@@ -214,7 +224,8 @@ carry that, and are the place to read it.
 | spice/ | one block a file, hand-written subcircuits |
 | layout/ | the script that draws shadow_core |
 | crossings/ | the crossings configuration |
-| benches/ | plain ngspice decks; fixture.spice holds the bench reference and load |
+| rtl/ | the control logic's decoder and power-down in SystemVerilog |
+| benches/ | plain ngspice decks; fixture.spice holds the bench reference and load; the control logic's Icarus benches |
 | shadowband/ | gm/ID tables, the finders and the post scripts the benches call |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
