@@ -78,7 +78,7 @@ fix.
      - CI prints each bench's time after the whole sign-off run.
 
 The first cut, every block as transistors, had a review of its own, and the plan for the
-drawn core a further one (R16). Figures are from the schematic unless a row names the
+drawn core a further one (R15, R16). Figures are from the schematic unless a row names the
 extracted core, in the runs named.
 
 .. list-table::
@@ -154,6 +154,22 @@ extracted core, in the runs named.
        through the sign-off's header and netlist.
      - Not covered yet: the model and its bench are listed in signoff/pending. The block
        benches ran at all eleven corners in ``make crossings``.
+   * - R15
+     - The break-before-make interlock written as the transistors make it
+       (en = ~(xb | enb), enb = ~(x | en)) is four combinational loops: the stock flow's
+       synthesis stops, and the slack and route rows cannot run. Dropping it instead
+       makes an overlap check at zero delay trivially true.
+     - medium
+     - The RTL holds the decoder and power-down and states the interlock as
+       transistor-only; the hop bench measures each hop's EN and ENB overlap on the
+       transistor ctrl.
+     - rtl/ctrl.sv's header note. The hop bench prints ``hopN_enK_overlap_ns`` and
+       ``hopN_enK_dead_ns`` for every pair that switches at the wake and at each hop: at
+       tt every overlap is 0 and each switch has 0.12 to 0.13 ns of dead time (``signoff
+       sim signoff/shadowband.toml hop --corner tt``, extracted core, schematic ctrl;
+       other corners not run yet). Rows ``logic`` and ``logic_reset`` hold the RTL's
+       decoder and power-down; rows ``setup_slack``, ``hold_slack`` and ``route`` wait
+       for the flow (signoff/pending).
    * - R16
      - Dropping the core's wire loads once it is drawn would drop the estimated routes
        between blocks (VOUT, v2, vcm, vbn), which lie outside the core, and every

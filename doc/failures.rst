@@ -431,3 +431,45 @@ Cause
 Fix
   flow/ctrl/config.mk sets ABC_CLOCK_PERIOD_IN_PS = 20000, the virtual clock's 20 ns; the
   log now reads "Setting clock period to 20000".
+
+Hop bench could not see an EN and ENB overlap
+---------------------------------------------
+
+What failed
+  The first run of the hop bench's overlap figures (``signoff sim
+  signoff/shadowband.toml hop --corner tt``) read 0 for every switching enable pair, but
+  at each switch EN and ENB crossed half the supply within one time step of 0.25 to
+  0.35 ns, and the crossings read 0.02 ns apart. An overlap shorter than a step could
+  not have been seen.
+
+Cause
+  The transient's largest step is 0.5 ns. After each pin edge's corner ngspice starts
+  with small steps and doubles them, and by the time the enables switch, 0.9 to 1.1 ns
+  after the pin edge starts, the step is back near 0.3 ns.
+
+Fix
+  Flat 0 V sources on nodes of their own, one for each pin edge, whose corners every
+  30 ps for 4.9 ns make ngspice step finely there (the run takes 39 s instead of 33 s at
+  tt). At tt the steps at the crossings are 2 to 15 ps, EN rises 0.12 to 0.13 ns after
+  ENB falls and ENB rises as long after EN falls, and every overlap is 0 (same command).
+  The post script refuses a crossing between samples more than 50 ps apart.
+
+Hop bench's VBNU dip missed the skewed hop's first pin
+------------------------------------------------------
+
+What failed
+  Hop 1 (code 1 to 2, code1 20 ns ahead of code0, so through code 3) printed a VBNU dip
+  of 14.5 mV, then 7.4 and 3.4 mV as the time steps were made finer (``signoff sim
+  signoff/shadowband.toml hop --corner tt``). The waveform dips 25.8 mV at 7.484 us.
+
+Cause
+  The hop's window opened at its nominal time, 7.5 us, after code1's edge at 7.48 us
+  that joins six units' tail gates to VBNU. The level before the hop was the plain mean
+  of the samples over the 0.2 us before 7.5 us, which took in the dip, and more of it
+  the more finely the dip was stepped.
+
+Fix
+  Each hop's window opens 0.1 us before its nominal time and closes where the next one
+  opens, and the level before it is the time average of the 0.2 us before the window.
+  Hop 1 now reads 25.8 mV on the same run's data, and the other hops are unchanged
+  within 0.1 mV.
