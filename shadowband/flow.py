@@ -12,6 +12,8 @@ and its DRC report, and prints
     setup_slack_ns = worst setup slack over the corners
     hold_slack_ns = worst hold slack over the corners
     route_violations = violations left after detailed routing
+    netlist_failures = the control logic's self-checking bench on the routed netlist
+    netlist_unknown_outputs = its reset test on the routed netlist
     wall_s = this command's own wall time
 
 Figures are printed only once every one of them has been read. A failed flow or STA run, a
@@ -29,6 +31,8 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+from . import logic
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = "ctrl"
@@ -203,10 +207,17 @@ def report(work, make, sta):
     slacks = {corner: time_corner(work, corner, files, sta) for corner, files in libs.items()}
     violations = parse_route(read(logs_dir(work) / "5_2_route.json"),
                              read(reports_dir(work) / "5_route_drc.rpt"))
+    # the routed netlist through the same Icarus benches as the RTL
+    try:
+        gates = logic.run(work / "logic", netlist=netlist)
+    except logic.LogicError as error:
+        raise FlowError(f"logic benches on {netlist}: {error}") from None
     return {
         "setup_slack_ns": min(setup for setup, _ in slacks.values()),
         "hold_slack_ns": min(hold for _, hold in slacks.values()),
         "route_violations": violations,
+        "netlist_failures": gates["failures"],
+        "netlist_unknown_outputs": gates["unknown_outputs"],
         "per_corner": slacks,
     }
 
@@ -242,6 +253,8 @@ def main(argv=None):
     print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
     print(f"route_violations = {figures['route_violations']}")
+    print(f"netlist_failures = {figures['netlist_failures']}")
+    print(f"netlist_unknown_outputs = {figures['netlist_unknown_outputs']}")
     print(f"wall_s = {time.monotonic() - start:.1f}")
     return 0
 

@@ -293,21 +293,51 @@ def report(design, measured):
     return worst
 
 
-def main_bench():
-    env = dict(os.environ)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
-        if not env.get(key):
-            raise BenchError(f"${key} is not set: run this as signoff's command bench")
-    blocks = {name: run_deck(name, f"benches/{name}.sp", env) for name in BLOCK_DECKS}
-    folder = Path(env["SIGNOFF_DIR"])
+def design_from_folder(folder, netlist=None, temp=None):
+    """The Design from a finished model run folder: its decks' logs and noise listings."""
+    folder = Path(folder)
+    blocks = {}
+    for name in BLOCK_DECKS:
+        log = folder / f"{name}.log"
+        if not log.is_file():
+            raise BenchError(f"{log}: no such file")
+        blocks[name] = read_figures(log.read_text(errors="replace"), name)
     for name in ("ota_int", "ota_gd"):
         blocks[name]["in_pa"] = measure.block_noise(folder / f"{name}_noise.txt", "xdut") * 1e12
     for code in model.CODES:
         blocks["fbamp"][f"vf_noise_c{code}_nv"] = measure.block_noise(
             folder / f"fbamp_noise_c{code}.txt", "xfb") * 1e9
-    caps = run_deck("model_caps", "benches/model_caps.sp", env)
-    units, wire = core_capacitors(env["SIGNOFF_NETLIST"])
-    design = design_from(blocks, caps, units, wire, route_loads(), float(env["SIGNOFF_TEMP"]))
+    caps_log = folder / "model_caps.log"
+    if not caps_log.is_file():
+        raise BenchError(f"{caps_log}: no such file")
+    caps = read_figures(caps_log.read_text(errors="replace"), "model_caps")
+    units, wire = core_capacitors(netlist or folder / "cells.spice")
+    if temp is None:
+        temp = header_temp(folder / "header.spice")
+    return design_from(blocks, caps, units, wire, route_loads(), temp)
+
+
+def header_temp(path):
+    """The corner's temperature from its header's .temp line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".temp":
+            return float(words[1])
+    raise BenchError(f"{path}: no .temp line")
+
+
+def main_bench():
+    env = dict(os.environ)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        if not env.get(key):
+            raise BenchError(f"${key} is not set: run this as signoff's command bench")
+    for name in BLOCK_DECKS:
+        run_deck(name, f"benches/{name}.sp", env)
+    run_deck("model_caps", "benches/model_caps.sp", env)
+    design = design_from_folder(env["SIGNOFF_DIR"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
     run_deck("ac", "benches/ac.sp", env)
     measured = transistors(env["SIGNOFF_DIR"])
     report(design, measured)

@@ -37,9 +37,13 @@ if mode == "silent":
     sys.exit(0)
 results = work / "results/sky130hd/ctrl/base"
 results.mkdir(parents=True)
-for name in ("6_final.v", "6_final.spef"):
-    (results / name).write_text("module ctrl; endmodule\\n")
-(work / "ctrl.v").write_text("module ctrl; endmodule\\n")
+# the RTL stands in for the routed netlist, so the logic benches have a ctrl to run
+netlist = Path({rtl!r}).read_text()
+if mode == "dead":
+    netlist = netlist.replace("assign pdo = pd;", "assign pdo = 1'b0;")
+(results / "6_final.v").write_text(netlist)
+(results / "6_final.spef").write_text("*SPEF stand-in")
+(work / "ctrl.v").write_text(netlist)
 (work / "logs/sky130hd/ctrl/base").mkdir(parents=True)
 (work / "logs/sky130hd/ctrl/base/5_2_route.json").write_text({route!r})
 (work / "reports/sky130hd/ctrl/base").mkdir(parents=True)
@@ -59,7 +63,8 @@ print(Path({cases!r}, name + ".txt").read_text())
 def tools(tmp_path, monkeypatch):
     work = tmp_path / "work"
     make = tmp_path / "make"
-    make.write_text(FAKE_MAKE.format(python=sys.executable, route=CLEAN_ROUTE))
+    make.write_text(FAKE_MAKE.format(python=sys.executable, route=CLEAN_ROUTE,
+                                     rtl=str(Path(__file__).parent.parent / "rtl" / "ctrl.sv")))
     sta = tmp_path / "sta"
     sta.write_text(FAKE_STA.format(python=sys.executable, cases=str(CASES)))
     for script in (make, sta):
@@ -128,7 +133,16 @@ def test_run_prints_worst_of_both_corners(tools, capsys):
     assert printed["setup_slack_ns"] == "5.8700"
     assert printed["hold_slack_ns"] == "0.4130"
     assert printed["route_violations"] == "0"
+    assert printed["netlist_failures"] == "0"
+    assert printed["netlist_unknown_outputs"] == "0"
     assert float(printed["wall_s"]) >= 0
+
+
+def test_routed_netlist_runs_the_logic_benches(tools, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_FLOW", "dead")
+    assert flow.main(["run", *tools]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert int(printed["netlist_failures"]) > 0
 
 
 @pytest.mark.parametrize("mode", ["fail", "silent"])
