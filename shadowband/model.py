@@ -1,38 +1,3 @@
-"""The shadowband biquad as its node equations, with each block's measured parameters.
-
-Architecture, section 1 (small signal, every voltage against its mid-rail reference):
-
-    node 1:  C1 dV1/dt = gin*VIN - g1*V2 - (gd + go1)*V1
-    node 2:  C2 in series with Rz, and the node's own capacitance Cp2:
-             I2 = g2*V1 + gx*(VF - VCMR) - go2*V2
-    VF - VCMR = G_k*V1,  G_k = N*gu*R2,  N = 1, 2, 4, 8
-
-Each transconductance g carries its excess delay tau as g*exp(-s*tau) (section 4), and
-the feedback gain the VF pole (R2 with the VF node's capacitance) and the units' own
-delay. C1 is C1's MIM units, the next stage (0.5 pF and its input gate) and every
-parasitic on node 1: wiring, the OTAs' input and output capacitance, the units' inputs.
-Node 2 holds C2's MIM units (with the wiring of their top plate) behind Rz, and its own
-wiring and pin capacitance on the node itself.
-
-In phasors, with Y the node admittance matrix:
-
-    [ sC1 + gd(s) + go1        g1(s)               ] [V1]   [gin(s)*VIN]
-    [ -(g2(s) + gx(s)G(s))     sCp2 + go2 + Yc2(s) ] [V2] = [0         ]
-    Yc2(s) = sC2 / (1 + s*Rz*C2)
-
-The response V1/VIN is swept and read by the same finder as the transistors' ac bench
-(shadowband.measure.bandpass): f0 at the peak, Q from the -3 dB points, the peak gain.
-Output noise: each block's output noise current (white, from its block bench) into its
-node, and the VF node's noise voltage through gx, through the inverse of Y, integrated
-from 1 to 50 MHz.
-
-Error of f0 against the ideal design values (architecture, section 2), split among its
-causes: each group of parameters below moves from its ideal to its measured value, and
-a group's share is its Shapley value, its mean step in f0 over every order in which the
-groups can move. The shares add up to the whole error by construction, and a group that
-alone differs from the ideal takes the whole error.
-"""
-
 from dataclasses import dataclass, replace
 from itertools import combinations
 from math import factorial
@@ -47,7 +12,7 @@ CODES = range(4)
 SWEEP = np.logspace(6, 8, 401)        # 1 to 100 MHz, 200 points a decade, as the ac bench
 NOISE_BAND = np.logspace(6, np.log10(50e6), 681)   # 1 to 50 MHz, the noise row's band
 
-# Causes of the centre frequency's error, in print order.
+# causes of f0's error
 GROUPS = ("gm", "gain", "caps", "parasitics", "rout", "delay")
 
 
@@ -115,7 +80,17 @@ class Design:
         return self.gain[code] * np.exp(-s * self.tau_u) / (1 + s / (2 * np.pi * self.vf_pole))
 
     def admittance(self, code, s):
-        """Y(s) of the node equations, shape (len(s), 2, 2)."""
+        """Y(s) of the node equations, shape (len(s), 2, 2).
+
+        Node 1 holds C1 (its MIM, the next stage and every parasitic on it), the damping
+        conductance and the output conductances; node 2 holds C2 behind Rz and its own
+        capacitance Cp2. Each transconductance carries its excess delay, and the
+        feedback its VF pole:
+
+            [ sC1 + gd(s) + go1        g1(s)               ] [V1]   [gin(s)*VIN]
+            [ -(g2(s) + gx(s)G(s))     sCp2 + go2 + Yc2(s) ] [V2] = [0         ]
+            Yc2(s) = sC2 / (1 + s*Rz*C2)
+        """
         s = np.asarray(s, dtype=complex)
         yc2 = s * self.c2() / (1 + s * self.rz * self.c2())
         y = np.empty(s.shape + (2, 2), dtype=complex)
@@ -127,7 +102,7 @@ class Design:
 
 
 def response(design, code, freq=SWEEP):
-    """V1/VIN at each frequency."""
+    """V1/VIN at each frequency, read by the ac bench's own finder in bandpass()."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     y = design.admittance(code, s)
     det = y[..., 0, 0] * y[..., 1, 1] - y[..., 0, 1] * y[..., 1, 0]
@@ -240,7 +215,10 @@ def mix(base, actual, moved):
 def error_shares(actual, code, base=None):
     """Error of f0 against the ideal design (% of the ideal f0) and each group's share.
 
-    Returns (total, {group: share}); the shares add up to the total.
+    Each group of GROUPS moves from its ideal to its measured value, and its share is
+    its mean step in f0 over every order in which the groups can move (the Shapley
+    value). The shares add up to the total, and a group that alone differs from the
+    ideal takes all of it. Returns (total, {group: share}).
     """
     base = ideal() if base is None else base
     reference = bandpass(base, code)["f0"]

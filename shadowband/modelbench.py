@@ -1,32 +1,8 @@
-"""The model's command bench: block simulations at one corner, the model, the transistors.
-
-Run by signoff once for each corner (`[[bench]] name = "model"`), from the project's
-root, with $SIGNOFF_HEADER (the corner's models, temperature and supply),
-$SIGNOFF_NETLIST (the listed cells, the drawn core extracted) and $SIGNOFF_DIR (the run
-folder). In that folder it writes and runs, each in its own ngspice session:
-
-    ota_int, ota_gd, fbamp   the block benches' own decks: gm, output resistance, excess
-                             phase, pin capacitance, noise current; G at each code, the VF
-                             pole and the VF node's noise
-    model_caps               one MIM unit, Rz and the next stage's gate at the corner
-    ac                       the whole macro's ac bench: the transistors' f0 and Q
-
-The wiring is read from the netlist (the extracted core's capacitors) and from the
-macro's estimated loads between blocks. It prints the model's f0, Q, peak gain and
-noise at each code beside the transistors' f0 and Q, the error shares of f0 against
-the ideal design, and f0_err_pct, the worst centre-frequency error over the codes. It
-exits non-zero when a simulation fails or a figure it reads is missing.
-
-The same inputs, read from finished block-bench runs, feed `python -m
-shadowband.modelbench check RUNS...`: the model's own budget test (architecture,
-section 4: G at code 0 from 0.23 to 0.40 over the corners).
-"""
-
 import os
 import re
-import tomllib
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -330,6 +306,13 @@ def header_temp(path):
 
 
 def main_bench():
+    """One corner: block decks, the caps deck, the model, the macro's ac deck, the report.
+
+    Run by signoff from the project's root with $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the
+    extracted core among the listed cells) and $SIGNOFF_DIR. Each deck runs in its own
+    ngspice session in the run folder; the wiring comes from the netlist and from the
+    macro's estimated loads between blocks. Any failed run or missing figure raises.
+    """
     env = dict(os.environ)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
         if not env.get(key):
@@ -381,6 +364,7 @@ def check_budget(folders, corners=None):
 
 
 def main(argv):
+    """No argument: the command bench. `check RUN...`: the budget test on fbamp runs."""
     try:
         if argv and argv[0] == "check":
             return check_budget(argv[1:])
