@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings signoff unit model-check test clean flow flow-orfs flow-corners
+.PHONY: all venv gmid sim layout figures crossings signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -59,6 +59,11 @@ crossings: layout
 	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
 	done
 	$(PYTHON) -m shadowband.crossings build/crossings doc/crossings.rst
+
+# the datasheet's plots and tables, generated from the last whole sign-off run
+datasheet: venv
+	@test -f build/signoff/shadowband/report.json || { echo "datasheet: no sign-off run; make signoff first" >&2; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py build/signoff/shadowband doc
 
 # the model's own budget test: its G at code 0 from the fbamp bench at every locked corner
 # against the plan's 0.23 to 0.40
