@@ -78,8 +78,8 @@ fix.
      - CI prints each bench's time after the whole sign-off run.
 
 The first cut, every block as transistors, had a review of its own, and the plan for the
-drawn core a further one (R15, R16). Figures are from the schematic unless a row names the
-extracted core, in the runs named.
+drawn core, the model and the logic a further one (R13 to R16). Figures are from the
+schematic unless a row names the extracted core, in the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +150,33 @@ extracted core, in the runs named.
        them, so the whole sign-off runs none of them, and no CI run makes the model's
        inputs at a corner.
      - medium
-     - The model's command bench will simulate the blocks it reads at its own corner
-       through the sign-off's header and netlist.
-     - Not covered yet: the model and its bench are listed in signoff/pending. The block
-       benches ran at all eleven corners in ``make crossings``.
+     - The model's command bench simulates the blocks it reads at its own corner through
+       the sign-off's header and netlist: the ota_int, ota_gd and fbamp decks, and a deck
+       for one MIM unit, Rz and the next stage's gate. The block benches now take their
+       bias from the macro's own bias cell, as the macro does.
+     - Row ``model`` at every locked corner. The bias bench still runs in no row; the
+       model reads the bias only through the tails of the blocks it simulates.
+   * - R13
+     - The model's capacitors taken from w and l at the typical density read f0 11 %
+       high at cap high and 10.7 % low at cap low, so row ``model`` would fail at four of
+       five corners and the capacitor share would print 0.
+     - high
+     - The model bench measures one MIM unit under the corner's models, counts the units
+       on each plate in the extracted netlist, and takes only the wiring from the
+       netlist.
+     - Row ``model``: worst f0 error 0.62 % (ss_cold) to 1.49 % (ff_cold). The model test
+       in which a MIM density 11.5 % high or low moves f0 by the square root of the
+       moved capacitances (tests/test_model.py).
+   * - R14
+     - The R2 fault is caught by row ``ratio``, but that row alone is simulated, so the
+       model never runs on the patched copy; a second entry against row ``model`` would
+       be no catch, since the model reads the same patched R2.
+     - medium
+     - A second fault entry on the same patch runs the model's own budget test, ``make
+       model-check``, which fails when the model's G at code 0 leaves the plan's 0.23 to
+       0.40 at any locked corner.
+     - Both fault entries, ``r2_decade_low`` and ``r2_decade_low_model``, pass in the
+       whole sign-off run. On the patched copy the test reads G at code 0 near 0.031.
    * - R15
      - The break-before-make interlock written as the transistors make it
        (en = ~(xb | enb), enb = ~(x | en)) is four combinational loops: the stock flow's
@@ -163,13 +186,13 @@ extracted core, in the runs named.
      - The RTL holds the decoder and power-down and states the interlock as
        transistor-only; the hop bench measures each hop's EN and ENB overlap on the
        transistor ctrl.
-     - rtl/ctrl.sv's header note. The hop bench prints ``hopN_enK_overlap_ns`` and
-       ``hopN_enK_dead_ns`` for every pair that switches at the wake and at each hop: at
-       tt every overlap is 0 and each switch has 0.12 to 0.13 ns of dead time (``signoff
-       sim signoff/shadowband.toml hop --corner tt``, extracted core, schematic ctrl;
-       other corners not run yet). Rows ``logic`` and ``logic_reset`` hold the RTL's
-       decoder and power-down; rows ``setup_slack``, ``hold_slack`` and ``route`` wait
-       for the flow (signoff/pending).
+     - rtl/ctrl.sv's note on the interlock. The hop bench prints ``hopN_enK_overlap_ns``
+       and ``hopN_enK_dead_ns`` for every pair that switches at the wake and at each hop:
+       in the whole sign-off run every overlap is 0 at every locked corner, and each
+       single switch has 0.08 ns (ff_cold) to 0.22 ns (ss_cold) of dead time. Rows
+       ``logic`` and ``logic_reset`` hold the RTL's decoder and power-down; rows
+       ``setup_slack``, ``hold_slack`` and ``route`` are met by the flow bench (5.87 ns,
+       0.40 ns, 0), whose routed netlist also passes the same Icarus benches.
    * - R16
      - Dropping the core's wire loads once it is drawn would drop the estimated routes
        between blocks (VOUT, v2, vcm, vbn), which lie outside the core, and every

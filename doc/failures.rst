@@ -473,3 +473,72 @@ Fix
   opens, and the level before it is the time average of the 0.2 us before the window.
   Hop 1 now reads 25.8 mV on the same run's data, and the other hops are unchanged
   within 0.1 mV.
+
+Model low at ss_cold with stand-in bias in the block benches
+------------------------------------------------------------
+
+What failed
+  The model's first cut, fed by the block benches as they were (each with its own
+  bias stand-in: 10 uA into a pfet mirror and a cascoded nfet diode), read f0 2.7 %
+  low at code 0 and 5.2 % low at code 3 at ss_cold, over the 5 % of row ``model``
+  (``signoff sim signoff/shadowband.toml model --corner ss_cold``, extracted core).
+
+Cause
+  At ss_cold the stand-in's VBNU left each unit tail with 84 mV of drain headroom and
+  8.8 uA, while the macro's bias cell gives the units 9.9 uA (the ac bench's
+  ``units_c0_ua``). The fbamp bench read G about 10 % low there.
+
+Fix
+  The ota_int, ota_gd and fbamp benches take VBN, VBNU, VCM and VCMR from the macro's
+  own bias cell, fed by the bench reference as in the macro. Worst error at ss_cold
+  0.62 % (same command).
+
+Feedback gain read at 100 kHz against the bias cell's VCMR
+----------------------------------------------------------
+
+What failed
+  With the bias cell in the fbamp bench, G at code 3 fell from 2.248 to 1.949 at tt, and
+  the model would have read f0 at code 3 about 5 % low (fbamp bench, ``signoff sim`` at
+  tt).
+
+Cause
+  G was read at 100 kHz. There the VCMR divider's 12 kOhm, not its 10 pF, is R2's
+  return, and the units' output conductance takes a part of their current. In the band
+  the 10 pF holds VCMR, as it does in the filter.
+
+Fix
+  G is read at 10 MHz, in the band: 0.306 at code 0 and 2.354 at code 3, and the model's
+  f0 at code 3 lies within 1.2 % of the transistors' at tt.
+
+VF pole not found with R2 a decade low
+--------------------------------------
+
+What failed
+  Under the planted R2 fault the fbamp bench stopped: ``the measure fpole found
+  nothing``, so the model's budget test could not read G.
+
+Cause
+  The VF pole was found where the node's impedance fell 3 dB within a sweep up to
+  10 GHz; with R2 near 500 Ohm it lies near 11 GHz.
+
+Fix
+  The bench reads the VF node's admittance at 100 MHz and takes the pole as its
+  conductance over its capacitance, whatever the pole's frequency. Clean: 1.32 GHz at
+  tt; patched copy: 11.0 GHz, and G at code 0 reads 0.031.
+
+Noise shares without the bench's source resistor
+------------------------------------------------
+
+What failed
+  The noise bench's shares left out the 1 kOhm source: ``noise_bench_uvrms`` read 2.6
+  uVrms while the model put the source at 11.8 uVrms (noise bench, tt).
+
+Cause
+  The reader took per-device totals only from the kit's resistors (``onoise_total_r.``)
+  and from transistors; a plain resistor's total (``onoise_total_rsig``) matched
+  neither.
+
+Fix
+  A device's total is any entry with entries of its own below it, and the reader now
+  fails unless the devices add up to the total within 1 %. The source reads 12.1 uVrms
+  and the shares' sum equals the total, 285.4 uVrms.

@@ -13,6 +13,9 @@ drawn, passes DRC and LVS, and every whole-macro row simulates its extracted net
 other blocks are schematics with junction areas and estimated wire loads for the routes
 between blocks.
 
+The datasheet, with the pins, the modes and every figure with its source, is
+doc/datasheet.rst.
+
 ## Block diagram
 
 ```
@@ -96,10 +99,11 @@ The other rows, extracted core:
 | whole macro through its pins: ring ratio, code 3 to code 0 | >= 1.4 | 1.59 at tt, 1.53 worst | tt; ff_hot |
 | wake from power-down, nodes at VSS | <= 10 us | 0.94 us | ss_hot |
 | code-0 centre frequency, core's own configuration | 8 to 20 MHz | 9.66 to 16.24 MHz | ss_hot to ff_cold |
-| model against transistors | <= 5 % | not built | pending |
-| control logic, self-checking bench on the RTL: mismatching outputs | 0 | 0 of 1472 checks | once (`signoff sim signoff/shadowband.toml logic --corner tt`) |
-| control logic, reset test: outputs X or Z after PD settles | 0 | 0 in 4002 samples | once (same run) |
-| control logic through the OpenROAD flow | | not built | pending |
+| model against transistors, worst f0 error over the codes | <= 5 % | 1.49 % | ff_cold |
+| control logic, self-checking bench on the RTL: mismatching outputs | 0 | 0 of 1472 checks | once |
+| control logic, reset test: outputs X or Z after PD settles | 0 | 0 in 4002 samples | once |
+| control logic through the OpenROAD flow: worst setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 5.87 ns, 0.40 ns | ss -40 C 1.60 V; ff -40 C 1.95 V |
+| routing violations after detailed routing | 0 | 0 | once |
 
 The tt figures per code, from the `ac` bench in the same run:
 
@@ -110,13 +114,45 @@ The tt figures per code, from the `ac` bench in the same run:
 | 2 | 15.99 | 2.64 | +0.32 | 40.0 |
 | 3 | 19.66 | 3.47 | +0.89 | 79.9 |
 
-Block benches, schematic, tt, from `make crossings` (doc/crossings.rst holds every corner):
+Block benches, schematic, tt, as the model bench runs them in the same sign-off run (each
+biased by the macro's own bias cell; build/signoff/shadowband/spec/model/tt):
 
-| block | gm | gm*Rout | phase lag at 20 MHz | tail |
-|---|---|---|---|---|
-| ota_int (g1, g2, gx) | 138.1 uS | 91 | 1.96 degrees | 18.0 uA |
-| ota_gd (gd, gin) | 80.7 uS | 85 | 2.02 degrees | 10.5 uA |
-| fbamp | G = 0.302 at code 0, 2.248 at code 3; one unit 61.2 uS | | | VF pole 1.43 GHz |
+| block | gm | gm*Rout | phase lag at 20 MHz | tail | output noise at 10 MHz |
+|---|---|---|---|---|---|
+| ota_int (g1, g2, gx) | 137.8 uS | 91 | 1.96 degrees | 18.0 uA | 3.76 pA/rtHz |
+| ota_gd (gd, gin) | 80.5 uS | 85 | 2.02 degrees | 10.5 uA | 2.99 pA/rtHz |
+| fbamp | G = 0.306 at code 0, 2.354 at code 3 (read at 10 MHz); one unit 61.7 uS | | | VF pole 1.32 GHz | VF 14.8 nV/rtHz at code 0 |
+
+doc/crossings.rst holds the block benches at every corner and crossing as they stood
+before they took the macro's bias cell.
+
+### Model
+
+The model (shadowband/model.py) writes the biquad's node equations with each OTA's gm,
+output conductance, excess delay and pin capacitance, the feedback gain with its VF pole,
+C1 and C2 with every parasitic and load on their nodes, and Rz. It sweeps the response
+and reads f0, Q and peak gain with the ac bench's own finder, integrates the output noise
+from each block's noise current, and splits f0's error against the plan's ideal design
+among gm, G, the capacitors, the parasitics, the output conductance and the excess
+delay, with shares that add up to the whole.
+
+Its command bench (`model`, shadowband/modelbench.py) runs at every locked corner. Under
+that corner's models it runs the ota_int, ota_gd and fbamp block benches, a deck that
+measures one MIM unit, Rz and the next stage's gate, and the whole macro's ac bench; it
+counts the MIM units and sums the wiring from the extracted core's netlist. Worst f0
+error over the four codes, same sign-off run:
+
+| corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| model f0 error, worst code | 1.17 % | 0.62 % | 0.99 % | 1.31 % | 1.49 % |
+
+The model reads f0 high by up to 1.5 % and Q low by 5 to 12 %. At tt its noise from 1 to
+50 MHz is 275 uVrms against the transistors' 285 uVrms; it leaves out the bias block's
+noise. The error shares per code are in the datasheet. `make model-check` is the model's
+own budget test: the model's G at code 0 must lie in the plan's 0.23 to 0.40 at every
+locked corner (0.257 at ff_hot to 0.364 at ss_cold). The planted fault
+tests/faults/r2_decade_low.patch (R2 drawn ten times as wide) is caught by row ratio and,
+in a second entry, by this test, which then reads G at code 0 near 0.031.
 
 The hop bench (`signoff sim signoff/shadowband.toml hop --corner tt`, extracted core,
 schematic ctrl) shows VBN moving by at most 0.11 mV at a code change, while VBNU dips by
@@ -194,6 +230,7 @@ source, runs pytest, runs `signoff run` whole on both configurations in signoff/
 prints signoff/pending and each bench's time. `.ci/run` installs the system packages it
 needs and calls `make test`.
 
+`make datasheet` writes the datasheet's plots and tables from the last `make signoff`.
 `make layout` draws the core into build/gds/shadow_core.gds, `make sim BENCH=ac CORNER=tt`
 runs one bench at one corner, `make gmid` builds the gm/ID tables in build/gmid, `make
 crossings` runs the crossings (outside CI), and `make figures` redraws the layout picture
@@ -225,8 +262,9 @@ carry that, and are the place to read it.
 | layout/ | the script that draws shadow_core |
 | crossings/ | the crossings configuration |
 | rtl/ | the control logic's decoder and power-down in SystemVerilog |
+| flow/ | the control logic's OpenROAD-flow-scripts configuration, constraints and timing script |
 | benches/ | plain ngspice decks; fixture.spice holds the bench reference and load; the control logic's Icarus benches |
-| shadowband/ | gm/ID tables, the finders and the post scripts the benches call |
+| shadowband/ | gm/ID tables, the finders, the post scripts the benches call, the model and its bench, the logic and flow benches |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | design review, design failures, crossings, the layout picture and its script |
+| doc/ | datasheet with its generated plots and tables, design review, design failures, crossings, the layout picture, and the scripts that make the pictures |
