@@ -294,6 +294,39 @@ def ring(time, value, t_start, final=None, floor=0.02):
 
 # NOISE
 
+def _noise_listing(path, total):
+    """Entries of a `print all` .noise listing whose names start with onoise, and the
+    device totals among them, checked to add up to the entry `total`.
+
+    A device's total is an entry with entries of its own below it: onoise.m.X... with .id
+    and .1overf, onoise_r.X.rbody and plain resistors with _thermal and _1overf.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        fields = line.split("=")
+        if len(fields) != 2 or not fields[0].strip().startswith("onoise"):
+            continue
+        try:
+            values[fields[0].strip()] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line[:60]}") from None
+    if total not in values:
+        raise MeasureError(f"{path}: no {total}")
+    names = sorted(set(values) - {"onoise_total", "onoise_spectrum"})
+    devices = [name for name in names
+               if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
+    if not devices:
+        raise MeasureError(f"{path}: no per-device totals")
+    whole = values[total] ** 2
+    summed = sum(values[name] ** 2 for name in devices)
+    if abs(summed - whole) > 0.01 * whole:
+        raise MeasureError(f"{path}: device totals {summed:.4g} do not add up to {whole:.4g}")
+    return values, devices
+
+
 def noise_shares(path):
     """Integrated output noise of each block (rms volts) from ngspice's noise2 plot.
 
@@ -301,31 +334,7 @@ def noise_shares(path):
     per-device totals are grouped by the instance under the macro (xdut), and
     R2 of the feedback amplifier is kept apart. Returns the shares and the total.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    totals = {}
-    for line in path.read_text().splitlines():
-        fields = line.split("=")
-        if len(fields) != 2 or not fields[0].strip().startswith("onoise_total"):
-            continue
-        try:
-            totals[fields[0].strip()] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}: unreadable line {line[:60]}") from None
-    if "onoise_total" not in totals:
-        raise MeasureError(f"{path}: no onoise_total")
-    names = sorted(set(totals) - {"onoise_total"})
-    # a device's total is an entry with entries of its own below it: onoise_total.m.X...
-    # with .id, .1overf; onoise_total_r.X.rbody and plain resistors with _thermal, _1overf
-    devices = [name for name in names
-               if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
-    if not devices:
-        raise MeasureError(f"{path}: no per-device totals")
-    whole = totals["onoise_total"] ** 2
-    summed = sum(totals[name] ** 2 for name in devices)
-    if abs(summed - whole) > 0.01 * whole:
-        raise MeasureError(f"{path}: device totals {summed:.4g} do not add up to {whole:.4g}")
+    totals, devices = _noise_listing(path, "onoise_total")
     squares = {}
     for name in devices:
         parts = name.split(".")
@@ -341,39 +350,11 @@ def noise_shares(path):
 def block_noise(path, block):
     """Output noise density of one block's own devices, from a one-point .noise listing.
 
-    Reads a `print all` of ngspice's noise spectrum at one frequency: each device's total
-    is an entry with entries of its own below it (onoise.m.X... with .id, .1overf and so
-    on; onoise_r.X.rbody with _thermal and _1overf). Sums the squares of the totals whose
-    instance path holds `block` (such as xdut), and checks that every device's totals add
-    up to the listing's onoise_spectrum. Returns the block's density (units of the
-    output per root hertz).
+    Reads a `print all` of ngspice's noise spectrum at one frequency and sums the squares
+    of the device totals whose instance path holds `block` (such as xdut). Returns the
+    block's density (units of the output per root hertz).
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().splitlines():
-        fields = line.split("=")
-        if len(fields) != 2:
-            continue
-        name = fields[0].strip()
-        if not name.startswith("onoise"):
-            continue
-        try:
-            values[name] = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"{path}: unreadable line {line[:60]}") from None
-    if "onoise_spectrum" not in values:
-        raise MeasureError(f"{path}: no onoise_spectrum (one noise point expected)")
-    names = sorted(name for name in values if name not in ("onoise_spectrum", "onoise_total"))
-    devices = [name for name in names
-               if any(other.startswith(name + ".") or other.startswith(name + "_") for other in names)]
-    if not devices:
-        raise MeasureError(f"{path}: no per-device noise")
-    total = sum(values[name] ** 2 for name in devices)
-    whole = values["onoise_spectrum"] ** 2
-    if abs(total - whole) > 0.01 * whole:
-        raise MeasureError(f"{path}: device totals {total:.4g} do not add up to {whole:.4g}")
+    values, devices = _noise_listing(path, "onoise_spectrum")
     own = [name for name in devices if f".{block}." in name]
     if not own:
         raise MeasureError(f"{path}: no device under {block}")
