@@ -207,7 +207,8 @@ def typical_table(spec, doc, name):
         ("largest VOUT glitch at a hop", f"{max(glitches):.1f} mV", "hop bench, transistors"),
         ("largest VBN dip at a hop", f"{max(dips):.2f} mV", "hop bench, transistors"),
         ("largest EN and ENB overlap at a hop", f"{hop['overlap_max_ns']:.3f} ns", "hop bench, transistor control"),
-        ("model against transistors, worst f0 error", f"{mine['f0_err_pct']:.2f} %", "model bench"),
+        ("model against transistors, worst f0 error over the codes",
+         f"{mine['f0_err_pct']:.2f} %", "model bench"),
     ]
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - value",
               "     - source"]
@@ -270,7 +271,9 @@ def results_table(run, doc, name):
         else:
             limit = f"at most {row['max']} {unit}"
             where, worst = max(records, key=lambda item: item[1])
-        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row["figure"].split(".")[0] in ("logic", "flow"):
+            where = "once, no analog corner"
+        label = row["name"] + (" (stretch, gates nothing)" if row.get("stretch") else "")
         lines += [f"   * - {label}", f"     - {limit.strip()}", f"     - {worst:.4g} {unit}".rstrip(),
                   f"     - {where}", f"     - {source_of(row)}"]
     (doc / "datasheet_results.rst").write_text("\n".join(lines) + "\n")
