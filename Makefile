@@ -40,7 +40,11 @@ figures: layout
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the revision a run was made on, for the datasheet's stamps
+REVISION = git describe --always --dirty > build/signoff.revision 2>/dev/null || echo "not a git checkout" > build/signoff.revision
+
 signoff: layout
+	$(REVISION)
 	signoff run $(CONFIG)
 
 # once, outside CI: the blocks' short benches and the ac bench where the specification's
@@ -98,6 +102,7 @@ unit: venv
 # still open and how long each bench took
 test: layout
 	$(PYTHON) -m pytest -q
+	$(REVISION)
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \

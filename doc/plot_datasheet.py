@@ -1,5 +1,4 @@
 import csv
-import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -39,11 +38,10 @@ def run_name(run):
     if not report.is_file():
         raise FileNotFoundError(f"{report}: no such file; run make signoff first")
     stamp = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    try:
-        revision = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                  capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        revision = "unknown revision"
+    recorded = run.parent.parent / "signoff.revision"
+    if not recorded.is_file():
+        raise FileNotFoundError(f"{recorded}: no such file; make signoff records the run's revision")
+    revision = recorded.read_text().strip()
     return f"signoff run signoff/shadowband.toml, {stamp}, revision {revision}"
 
 
