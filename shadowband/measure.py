@@ -1,6 +1,7 @@
 """Finders that turn the benches' raw ngspice data into the filter's figures."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,19 @@ class MeasureError(ValueError):
 
 
 # READING
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def figures_in(text):
+    """Every "name = number" line of a bench's output; a later line wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
 
 def read_columns(path, columns):
     """Rows of a wrdata file with exactly the given number of columns."""

@@ -10,10 +10,9 @@ import numpy as np
 from . import measure, model
 from .measure import MeasureError
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("ota_int", "ota_gd", "fbamp")
 CELLS_LISTED = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
@@ -84,11 +83,7 @@ def run_deck(name, deck, env):
 
 
 def read_figures(text, name="bench"):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
+    found = measure.figures_in(text)
     if not found:
         raise BenchError(f"{name}: printed no figure")
     return found

@@ -5,13 +5,13 @@ Reads the "name = number" lines of every tt_sample_N run and prints, for each fi
 below, the mean, the standard deviation, the least and the greatest value.
 """
 
-import re
 import statistics
 import sys
 from pathlib import Path
 
+from .measure import figures_in
+
 FIGURES = ["f0_c0_mhz", "ratio_c3_c0", "q_max", "vout_c0_v"]
-NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 def read_figures(folder):
@@ -21,10 +21,7 @@ def read_figures(folder):
     if not logs:
         raise FileNotFoundError(f"{folder}: no run.log")
     for log in logs:
-        for line in log.read_text(errors="replace").splitlines():
-            match = NUMBER.match(line)
-            if match:
-                found[match.group(1)] = float(match.group(2))
+        found.update(figures_in(log.read_text(errors="replace")))
     return found
 
 
