@@ -542,3 +542,21 @@ Fix
   A device's total is any entry with entries of its own below it, and the reader now
   fails unless the devices add up to the total within 1 %. The source reads 12.1 uVrms
   and the shares' sum equals the total, 285.4 uVrms.
+
+Flow's fast corner at the hot view
+----------------------------------
+
+What failed
+  The first flow configuration took ff at 1.95 V and 100 C as its fast corner, on the
+  reading that hot is the faster end at high supply. Hold was then repaired and judged
+  where it is not least.
+
+Cause
+  Timing the routed netlist at all four ss and ff views (OpenSTA, the flow's SPEF and the
+  committed constraints) gave worst hold slack 0.400 ns at ff -40 C against 0.413 ns at
+  ff 100 C, so cold is the faster end here. The slow corner's choice held: setup slack
+  5.870 ns at ss -40 C against 5.905 ns at ss 100 C.
+
+Fix
+  The fast corner is the ff -40 C 1.95 V view. The flow bench reads hold slack 0.40 ns
+  (``signoff sim signoff/shadowband.toml flow --corner tt``).
