@@ -46,12 +46,13 @@ xrb3 eb3 enb3 0 sky130_fd_pr__res_high_po w=1 l=29
 * DUT
 xfb v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu vddfb vssfb fbamp
 
-* GX INPUT PAIR STAND-IN
-* lvt W 3 L 0.5 pair, VF against VCMR, drains to vdd
-xg1 vdd vf gxs 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xg2 vdd vcmr gxs 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 10 uA tail
-xg3 gxs vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NEXT STAGE: GX
+* the three integrator cells of the summer's gx, VF against VCMR, their outputs held at
+* mid-rail as node 2 holds them
+vgxo gxo 0 dc {vdd/2}
+xgx1 vf vcmr gxo vbn vdd 0 ota_int
+xgx2 vf vcmr gxo vbn vdd 0 ota_int
+xgx3 vf vcmr gxo vbn vdd 0 ota_int
 
 * VF IMPEDANCE PROBE
 * AC 1 only for the VF impedance runs

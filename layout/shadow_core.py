@@ -22,14 +22,14 @@ DIFF = (65, 20)
 
 # DEVICES
 # sizes as in spice/ota_int.spice and spice/shadow_core.spice
-MIM_SIDE = 15.0  # 0.46 pF unit: extraction adds 27 fF at its edges, so f0 lands at 12.3 MHz
+MIM_SIDE = 15.5  # 0.49 pF unit: extraction adds 28 fF at its edges, so f0 lands at 12.4 MHz
 DEVICES = {
     "pair": ("sky130_fd_pr__nfet_01v8_lvt", "w 2 l 0.5"),
     "mirror_n": ("sky130_fd_pr__nfet_01v8_lvt", "w 0.45 l 0.5"),
-    "tail": ("sky130_fd_pr__nfet_01v8", "w 9 l 1"),
+    "tail": ("sky130_fd_pr__nfet_01v8", "w 7 l 1"),
     "mirror_p": ("sky130_fd_pr__pfet_01v8", "w 1.6 l 0.5"),
     "mim": ("sky130_fd_pr__cap_mim_m3_1", f"w {MIM_SIDE} l {MIM_SIDE}"),
-    "rz": ("sky130_fd_pr__res_high_po_5p73", "l 4"),
+    "rz": ("sky130_fd_pr__res_high_po_5p73", "l 8"),
 }
 
 

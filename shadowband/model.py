@@ -35,7 +35,7 @@ class Design:
     """Every parameter of the node equations, at one corner."""
     g1: Ota                   # integrator 1, node 2 into node 1
     g2: Ota                   # integrator 2, node 1 into node 2
-    gx: Ota                   # the feedback's input into node 2 (the integrator's cell)
+    gx: Ota                   # the feedback's input into node 2 (k integrator cells)
     gd: Ota                   # damping: node 1 to VCM
     gin: Ota                  # input OTA into node 1
     gain: tuple               # G at codes 0 to 3
@@ -151,19 +151,39 @@ def predict(design):
     return result
 
 
-# IDEAL DESIGN VALUES: architecture, section 2
+# IDEAL DESIGN VALUES: architecture, sections 2 and 10
+
+GX_COPIES = 3            # gx is this many integrator cells, so gx/g2 is a count
+LOOP0 = 1.1              # L0 = G0*gx/g2 at code 0
+CENTRE0 = 12.4e6         # Hz, f0 at code 0
+
+
+def copies(ota, count):
+    """`count` like cells in parallel: their currents and capacitances add."""
+    return replace(ota, gm=ota.gm * count, go=ota.go * count, cin=ota.cin * count,
+                   cout=ota.cout * count, noise=ota.noise * count)
+
 
 def ideal():
-    """The plan's nominal design: no parasitic, no loss, no delay, no Rz."""
-    integrator = Ota(gm=139e-6)
+    """The plan's nominal design: no parasitic, no loss, no delay, no Rz.
+
+    C1 is three 15.5 um MIM units at 2 fF/um2 with the 0.5 pF next stage, C2 four such
+    units; the integrator's gm puts f0 at code 0 on the plan's 12.4 MHz with
+    L0 = G0*gx/g2 = 1.1 and gx three integrator cells.
+    """
+    c1_mim, c2_mim = 1.44e-12, 1.92e-12
+    gain0 = LOOP0 / GX_COPIES
+    gm = 2 * np.pi * CENTRE0 / np.sqrt(1 + LOOP0) * np.sqrt((c1_mim + 0.5e-12) * c2_mim)
+    integrator = Ota(gm=gm)
     damping = Ota(gm=81e-6)
-    return Design(g1=integrator, g2=integrator, gx=integrator, gd=damping, gin=damping,
-                  gain=tuple(0.30 * n for n in UNITS), c1_mim=1.5e-12, c2_mim=2.0e-12)
+    return Design(g1=integrator, g2=integrator, gx=copies(integrator, GX_COPIES), gd=damping,
+                  gin=damping, gain=tuple(gain0 * n for n in UNITS), c1_mim=c1_mim,
+                  c2_mim=c2_mim)
 
 
-def ideal_f0(code, g=139e-6, c1=2.0e-12, c2=2.0e-12, gain0=0.30):
-    """f0 = sqrt(g1*(g2 + G*gx)/(C1*C2))/(2*pi), with g1 = g2 = gx = g."""
-    return np.sqrt(g * g * (1 + gain0 * UNITS[code]) / (c1 * c2)) / (2 * np.pi)
+def ideal_f0(code, g, c1, c2, gain0, count=GX_COPIES):
+    """f0 = sqrt(g1*(g2 + G*gx)/(C1*C2))/(2*pi), with g1 = g2 = g and gx = count*g."""
+    return np.sqrt(g * g * (1 + count * gain0 * UNITS[code]) / (c1 * c2)) / (2 * np.pi)
 
 
 def _ota_mix(ideal_ota, actual_ota, moved):

@@ -16,8 +16,9 @@ CELLS_LISTED = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
-# The plan's budget for G at code 0 over the corners (architecture, section 4).
-GAIN0_BUDGET = (0.23, 0.40)
+# The plan's budget for G at code 0 over the corners: G0 = L0/k = 1.1/3, within 10%
+# (architecture, section 10).
+GAIN0_BUDGET = (0.33, 0.40)
 
 
 class BenchError(RuntimeError):
@@ -99,46 +100,143 @@ def need(figures, names, bench):
     return [figures[name] for name in names]
 
 
-# THE NETLIST'S CAPACITORS
+# THE SIMULATED NETLIST, BY NET NAME
 
-def core_capacitors(netlist):
-    """MIM units on each plate net, the MIM unit size, Rz's device, and the wiring.
+MACRO = "shadowband"
+NODE1, NODE2 = "vout", "v2"          # the macro's nets of node 1 and node 2
+NODE_VF = "vf"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+RZ = "sky130_fd_pr__res_high_po_5p73"
+INTEGRATOR = "ota_int"
 
-    Reads the subcircuit shadow_core: MIM units by their top plate (v1: C1, nz: C2,
-    vss: dummies), and every wiring capacitor, summed on each of v1, v2 and nz.
+
+def spice_lines(path):
+    """A netlist's lines with continuations joined; .include lines are not followed."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(paths):
+    """Every .subckt of the netlists: name -> (ports, element lines as word lists)."""
+    cells, current = {}, None
+    for path in paths:
+        for line in spice_lines(path):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                current = words[1].lower()
+                if current in cells:
+                    raise BenchError(f"{path}: .subckt {current} defined twice")
+                cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif key == ".ends":
+                current = None
+            elif current is not None and not key.startswith("."):
+                cells[current][1].append(words)
+    return cells
+
+
+def flatten(cells, top=MACRO):
+    """The kit devices, capacitors and cell instances under the macro.
+
+    Each is (model, nodes, params, instance path); a net keeps the macro's own name, and
+    a net inside a block is named by its instance path (xcore/nz).
     """
-    lines = Path(netlist).read_text().splitlines()
-    inside, units, sizes, rz, wire = False, {}, set(), None, {"v1": 0.0, "v2": 0.0, "nz": 0.0}
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "shadow_core"
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or words[0].startswith("*"):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        if "sky130_fd_pr__cap_mim_m3_1" in words:
-            units[words[1]] = units.get(words[1], 0) + 1
-            sizes.add((float(params["w"]), float(params["l"])))
-        elif "sky130_fd_pr__res_high_po_5p73" in words:
-            rz = (words[1], words[2], float(params["l"]))
-        elif words[0][0] in "cC":
-            value = _spice_number(words[3])
-            for node in words[1:3]:
-                if node in wire:
-                    wire[node] += value
-    if not units.get("v1") or not units.get("nz"):
-        raise BenchError(f"{netlist}: no MIM units on v1 and nz in shadow_core")
-    if sizes != {(15.0, 15.0)}:
-        raise BenchError(f"{netlist}: MIM units of {sorted(sizes)}, the caps deck measures 15 x 15 um")
-    if rz is None or rz[2] != 4.0:
-        raise BenchError(f"{netlist}: no res_high_po_5p73 of l 4 in shadow_core")
-    return units, wire
+    if top not in cells:
+        raise BenchError(f"no .subckt {top} in the simulated netlist")
+    found = []
+
+    def walk(name, nets, path, depth):
+        if depth > 12:
+            raise BenchError(f"{path}: subcircuits nested too deep")
+        ports, body = cells[name]
+        if len(ports) != len(nets):
+            raise BenchError(f"{path or top}: {len(nets)} nets for the {len(ports)} ports of {name}")
+        local = dict(zip(ports, nets))
+
+        def net(node):
+            node = node.lower()
+            return local.get(node, f"{path}{node}")
+
+        for words in body:
+            kind, name_here = words[0][0].lower(), words[0].lower()
+            if kind == "x":
+                args = [word for word in words[1:] if "=" not in word]
+                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                model_name, nodes = args[-1].lower(), [net(node) for node in args[:-1]]
+                found.append((model_name, nodes, params, path + name_here))
+                if model_name in cells:
+                    walk(model_name, nodes, f"{path}{name_here}/", depth + 1)
+            elif kind == "c" and len(words) >= 4:
+                found.append(("c", [net(words[1]), net(words[2])], {"value": words[3]},
+                              path + name_here))
+
+    walk(top, cells[top][0], "", 0)
+    return found
+
+
+def core_parts(paths):
+    """MIM units of C1 and C2, Rz's length, wiring on the three nodes, and gx's copies.
+
+    Read by net name from the netlist that the rows simulate, flattened under the macro:
+    C1's units have their top plate on node 1 (VOUT), Rz is the 5.73 um poly with an end
+    on node 2 (v2), and C2's units sit on its other end. Wiring is every capacitor on
+    those nets, whether extracted or an estimated load between blocks. gx's copies are
+    the transistor gates on VF over the integrator cell's input halves, so a flat
+    extraction counts them as the schematic does.
+    """
+    cells = subcircuits(paths)
+    devices = flatten(cells)
+    rz = [(nodes, params) for model_name, nodes, params, _ in devices
+          if model_name == RZ and NODE2 in nodes]
+    if len(rz) != 1:
+        raise BenchError(f"{len(rz)} {RZ} devices on {NODE2}, expected one (Rz)")
+    nodes, params = rz[0]
+    plate = nodes[1] if nodes[0] == NODE2 else nodes[0]
+    units = {NODE1: [], plate: []}
+    wire = {NODE1: 0.0, NODE2: 0.0, plate: 0.0}
+    gates = 0
+    for model_name, nodes, device, _ in devices:
+        if model_name == MIM and nodes[0] in units:
+            units[nodes[0]].append((_spice_number(device["w"]), _spice_number(device["l"])))
+        elif model_name == "c":
+            for node in set(nodes) & set(wire):
+                wire[node] += _spice_number(device["value"])
+        elif "fet" in model_name and len(nodes) == 4 and nodes[1] == NODE_VF:
+            gates += 1
+    if not units[NODE1] or not units[plate]:
+        raise BenchError(f"no MIM units on {NODE1} (C1) and on {plate} (C2)")
+    halves = _input_halves(cells)
+    if gates == 0 or gates % halves:
+        raise BenchError(f"{gates} gates on {NODE_VF}: not a whole number of {INTEGRATOR} "
+                         f"cells of {halves} input halves")
+    return dict(c1_units=units[NODE1], c2_units=units[plate], rz_l=_spice_number(params["l"]),
+                c1_wire=wire[NODE1], c2_wire=wire[NODE2], cz_wire=wire[plate],
+                gx_copies=gates // halves)
+
+
+def _input_halves(cells):
+    """Devices gated by the integrator cell's non-inverting input (its A B B A halves)."""
+    if INTEGRATOR not in cells:
+        raise BenchError(f"no .subckt {INTEGRATOR} in the simulated netlist")
+    ports, body = cells[INTEGRATOR]
+    halves = 0
+    for words in body:
+        args = [word for word in words[1:] if "=" not in word]
+        if words[0][0].lower() == "x" and "fet" in args[-1].lower() and len(args) == 5:
+            halves += args[1].lower() == ports[0]
+    if not halves:
+        raise BenchError(f"{INTEGRATOR} has no device on its input {ports[0]}")
+    return halves
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -152,20 +250,6 @@ def _spice_number(word):
     if match.group(2).lower().startswith("meg"):
         scale = 1e6
     return float(match.group(1)) * scale
-
-
-def route_loads(path=None):
-    """The macro's estimated wire loads between blocks (cw_* lines), by node."""
-    path = ROOT / "spice" / "shadowband.spice" if path is None else Path(path)
-    loads = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("cw_"):
-            loads[words[1].lower()] = loads.get(words[1].lower(), 0.0) + _spice_number(words[3])
-    for node in ("vout", "v2"):
-        if node not in loads:
-            raise BenchError(f"{path}: no estimated load on {node}")
-    return loads
 
 
 # THE MODEL'S INPUTS
@@ -194,20 +278,27 @@ def feedback(figures):
                 vf_noise=vf_noise)
 
 
-def design_from(blocks, caps, units, wire, loads, temp):
-    """The Design at one corner from its block figures, capacitors and wiring."""
+def design_from(blocks, caps, parts, temp):
+    """The Design at one corner from its block figures, capacitors and netlist parts."""
     integrator = ota(blocks["ota_int"], "ota_int")
     damping = ota(blocks["ota_gd"], "ota_gd")
-    unit_ff, gate_ff, rz = need(caps, ["c_mim_unit_ff", "c_gate_ff", "rz_ohm"], "model_caps")
+    area, edge, gate_ff, body, heads = need(
+        caps, ["c_mim_area_ff_um2", "c_mim_edge_ff_um", "c_gate_ff", "rz_body_ohm_um", "rz_heads_ohm"],
+        "model_caps")
+
+    def mim(units):
+        return sum(area * w * l + edge * 2 * (w + l) for w, l in units) * 1e-15
+
     return model.Design(
-        g1=integrator, g2=integrator, gx=integrator, gd=damping, gin=damping,
-        c1_mim=units["v1"] * unit_ff * 1e-15,
-        c2_mim=units["nz"] * unit_ff * 1e-15,
+        g1=integrator, g2=integrator, gx=model.copies(integrator, parts["gx_copies"]),
+        gd=damping, gin=damping,
+        c1_mim=mim(parts["c1_units"]),
+        c2_mim=mim(parts["c2_units"]),
         c_gate=gate_ff * 1e-15,
-        c1_wire=wire["v1"] + loads["vout"],
-        c2_wire=wire["v2"] + loads["v2"],
-        cz_wire=wire["nz"],
-        rz=rz, temp=temp,
+        c1_wire=parts["c1_wire"],
+        c2_wire=parts["c2_wire"],
+        cz_wire=parts["cz_wire"],
+        rz=heads + body * parts["rz_l"], temp=temp,
         **feedback(blocks["fbamp"]),
     )
 
@@ -237,8 +328,11 @@ def report(design, measured):
     emit("c2_pf", design.c2() * 1e12)
     emit("cp2_ff", design.cp2() * 1e15)
     emit("rz_ohm", design.rz)
+    emit("gx_copies", design.gx.gm / design.g2.gm)
     for code in model.CODES:
         emit(f"gain_c{code}", design.gain[code])
+    for code in model.CODES:
+        emit(f"loop_c{code}", design.gain[code] * design.gx.gm / design.g2.gm)
     for code in model.CODES:
         mine, theirs = predicted[code], measured[code]
         error = 100 * (mine["f0"] / theirs["f0"] - 1)
@@ -265,7 +359,11 @@ def report(design, measured):
 
 
 def design_from_folder(folder, netlist=None, temp=None):
-    """The Design from a finished model run folder: its decks' logs and noise listings."""
+    """The Design from a finished model run folder: its decks' logs and noise listings.
+
+    The netlist's parts are read from the cells the rows simulate (cells.spice, or
+    `netlist`) with the macro's ac deck as the model bench assembled it (ac.sp).
+    """
     folder = Path(folder)
     blocks = {}
     for name in BLOCK_DECKS:
@@ -282,10 +380,10 @@ def design_from_folder(folder, netlist=None, temp=None):
     if not caps_log.is_file():
         raise BenchError(f"{caps_log}: no such file")
     caps = read_figures(caps_log.read_text(errors="replace"), "model_caps")
-    units, wire = core_capacitors(netlist or folder / "cells.spice")
+    parts = core_parts([netlist or folder / "cells.spice", folder / "ac.sp"])
     if temp is None:
         temp = header_temp(folder / "header.spice")
-    return design_from(blocks, caps, units, wire, route_loads(), temp)
+    return design_from(blocks, caps, parts, temp)
 
 
 def header_temp(path):
@@ -305,8 +403,8 @@ def main_bench():
 
     Run by signoff from the project's root with $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the
     extracted core among the listed cells) and $SIGNOFF_DIR. Each deck runs in its own
-    ngspice session in the run folder; the wiring comes from the netlist and from the
-    macro's estimated loads between blocks. Any failed run or missing figure raises.
+    ngspice session in the run folder; C1, C2, Rz and the wiring are read by net name
+    from the netlist that the ac deck simulates. Any failed run or missing figure raises.
     """
     env = dict(os.environ)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
@@ -315,8 +413,8 @@ def main_bench():
     for name in BLOCK_DECKS:
         run_deck(name, f"benches/{name}.sp", env)
     run_deck("model_caps", "benches/model_caps.sp", env)
-    design = design_from_folder(env["SIGNOFF_DIR"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
     run_deck("ac", "benches/ac.sp", env)
+    design = design_from_folder(env["SIGNOFF_DIR"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
     measured = transistors(env["SIGNOFF_DIR"])
     report(design, measured)
 

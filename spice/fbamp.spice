@@ -14,7 +14,8 @@ xu6 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 xu7 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 
 * R2
-* 5.0 kOhm at tt (320 Ohm/sq plus heads)
-xr2 vf vcmr vss sky130_fd_pr__res_high_po w=1 l=14.2
+* 6.0 kOhm at tt (320 Ohm/sq plus heads): G0 = gu*R2 = 0.36, so that with gx three
+* integrator cells the loop factor L0 = G0*gx/g2 is 1.1
+xr2 vf vcmr vss sky130_fd_pr__res_high_po w=1 l=17
 
 .ends fbamp

@@ -3,25 +3,27 @@
 xi1 vcm v2 v1 vbn vdd vss ota_int
 
 * C1 1.5 pF: three units, the middle column of the 3 x 3 MIM array
-* unit 15 um square, 0.46 pF by the kit's model (2 fF/um2, 0.19 fF/um of edge); extraction
-* adds about 27 fF at each unit's edges, and the size puts the extracted f0 at 12.3 MHz
-* (tt, code 0); the schematic alone reads about 7 % higher
-xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* unit 15.5 um square, 0.49 pF by the kit's model (2 fF/um2, 0.19 fF/um of edge); extraction
+* adds about 28 fF at each unit's edges, and the size puts the extracted f0 at 12.4 MHz
+* (tt, code 0) with the integrators' 14 uA tails
+xc1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xc1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 * INTEGRATOR 2: +g2 from node 1 into node 2
 xi2 v1 vcm v2 vbn vdd vss ota_int
 
-* RZ about 290 Ohm: body 226 Ohm, contacts 68 Ohm; the 5.73 um device as drawn, one
+* RZ about 525 Ohm: body 457 Ohm, contacts 68 Ohm; the 5.73 um device as drawn, one
 * straight body, so the extracted w and l are the drawn ones
-* Rz*C2 0.6 ns cancels the two integrators' delay
-xrz nz v2 vss sky130_fd_pr__res_high_po_5p73 l=4
+* Rz*C2 1.1 ns cancels the loop's delay at code 3, where G/(1 + G) weights the feedback
+* path (three gx cells' gates on VF behind R2, and gx's own delay); at l 4 Q at code 3
+* reached 7.4 at tt
+xrz nz v2 vss sky130_fd_pr__res_high_po_5p73 l=8
 
 * C2 2.0 pF: four units in the array's corners, the same size as C1's
 * the two dummy units between them have both plates on vss and are left out here
-xc2a nz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc2b nz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc2c nz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc2d nz vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc2a nz vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xc2b nz vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xc2c nz vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xc2d nz vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 .ends

@@ -25,17 +25,31 @@ def scaled(ota, factor):
 def test_ideal_parameters_give_the_ideal_biquad(code):
     design = model.ideal()
     found = model.bandpass(design, code)
-    c1 = 2.0e-12                      # 1.5 pF MIM and the 0.5 pF next stage
-    w0 = sqrt(139e-6 * 139e-6 * (1 + 0.30 * model.UNITS[code]) / (c1 * 2.0e-12))
+    c1, c2 = 1.94e-12, 1.92e-12       # 1.44 pF MIM and the 0.5 pF next stage; 1.92 pF MIM
+    g = design.g1.gm
+    assert design.gx.gm == pytest.approx(3 * g)
+    w0 = sqrt(g * (g + design.gain[code] * 3 * g) / (c1 * c2))
     assert found["f0"] == pytest.approx(w0 / (2 * pi), rel=1e-4)
-    assert found["f0"] == pytest.approx(model.ideal_f0(code), rel=1e-4)
+    assert found["f0"] == pytest.approx(model.ideal_f0(code, g, c1, c2, 1.1 / 3), rel=1e-4)
     assert found["q"] == pytest.approx(w0 * c1 / 81e-6, rel=2e-3)
     assert found["peak_db"] == pytest.approx(0.0, abs=1e-3)      # gin / gd = 1
 
 
-def test_ideal_steps_as_the_square_root_of_one_plus_g():
+def test_ideal_sits_on_the_plan_centre_at_code_0():
+    assert f0(model.ideal(), 0) == pytest.approx(12.4e6, rel=1e-3)
+
+
+def test_ideal_steps_as_the_square_root_of_one_plus_the_loop_factor():
     design = model.ideal()
-    assert f0(design, 3) / f0(design, 0) == pytest.approx(sqrt(3.4 / 1.3), rel=1e-4)
+    # L = G*gx/g2 = 1.1 at code 0, 8.8 at code 3
+    assert f0(design, 3) / f0(design, 0) == pytest.approx(sqrt(9.8 / 2.1), rel=1e-4)
+
+
+def test_copies_add_gm_and_capacitance():
+    cell = model.Ota(gm=100e-6, go=1e-6, cin=9e-15, cout=1.3e-15, noise=1e-23)
+    three = model.copies(cell, 3)
+    assert (three.gm, three.go, three.cin, three.cout, three.noise) == pytest.approx(
+        (300e-6, 3e-6, 27e-15, 3.9e-15, 3e-23))
 
 
 # FACTOR-OF-2 CATCH
@@ -62,15 +76,17 @@ FIGURES = {
                   phase_20mhz_deg=-1.9, cin_v1_ff=16.0, vf_noise_c0_nv=15.0,
                   vf_noise_c1_nv=19.0, vf_noise_c2_nv=25.0, vf_noise_c3_nv=33.0),
 }
-CAPS = dict(c_mim_unit_ff=460.0, c_gate_ff=45.0, rz_ohm=300.0)
-UNITS = {"v1": 3, "nz": 4}
-WIRE = {"v1": 98e-15, "v2": 36e-15, "nz": 112e-15}
-LOADS = {"vout": 20e-15, "v2": 8e-15}
+CAPS = dict(c_mim_area_ff_um2=2.0, c_mim_edge_ff_um=0.19, c_gate_ff=45.0,
+            rz_body_ohm_um=56.0, rz_heads_ohm=68.0)
+PARTS = dict(c1_units=[(15.5, 15.5)] * 3, c2_units=[(15.5, 15.5)] * 4, rz_l=8.0,
+             c1_wire=118e-15, c2_wire=44e-15, cz_wire=112e-15, gx_copies=3)
+UNIT_FF = 2.0 * 15.5 * 15.5 + 0.19 * 4 * 15.5
 
 
 def corner_design(density=1.0):
-    caps = dict(CAPS, c_mim_unit_ff=CAPS["c_mim_unit_ff"] * density)
-    return modelbench.design_from(FIGURES, caps, UNITS, WIRE, LOADS, 27.0)
+    caps = dict(CAPS, c_mim_area_ff_um2=CAPS["c_mim_area_ff_um2"] * density,
+                c_mim_edge_ff_um=CAPS["c_mim_edge_ff_um"] * density)
+    return modelbench.design_from(FIGURES, caps, PARTS, 27.0)
 
 
 @pytest.mark.parametrize("density", [1.115, 0.885])
@@ -90,10 +106,20 @@ def test_mim_density_moves_f0_by_about_its_square_root(density):
 
 def test_design_takes_the_wiring_and_the_units_count():
     design = corner_design()
-    assert design.c1_mim == pytest.approx(3 * 460e-15)
-    assert design.c2() == pytest.approx(4 * 460e-15 + 112e-15)
+    assert design.c1_mim == pytest.approx(3 * UNIT_FF * 1e-15)
+    assert design.c2() == pytest.approx(4 * UNIT_FF * 1e-15 + 112e-15)
     assert design.c1_wire == pytest.approx(118e-15)
+    assert design.rz == pytest.approx(68 + 56 * 8)
+    assert design.gx.gm == pytest.approx(3 * design.g2.gm)
     assert design.gain == (0.30, 0.60, 1.20, 2.35)
+
+
+def test_three_gx_copies_raise_f0_as_the_loop_factor():
+    # with G and the capacitors fixed, gx of 3 cells against 1 gives sqrt(1 + 3G) against
+    # sqrt(1 + G) at code 0, less the small losses and parasitics of the copies
+    three = corner_design()
+    one = replace(three, gx=three.g2)
+    assert f0(three) / f0(one) == pytest.approx(sqrt(1.9 / 1.3), rel=0.02)
 
 
 # ERROR SHARES
@@ -224,17 +250,60 @@ def test_noise_listing_keeps_the_block_alone():
 
 def test_netlist_without_mim_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt shadow_core v1 v2 vcm vbn vdd vss\n.ends\n")
+    netlist.write_text(".subckt shadowband VDD VSS VIN VOUT IREF PD CODE0 CODE1\n"
+                       "X1 v2 nz VSS sky130_fd_pr__res_high_po_5p73 l=8\n.ends\n")
     with pytest.raises(modelbench.BenchError, match="MIM"):
-        modelbench.core_capacitors(netlist)
+        modelbench.core_parts([netlist, CASES / "ota_int_halves.spice"])
 
 
-def test_netlist_wiring_is_summed_on_each_node():
-    units, wire = modelbench.core_capacitors(CASES / "core_netlist.spice")
-    assert units == {"v1": 3, "nz": 4, "vss": 2}
-    assert wire["v1"] == pytest.approx(4.5e-15 + 80e-15)
-    assert wire["nz"] == pytest.approx(4.5e-15 + 100e-15)
-    assert wire["v2"] == pytest.approx(12e-15)
+def test_netlist_without_the_macro_fails():
+    with pytest.raises(modelbench.BenchError, match="no .subckt shadowband"):
+        modelbench.core_parts([CASES / "core_netlist.spice"])
+
+
+def test_hierarchical_netlist_adds_the_core_and_the_loads_between_blocks():
+    parts = modelbench.core_parts([CASES / "core_netlist.spice", CASES / "macro_netlist.spice"])
+    assert parts["c1_units"] == [(15.0, 15.0)] * 3
+    assert parts["c2_units"] == [(15.0, 15.0)] * 4
+    assert parts["rz_l"] == 4.0
+    # node 1: the core's 4.5 fF to nz and 80 fF, and the macro's 20 fF route
+    assert parts["c1_wire"] == pytest.approx(4.5e-15 + 80e-15 + 20e-15)
+    assert parts["c2_wire"] == pytest.approx(12e-15 + 8e-15)
+    assert parts["cz_wire"] == pytest.approx(4.5e-15 + 100e-15)
+    assert parts["gx_copies"] == 3
+
+
+def test_flat_netlist_without_estimated_loads_is_read_by_net_name():
+    parts = modelbench.core_parts([CASES / "flat_macro.spice"])
+    assert parts["c1_units"] == [(12.0, 12.0)] * 4
+    assert parts["c2_units"] == [(12.0, 12.0)] * 6
+    assert parts["rz_l"] == 6.0
+    assert parts["c1_wire"] == pytest.approx(30e-15 + 2e-15)
+    assert parts["c2_wire"] == pytest.approx(9e-15)
+    assert parts["cz_wire"] == pytest.approx(50e-15 + 2e-15)
+    assert parts["gx_copies"] == 2
+
+
+def test_gates_on_vf_that_are_no_whole_cell_fail(tmp_path):
+    text = (CASES / "flat_macro.spice").read_text().replace(
+        "XG4 n4 vf t2 VSS", "XG4 n4 vcmr t2 VSS")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(modelbench.BenchError, match="not a whole number"):
+        modelbench.core_parts([netlist])
+
+
+def test_garbled_netlist_value_fails(tmp_path):
+    text = (CASES / "flat_macro.spice").read_text().replace("30f", "thirty")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(modelbench.BenchError, match="unreadable"):
+        modelbench.core_parts([netlist])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(modelbench.BenchError, match="no such file"):
+        modelbench.core_parts([tmp_path / "cells.spice"])
 
 
 # THE MODEL'S BUDGET TEST
@@ -252,24 +321,32 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
 
 def test_budget_passes_inside(tmp_path, capsys):
-    folders = [write_run(tmp_path, 0.30, corner) for corner in CORNERS]
+    folders = [write_run(tmp_path, 0.37, corner) for corner in CORNERS]
     assert modelbench.check_budget(folders, CORNERS) == 0
 
 
+@pytest.mark.parametrize("gain0", [0.30, 0.42])
+def test_budget_fails_at_one_corner_either_side(tmp_path, capsys, gain0):
+    folders = [write_run(tmp_path, gain0 if corner == "ff_hot" else 0.37, corner)
+               for corner in CORNERS]
+    assert modelbench.check_budget(folders, CORNERS) == 1
+    assert "outside the budget at ff_hot" in capsys.readouterr().out
+
+
 def test_budget_fails_with_r2_a_decade_low(tmp_path, capsys):
-    folders = [write_run(tmp_path, 0.031, corner) for corner in CORNERS]
+    folders = [write_run(tmp_path, 0.037, corner) for corner in CORNERS]
     assert modelbench.check_budget(folders, CORNERS) == 1
     assert "outside the budget" in capsys.readouterr().out
 
 
 def test_budget_fails_with_a_corner_missing(tmp_path):
-    folders = [write_run(tmp_path, 0.30, corner) for corner in CORNERS[:4]]
+    folders = [write_run(tmp_path, 0.37, corner) for corner in CORNERS[:4]]
     with pytest.raises(modelbench.BenchError, match="expected"):
         modelbench.check_budget(folders, CORNERS)
 
 
 def test_budget_fails_with_a_log_missing(tmp_path):
-    folders = [write_run(tmp_path, 0.30, corner) for corner in CORNERS]
+    folders = [write_run(tmp_path, 0.37, corner) for corner in CORNERS]
     (folders[0] / "post.log").unlink()
     with pytest.raises(modelbench.BenchError, match="no such file"):
         modelbench.check_budget(folders, CORNERS)
