@@ -560,3 +560,43 @@ Cause
 Fix
   The fast corner is the ff -40 C 1.95 V view. The flow bench reads hold slack 0.40 ns
   (``signoff sim signoff/shadowband.toml flow --corner tt``).
+
+Loop factor raised alone
+------------------------
+
+What failed
+  gx as three integrator cells and R2 lengthened for G0 = 0.36, nothing else changed
+  (``signoff sim signoff/shadowband.toml ac --corner tt``, extracted core): the ratio was
+  2.08, but f0 at code 0 rose to 15.6 MHz and Q at code 3 to 11.0, over the limit of 8.
+
+Cause
+  f0 = fb*sqrt(1 + L) at a fixed fb: L0 from 0.3 to 1.1 raises every code's f0 by
+  sqrt(2.1/1.3), while the bandwidth gd/C1 stays, so Q rises with f0. The longer
+  feedback path (three cells' gates on VF behind R2, and gx's own delay) adds excess
+  delay that Rz*C2 of 0.6 ns no longer cancels at code 3.
+
+Fix
+  fb recentred by a lower integrator gm (tails 14 for 18 uA, 116 uS) and MIM units of
+  15.5 for 15 um, which put f0 at code 0 at 12.40 MHz; Rz doubled to l 8 (525 Ohm,
+  Rz*C2 1.1 ns). Q at code 3 is 4.44 at tt and 5.15 at ff_cold, the worst corner
+  (``signoff sim ... ac`` at every locked corner, extracted core).
+
+Model bench tied to the core's first MIM unit
+---------------------------------------------
+
+What failed
+  With the 15.5 um MIM units the model bench stopped at every corner: "MIM units of
+  [(15.5, 15.5)], the caps deck measures 15 x 15 um".
+
+Cause
+  The bench parsed the core's own subcircuit for 15 um units and an Rz of l 4, and took
+  the routes' loads from the macro's estimated lines by name, so any resize, or an
+  extraction of the macro without those lines, stopped it.
+
+Fix
+  The bench flattens the netlist that the ac deck simulates under the macro and reads
+  C1's units on VOUT, Rz by its end on v2, C2's units on Rz's other end, the wiring on
+  those three nets and gx's copies by their gates on VF, whatever their sizes and names
+  inside the blocks. The caps deck measures two MIM sizes and two Rz lengths under the
+  corner's models, from which every unit and Rz is sized (tests/test_model.py, with a
+  small flat netlist that has no estimated loads).
