@@ -19,7 +19,12 @@ rpds pds pd 1k
 xi1p pdb pd vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut iref pd pdb vbn vbnu vcm vcmr vdda 0 bias
+xdut iref pd pdb vbn vbnu vcm vcmr rbt rbb vdda 0 bias
+* Rb of the constant-gm reference: in the macro a device of fbamp; here the bench's own kit
+* res_high_po of the same size
+* res_high_po of the same size; the 0 V source reads the reference's branch current
+xrb rbt rbx 0 sky130_fd_pr__res_high_po w=1 l=61.5
+vrb rbx rbb 0
 
 * TEST TAILS
 * each under a copy of its pair and pfet diodes, so its VDS is the real one;
@@ -91,7 +96,8 @@ viref mo iref 0
 rpd 0 pd 1k
 xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb iref pd pdb vbn vbnu vcm vcmr vs 0 bias
+xb iref pd pdb vbn vbnu vcm vcmr rbt rbb vs 0 bias
+xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=61.5
 xint vbn vcm vs tail_int
 xunit vbnu vcm vs tail_unit
 .ends spread
@@ -149,8 +155,12 @@ meas tran unit_hi avg v.xhi.xunit.vtu#branch from=14u to=14.8u
 meas tran vpin find v(iref) at=14.8u
 meas tran vxn find v(xdut.xn) at=14.8u
 meas tran vxu find v(xdut.xu) at=14.8u
-meas tran va5 find v(xdut.a5) at=14.8u
-meas tran vpg find v(xdut.pg) at=14.8u
+meas tran vpgu find v(xdut.pgu) at=14.8u
+meas tran vgu find v(xdut.vgu) at=14.8u
+meas tran vd2 find v(xdut.d2) at=14.8u
+meas tran vrbt find v(rbt) at=14.8u
+meas tran vrbb find v(rbb) at=14.8u
+meas tran irb avg i(vrb) from=14u to=14.8u
 * HOP DIP
 meas tran vbnu_min min v(vbnu) from=15u to=17.9u
 let vbnu_dip_mv = (vbnu_f - vbnu_min) * 1e3
@@ -187,11 +197,19 @@ let t = (vcmr_f - vddv / 2) * 1e3
 echo "vcmr_err_mv = $&t"
 echo "vx_ref = $&vxn"
 echo "vxu_ref = $&vxu"
-* VBNU copy: VSD of the mirror pair, and the VSD left to the input cascode
-let t = vddv - va5
+* constant-gm reference: its branch current (Rb's), the VDS of its degenerated devices and of
+* their cascode, the VSD of its copy to VBNU, and the level of its return
+let t = irb * 1e6
+echo "iref_gm_ua = $&t"
+echo "vgu_v = $&vgu"
+let t = vd2 - vrbt
+echo "vds_xg2_v = $&t"
+let t = vpgu - vd2
+echo "vds_xgc_v = $&t"
+let t = vddv - vbnu_f
 echo "vsd_copy_v = $&t"
-let t = va5 - vpg
-echo "vsd_casc_v = $&t"
+let t = vrbb * 1e3
+echo "vrbb_mv = $&t"
 let t = itail_int * 1e6
 echo "itail_int_ua = $&t"
 let t = itail_unit * 1e6

@@ -17,7 +17,7 @@ vpdr pdr 0 dc 0
 vpdbr pdbr 0 dc {vdd}
 xrpd pdr pd 0 sky130_fd_pr__res_high_po w=1 l=29
 xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
-xbias iref pd pdb vbn vbnu vcm vcmr vdd 0 bias
+xbias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
 
 * V1 DRIVE
 * 1 kOhm source impedance, referred to VCM
@@ -44,7 +44,7 @@ xrb2 eb2 enb2 0 sky130_fd_pr__res_high_po w=1 l=29
 xrb3 eb3 enb3 0 sky130_fd_pr__res_high_po w=1 l=29
 
 * DUT
-xfb v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu vddfb vssfb fbamp
+xfb v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu rbt rbb vddfb vssfb fbamp
 
 * GX INPUT PAIR STAND-IN
 * lvt W 3 L 0.5 pair, VF against VCMR, drains to vdd

@@ -1,4 +1,4 @@
-.subckt bias iref pd pdb vbn vbnu vcm vcmr vdd vss
+.subckt bias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd vss
 
 * VBN REFERENCE
 * iref switch, open in power-down; lvt: an nfet_01v8 with its source at vbn is near off at ss_cold
@@ -17,25 +17,58 @@ xpd1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * filter, 2 pF
 xc1  vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* VBNU COPY
-* copy at the reference's own width: w 5 copies 6% low (kit width bins)
-xm3  xc vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* as xm2
-xm4  pg vcm xc vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
-* 1:1, 1 uA/um at L 1 (pfet tt: vsg 1.18 V, gm/ID 10.1; ss_cold: vsg 1.28 V)
-xm5  a5 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm6  a6 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* wide-swing cascodes, gates at vss: equal current and gate, so a5 = a6 at any supply and
-* xm6 copies at xm5's VSD (VDD - VSGc); the diode's gate is taken at the cascode's drain,
-* so the input branch keeps the headroom of a simple mirror. Copy VSD 0.28 V at ss_cold,
-* input cascode VSD 0.34 V at ff_hot; unit tail 0.3% from 1.62 to 1.98 V at tt, 1.3% uncascoded
-xm5c pg vss a5 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm6c vbnu vss a6 vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* mirror off in power-down
-* pull-up: 41 uA/um at full drive (pfet tt L 0.5, gm/ID 2.1)
-xpu1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * VBNU REFERENCE
+* constant-gm (beta-multiplier) reference. xg1 and the eight xg2 are the gm_unit pair's
+* device (lvt, w 1, l 0.5), xg1 at the pair's 5 uA/um at tt; Rb (a device of fbamp, drawn
+* beside R2, on ports rbt and rbb) degenerates the eight, so gm(xg1)*Rb is set by their
+* ratio of 8: 1.31 at tt (2(1-1/sqrt 8) = 1.29 in strong inversion, ln 8 = 2.08 over n in
+* weak). The VBNU diode copies twice its current, so each side of a unit's pair runs at
+* xg1's density and gm, and G = N*gu*R2 goes as R2/Rb
+* Rb returns through rbb to xg1's source (Kelvin): the switch xgs carries both branches and
+* lifts both sources alike, so its drop stays out of gm*Rb
+xg1  vgu vgu rbb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2a d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2b d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2c d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2d d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2e d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2f d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2g d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2h d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode: holds the eight's drains near 0.3 V at any supply. Uncascoded, their VDS followed
+* VDD and drain-induced barrier lowering moved gm*Rb 2.6% from 1.62 to 1.98 V (tt)
+* w 8: 0.6 uA/um, VGS near xg1's, so d2 sits about I*Rc above rbt
+xgc  pgu vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* its gate bias, from xg1's own branch: 2 x 25 kOhm (the dividers' unit), 0.25 V at tt
+xgr1 vc gr vss sky130_fd_pr__res_high_po w=1 l=75.75
+xgr2 gr vgu vss sky130_fd_pr__res_high_po w=1 l=75.75
+* return switch, open in power-down: 10 uA through it drops 1 mV (nfet tt L 0.15)
+xgs  rbb pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1:1 mirror, 0.5 uA/um at L 1 (pfet tt: vsg 1.11 V, gm/ID 12; ss_cold: vsg 1.20 V, which
+* leaves the cascode 0.11 V and xg2 0.13 V of VDS above VDSAT)
+xgp1 pgu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgp2 vc pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* copy to the VBNU diode, 1:2 (two of xgp2): 10 uA at tt, a unit's tail
+xgp3a vbnu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgp3b vbnu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* power-down: mirror held off, xg1's and xg2's gates at VSS
+* pull-up: 41 uA/um at full drive (pfet tt L 0.5, gm/ID 2.1)
+xgpu pgu pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down: 220 uA/um at full drive (nfet tt L 0.5, gm/ID 1.2)
+xgpd vgu pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* START-UP
+* the reference also rests with no current; while vgu is low, su stands high and the
+* injector xst4 pulls the mirror's gates down. Once the reference runs, xst2 (xg1's device
+* at xg1's gate voltage) holds su at VSS against xst1's 0.55 uA (pfet tt, w 0.42 l 20 fully
+* on; 1.0 uA at ff_cold). PD opens xst1 and holds su at VSS, so in power-down neither
+* branch conducts against the pull-up and pull-down above
+xst1 su pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst2 su vgu vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst3 su pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst4 pgu su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* VBNU DIODE
 * cascode: replica of the gm_unit pair on vcm, both its halves (w 1 each, 5 uA/um), so xu sits
 * at the unit tails' drain level; xm2's density left xu 40 mV above them, and one w 2 device
 * (another width bin) 13 mV above at ss_cold, where the tails' VDS is 77 mV

@@ -1,4 +1,4 @@
-.subckt fbamp v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu vdd vss
+.subckt fbamp v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu rbt rbb vdd vss
 
 * GROUP 0, 1 UNIT
 xu0 v1 vcm vf en0 enb0 vbnu vdd vss gm_unit
@@ -12,6 +12,11 @@ xu4 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 xu5 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 xu6 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 xu7 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
+
+* RB
+* the bias block's constant-gm resistor, drawn beside R2 at R2's width and direction, so
+* G = N*gu*R2 goes as R2/Rb; its length sets the units' tail current: 10.0 uA at tt
+xrb rbt rbb vss sky130_fd_pr__res_high_po w=1 l=61.5
 
 * R2
 * 5.0 kOhm at tt (320 Ohm/sq plus heads)
