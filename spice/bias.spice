@@ -60,10 +60,11 @@ xgpd vgu pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * START-UP
 * the reference also rests with no current; while vgu is low, su stands high and the
 * injector xst4 pulls the mirror's gates down. Once the reference runs, xst2 (xg1's device
-* at xg1's gate voltage) holds su at VSS against xst1's 0.55 uA (pfet tt, w 0.42 l 20 fully
-* on; 1.0 uA at ff_cold). PD opens xst1 and holds su at VSS, so in power-down neither
-* branch conducts against the pull-up and pull-down above
-xst1 su pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* at xg1's gate voltage) holds su at VSS against xst1's 0.73 uA (pfet tt, w 0.42 l 15 fully
+* on; 1.3 uA at ff_cold; at l 20 the kit's ss model fails its own check, Pclm < 0). PD opens
+* xst1 and holds su at VSS, so in power-down neither branch conducts against the pull-up
+* and pull-down above
+xst1 su pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst2 su vgu vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst3 su pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst4 pgu su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
