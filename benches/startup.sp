@@ -78,6 +78,12 @@ let t_r = vecmax(out_r * time) - 50u
 let t_w = vecmax(out_w * time) - 100u
 let startup_ramp_us = (t_r + abs(t_r)) / 2 * 1e6
 let startup_wake_us = (t_w + abs(t_w)) / 2 * 1e6
+* a reference that never starts settles at nothing (below 1 uA, a tenth of the tail): its
+* time then reads the whole window, 30 us
+let dead_r = iset_ramp lt 1u
+let dead_w = iset_wake lt 1u
+let startup_ramp_us = startup_ramp_us * (1 - dead_r) + 30 * dead_r
+let startup_wake_us = startup_wake_us * (1 - dead_w) + 30 * dead_w
 let startup_us = (startup_ramp_us + startup_wake_us + abs(startup_ramp_us - startup_wake_us)) / 2
 * the supply at which the tail current enters the band for good on the ramp (linear in time)
 meas tran vdd_set find v(vdd) at=79u
