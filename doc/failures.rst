@@ -560,3 +560,67 @@ Cause
 Fix
   The fast corner is the ff -40 C 1.95 V view. The flow bench reads hold slack 0.40 ns
   (``signoff sim signoff/shadowband.toml flow --corner tt``).
+
+Constant-gm reference with Rb between the gates
+-----------------------------------------------
+
+What failed
+  A first form of the units' constant-gm reference put Rb between the gates: the device at
+  the unit pair's density (lvt, w 1, l 0.5) had its gate I*Rb above the gate of four like
+  devices in a diode below it. The operating point settled at zero current at four locked
+  corners and at a point with no current in Rb at ff_hot (a development deck of the
+  reference alone, not kept in the project, ngspice ``op`` with node sets at the design
+  point).
+
+Cause
+  Raising the small device's gate with the current makes its current grow faster than the
+  diode's: where the two branches' currents cross, the loop gain is 1 + ln 4, above one,
+  so the crossing is unstable and the circuit falls to zero.
+
+Fix
+  Rb in the sources of the eight degenerated devices (the usual beta multiplier), whose
+  loop gain is below one at the crossing and above one near zero current, with a start-up
+  circuit for the zero state.
+
+Unit tails' current following the supply
+-----------------------------------------
+
+What failed
+  The first beta multiplier (xg1 and eight xg2 under a plain pfet_01v8 mirror w 5 l 1)
+  moved G at code 0 from 0.2965 at 1.62 V to 0.3136 at 1.98 V at tt (5.6 %; fbamp bench,
+  ``signoff sim ... fbamp --corner tt --at vdd=1.62,1.98``), and G at code 0 spread from
+  0.2982 at ss_cold to 0.3175 at ff_cold over the locked corners (+-3.1 %). The unit tail
+  went from 9.71 to 10.26 uA.
+
+Cause
+  The eight xg2 drains sat one pfet VSG below VDD, so their VDS followed the supply, and
+  drain-induced barrier lowering at l 0.5 raised their current at a given VGS: the
+  effective ratio of 8 and gm*Rb grew with VDD. In the development deck of the reference
+  alone, gm*R2 moved 3.5 % from 1.62 to 1.98 V; with the eight's VDS held by an ideal
+  cascode 0.9 %, and with an ideal mirror as well 0 %. The units themselves move G by
+  2.6 % over the same range at a fixed tail current (the fbamp bench on the fixed-current
+  bias of 184aa37).
+
+Fix
+  An lvt cascode (w 8) on the eight, its gate at xg1's gate plus xg1's own current through
+  2 x 25 kOhm, holds their drains near 0.3 V at any supply; the mirror went to w 10 for
+  headroom. The unit tail now moves 1.4 % from 1.62 to 1.98 V (bias bench, tt), and G at
+  code 0 spreads from 0.3014 (ss_cold) to 0.3126 (ff_cold), +-1.8 % (fbamp bench at each
+  locked corner).
+
+Start-up pull-up outside the kit's ss model
+-------------------------------------------
+
+What failed
+  The start-up's sensing pull-up as a pfet_01v8 w 0.42 l 20: an operating point of the
+  bias bench at ss_cold stopped with "Fatal: Pclm = -0.00102272 is not positive" from the
+  kit's BSIM4 check of that length bin. The transient benches ran on and printed figures;
+  the check wrote the message to bsim4v5.out in the run folder only.
+
+Cause
+  The ss corner's parameters for the long-channel pfet bin give a negative channel-length
+  modulation coefficient; tt and ff accept the same device.
+
+Fix
+  l 15, which the check accepts at all five locked corners (a one-device operating point at
+  each, from l 4 to l 20): 0.73 uA at tt, 1.3 uA at ff_cold.
