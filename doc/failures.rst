@@ -567,10 +567,9 @@ Constant-gm reference with Rb between the gates
 What failed
   A first form of the units' constant-gm reference put Rb between the gates: the device at
   the unit pair's density (lvt, w 1, l 0.5) had its gate I*Rb above the gate of four like
-  devices in a diode below it. The operating point settled at zero current at four locked
-  corners and at a point with no current in Rb at ff_hot (a development deck of the
-  reference alone, not kept in the project, ngspice ``op`` with node sets at the design
-  point).
+  devices in a diode below it. The operating point settled at zero current at all five
+  locked corners (a development deck of the reference alone, not kept in the project,
+  ngspice ``op`` with node sets at the design point).
 
 Cause
   Raising the small device's gate with the current makes its current grow faster than the
