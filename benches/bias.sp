@@ -86,7 +86,9 @@ xgd tg enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 * SUPPLY SPREAD
 * the block again at 1.62 V and at 1.98 V, running, each with its own reference and the same
-* real tails, so the tails' currents against IREF read at both ends of the supply range
+* real tails, so the tails' currents against IREF read at both ends of the supply range. The
+* unit tail follows the constant-gm reference, not IREF: its ratio to IREF is printed as the
+* integrator's is, and its change over the supply is the reference's own
 .subckt spread vs
 ibref pgr 0 10u
 xpr  pgr pgr vs vs sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
