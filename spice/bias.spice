@@ -21,9 +21,9 @@ xc1  vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * constant-gm (beta-multiplier) reference. xg1 and the eight xg2 are the gm_unit pair's
 * device (lvt, w 1, l 0.5), xg1 at the pair's 5 uA/um at tt; Rb (a device of fbamp, drawn
 * beside R2, on ports rbt and rbb) degenerates the eight, so gm(xg1)*Rb is set by their
-* ratio of 8: 1.31 at tt (2(1-1/sqrt 8) = 1.29 in strong inversion, ln 8 = 2.08 over n in
-* weak). The VBNU diode copies twice its current, so each side of a unit's pair runs at
-* xg1's density and gm, and G = N*gu*R2 goes as R2/Rb
+* ratio of 8: 1.28 at tt and 1.27 to 1.29 over the locked corners (2(1-1/sqrt 8) = 1.29 in
+* strong inversion, ln 8 = 2.08 over n in weak). The VBNU diode copies twice its current,
+* so each side of a unit's pair runs at xg1's density and gm, and G = N*gu*R2 goes as R2/Rb
 * Rb returns through rbb to xg1's source (Kelvin): the switch xgs carries both branches and
 * lifts both sources alike, so its drop stays out of gm*Rb
 xg1  vgu vgu rbb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,17 +35,18 @@ xg2e d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xg2f d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2g d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xg2h d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode: holds the eight's drains near 0.3 V at any supply. Uncascoded, their VDS followed
-* VDD and drain-induced barrier lowering moved gm*Rb 2.6% from 1.62 to 1.98 V (tt)
-* w 8: 0.6 uA/um, VGS near xg1's, so d2 sits about I*Rc above rbt
+* cascode: holds the eight's drains at 0.34 V at tt (0.27 to 0.40 V over the locked corners)
+* at any supply. Uncascoded, their VDS followed VDD and drain-induced barrier lowering moved
+* gm*Rb 2.6% from 1.62 to 1.98 V (tt, with an ideal mirror)
+* w 8: 0.6 uA/um, VGS a little under xg1's, so d2 sits a little over I*Rc above xg1's source
 xgc  pgu vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * its gate bias, from xg1's own branch: 2 x 25 kOhm (the dividers' unit), 0.25 V at tt
 xgr1 vc gr vss sky130_fd_pr__res_high_po w=1 l=75.75
 xgr2 gr vgu vss sky130_fd_pr__res_high_po w=1 l=75.75
-* return switch, open in power-down: 10 uA through it drops 1 mV (nfet tt L 0.15)
+* return switch, open in power-down: 10 uA through it drops 4 mV (nfet tt L 0.15)
 xgs  rbb pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1:1 mirror, 0.5 uA/um at L 1 (pfet tt: vsg 1.11 V, gm/ID 12; ss_cold: vsg 1.20 V, which
-* leaves the cascode 0.11 V and xg2 0.13 V of VDS above VDSAT)
+* 1:1 mirror, 0.5 uA/um at L 1 (pfet tt: vsg 1.11 V, gm/ID 13; ss_cold: vsg 1.20 V, which
+* leaves the cascode 0.09 V and xg2 0.14 V of VDS above VDSAT)
 xgp1 pgu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgp2 vc pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copy to the VBNU diode, 1:2 (two of xgp2): 10 uA at tt, a unit's tail
