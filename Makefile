@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 CROSSINGS := crossings/crossings.toml
-CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
+CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all venv gmid sim layout figures crossings signoff unit model-check datasheet test clean flow flow-orfs flow-corners

@@ -34,7 +34,8 @@ def words(corner):
 
 # FIGURES SHOWN, by bench
 SHOWN = {
-    "ac": [("f0_c0_mhz", "f0 code 0 (MHz)"), ("ratio_c3_c0", "ratio"), ("f0_step_min", "least step"),
+    "ac": [("f0_c0_mhz", "f0 code 0 (MHz)"), ("f0_c3_mhz", "f0 code 3 (MHz)"), ("ratio_c3_c0", "ratio"),
+           ("f0_step_min", "least step"),
            ("q_min", "Q min"), ("q_max", "Q max"), ("idd_c3_ua", "IDD code 3 (uA)")],
     "hd3": [("tone_mhz", "tone (MHz)"), ("hd3_dbc", "HD3 (dBc)")],
     "ota_int": [("gm_us", "gm (uS)"), ("gm_rout", "gm*Rout"), ("phase_20mhz_deg", "lag 20 MHz (deg)"),
@@ -42,7 +43,9 @@ SHOWN = {
     "ota_gd": [("gm_us", "gm (uS)"), ("gm_rout", "gm*Rout"), ("phase_20mhz_deg", "lag 20 MHz (deg)"),
                ("itail_ua", "tail (uA)")],
     "fbamp": [("g_c0", "G code 0"), ("g_c3", "G code 3"), ("gu_us", "unit gm (uS)"),
-              ("vf_pole_mhz", "VF pole (MHz)")],
+              ("itail_c0_ua", "unit tail (uA)"), ("vf_pole_mhz", "VF pole (MHz)")],
+    "startup": [("itail_ua", "unit tail (uA)"), ("startup_ramp_us", "after ramp (us)"),
+                ("startup_wake_us", "after wake (us)"), ("itail_pd_na", "tail in PD (nA)")],
     "bias": [("vbn", "VBN (V)"), ("vbnu", "VBNU (V)"), ("vcm", "VCM (V)"), ("wake_us", "wake (us)"),
              ("iref_ua", "IREF (uA)")],
 }

@@ -19,8 +19,8 @@ xu7 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 xrb rbt rbb vss sky130_fd_pr__res_high_po w=1 l=61.5
 
 * R2
-* 6.0 kOhm at tt (320 Ohm/sq plus heads): G0 = gu*R2 = 0.36, so that with gx three
+* 6.0 kOhm at tt (320 Ohm/sq plus heads): G0 = gu*R2 = 0.367, so that with gx three
 * integrator cells the loop factor L0 = G0*gx/g2 is 1.1
-xr2 vf vcmr vss sky130_fd_pr__res_high_po w=1 l=17
+xr2 vf vcmr vss sky130_fd_pr__res_high_po w=1 l=17.3
 
 .ends fbamp
