@@ -52,6 +52,7 @@ signoff: layout
 # row is locked at tt alone, so its bench runs one corner at a time.
 crossings: layout
 	rm -rf build/crossings && mkdir -p build/crossings/runs
+	git describe --always --dirty > build/crossings/revision 2>/dev/null || echo "not a git checkout" > build/crossings/revision
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim $(CROSSINGS) $$bench --samples 0 > build/crossings/$$bench.txt 2>&1 || exit 1; \
 	    cp -r build/signoff/crossings.sim.$$bench/spec/$$bench build/crossings/runs/; \
