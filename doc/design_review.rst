@@ -203,3 +203,101 @@ schematic unless a row names the extracted core, in the runs named.
        114 um long): VOUT 20 fF, v2 8 fF, vcm 25 fF, vbn 15 fF. The extraction adds only
        the wiring inside the core.
      - The README's results table, schematic and extracted columns side by side.
+
+The plan's measurements of the built specification (R22 to R25) and its plan beyond the
+specification (R17 to R21) had a review each. R17, R18 and R24 stay open until the blocks
+they concern are drawn; the plan's sections 11 and 12 cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - Once fbamp is drawn every row simulates its extraction, built from the clean
+       layout script; the faults ``enable_neighbour`` and ``r2_decade_low`` patch only
+       spice/fbamp.spice, so the simulated circuit would not change and neither fault
+       would be caught.
+     - high
+     - Open. A circuit fault in a drawn block patches its schematic and its layout script
+       together and rebuilds with ``make layout`` (plan, section 11). fbamp is still a
+       schematic, so today both faults change what is simulated and are caught.
+     - Every fault entry in the whole sign-off run (caught today with fbamp as a
+       schematic); the first whole run after fbamp's layout key.
+   * - R18
+     - The ``ac`` bench sums the unit tails' drain currents and the ``power`` bench reads
+       bias and control-logic devices by name. An extraction renumbers devices, so each
+       probe voids its run once that block is drawn.
+     - high
+     - Open. Rows read pins, sources' currents and nets labelled in a drawn block's top
+       cell; breakdowns by device move to a recorded ``--schematic`` run (plan,
+       section 11). Only the core is drawn today, and no bench probes inside it; the new
+       ``startup`` bench reads only its own test tail and the pins of bias and fbamp.
+     - A whole run after each layout key with no error in any bench's log.
+   * - R19
+     - Rb drawn beside R2 in fbamp's layout but placed in the bias block's schematic
+       makes LVS fail in both blocks' configurations.
+     - medium
+     - Rb is a device of spice/fbamp.spice (res_high_po w 1, l 61.5, R2's width and
+       direction), with two ports ``rbt`` and ``rbb`` to the reference in the bias block;
+       Rb returns to the reference's diode source (Kelvin), so the power-down switch's
+       drop stays out of gm*Rb.
+     - Row ``ratio`` and the ``fbamp`` bench at every corner with the reference in (G at
+       code 0 0.361 to 0.375); LVS of both blocks once drawn (plan, section 11).
+   * - R20
+     - The model bench parsed the core for 15 um MIM units, an Rz of l 4 and the macro's
+       estimated loads by name: resizing C1 and C2, or extracting the macro flat, stops
+       row ``model`` at every corner.
+     - medium
+     - The model bench flattens the netlist that its ``ac`` deck simulates and reads C1's
+       units on VOUT, Rz by its end on v2, C2's units behind Rz, the wiring on those nets
+       and gx's copies by their gates on VF, of any size and with or without estimated
+       loads; its caps deck measures two MIM sizes and two Rz lengths at the corner. Its
+       ``cell`` list equals the rows' drawn cells.
+     - Row ``model`` at every corner after the 15.5 um resize; tests/test_model.py reads a
+       small flat netlist with no estimated load, a hierarchical one, and fails on a
+       missing netlist, a missing MIM, a garbled value and gates on VF that make no whole
+       cell.
+   * - R21
+     - A start-up circuit that sees the reference's line pulled low in power-down fights
+       the pull-down throughout: even a W 0.42 L 4 injector passes about 10 uA, five times
+       the 2 uA row.
+     - medium
+     - PD opens the start-up's sensing pull-up and holds its sensing node, and so the
+       injector's gate, at VSS; the reference's own branches are held off by their
+       pull-up and pull-down.
+     - Row ``ipd`` at ff_hot; row ``startup`` at every locked corner (after a 50 us supply
+       ramp and after a PD wake), run at the crossings too; the fault ``startup_injector``
+       (the injector's gate tied off) is caught by row ``startup``.
+   * - R22
+     - Supply rejection: 1 V ac on VDD reaches VOUT at -6.1 dB at 1 MHz and near f0 above
+       the signal's own gain. No row names it, and the datasheet was silent.
+     - medium
+     - Printed in the datasheet from a recorded run, with its cause; the fully
+       differential variant is the remedy (plan, section 13).
+     - ``make characterise``: supply to VOUT at 1 MHz and at each code's centre, every
+       locked corner (doc/characterisation.rst).
+   * - R23
+     - Large-signal figures were not printed: HD2 at code 3 reaches -40.1 dBc at ss_cold
+       at 50 mVpp, and at code 0 HD3 reaches -40 dBc near 300 mVpp. The loop factor of
+       1.1 raises VF's swing at code 3.
+     - low
+     - HD3 and HD2 at every code at 50 mVpp, and HD3 and gain against input amplitude at
+       code 0, printed.
+     - ``make characterise`` (doc/characterisation.rst).
+   * - R24
+     - ctrl has two views: the macro simulates the transistor ctrl, the flow hardens the
+       RTL, and the transistor ctrl never meets the logic bench's vectors.
+     - low
+     - Open. One view, drawn as the block the macro simulates (plan, section 12).
+     - LVS of the drawn ctrl against the netlist the macro simulates, once drawn.
+   * - R25
+     - The logic pins' thresholds were not characterised; every bench drives them rail to
+       rail.
+     - low
+     - VIL and VIH of PD, CODE0 and CODE1 at every locked corner.
+     - ``make characterise`` (doc/characterisation.rst).
