@@ -108,6 +108,18 @@ def bandpass(freq, response):
     return {"f0": f0, "q": f0 / (f_high - f_low), "peak_db": peak_db}
 
 
+def gain_db_at(freq, response, at):
+    """|H| in dB at one frequency, linear in log frequency between the two sweep points
+    around it; a frequency outside the sweep fails."""
+    freq = np.asarray(freq, dtype=float)
+    gain = 20 * np.log10(np.maximum(np.abs(np.asarray(response)), 1e-30))
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the sweep does not rise")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.6g} Hz lies outside the sweep, {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+    return float(np.interp(math.log10(at), np.log10(freq), gain))
+
+
 def code_figures(results):
     """Figures over the codes, from {code: bandpass result}, codes 0 to 3."""
     codes = sorted(results)
@@ -152,6 +164,98 @@ def hd3_dbc(time, value, freq, cycles=8):
     if first <= 0:
         raise MeasureError("no fundamental in the record")
     return 20 * math.log10(max(third, 1e-30) / first)
+
+
+def tone_figures(time, value, freq, amplitude, cycles=8):
+    """The fundamental's amplitude and gain against the input's peak amplitude, and HD2
+    and HD3 in dBc, from the last `cycles` periods of a tone's record."""
+    if amplitude <= 0:
+        raise MeasureError("the input amplitude must be positive")
+    first, second, third = harmonics(time, value, freq, cycles)
+    if first <= 0:
+        raise MeasureError("no fundamental in the record")
+    return {"fund_v": first,
+            "gain_db": 20 * math.log10(first / amplitude),
+            "hd2_dbc": 20 * math.log10(max(second, 1e-30) / first),
+            "hd3_dbc": 20 * math.log10(max(third, 1e-30) / first)}
+
+
+def worst(values):
+    """The largest of {key: value} and its key; none fails."""
+    if not values:
+        raise MeasureError("no values to take the worst of")
+    key = max(values, key=lambda name: values[name])
+    return values[key], key
+
+
+# LOGIC INPUT THRESHOLDS
+
+def read_sweep(path, vectors):
+    """The vectors of a DC sweep that wrdata wrote (a scale column before each), in the
+    sweep's order, which may rise or fall but must not turn."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * vectors:
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    step = np.diff(data[:, 0])
+    if not (np.all(step > 0) or np.all(step < 0)):
+        raise MeasureError(f"{path}: the sweep turns or stands")
+    return data[:, 1::2]
+
+
+def _first_exit(x, deviation, band):
+    """The input at which the deviation first exceeds the band, walking from x[0]."""
+    out = np.nonzero(deviation > band)[0]
+    if len(out) == 0 or out[0] == 0:
+        raise MeasureError("the outputs do not start within the band and leave it")
+    i = out[0]
+    return _crossing(x[i - 1], x[i], deviation[i - 1], deviation[i], band)
+
+
+def input_thresholds(pin, outputs, supply, band=0.1):
+    """VIL and VIH of a logic input from one DC sweep.
+
+    pin: the input's level at each point; outputs: one column an output, a row a point;
+    supply: VDD. The outputs that the input drives are those whose levels at the lowest
+    and the highest input differ by more than half the supply. VIL is the highest input
+    up to which every driven output stays within band x supply of its level at the lowest
+    input, VIH the lowest input from which every one stays within it of its level at the
+    highest; both interpolated between points. Returns (VIL, VIH, driven columns).
+    """
+    pin = np.asarray(pin, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 2 or len(pin) != outputs.shape[0] or len(pin) < 3:
+        raise MeasureError("the pin and the outputs do not match")
+    if supply <= 0:
+        raise MeasureError("the supply must be positive")
+    order = np.argsort(pin, kind="stable")
+    x, y = pin[order], outputs[order]
+    if x[0] > 0.01 * supply or x[-1] < 0.99 * supply:
+        raise MeasureError(f"the sweep covers {x[0]:.4g} to {x[-1]:.4g} V, not 0 V to the supply")
+    low, high = y[0], y[-1]
+    driven = np.nonzero(np.abs(high - low) > supply / 2)[0]
+    if len(driven) == 0:
+        raise MeasureError("the input drives none of the outputs")
+    limit = band * supply
+    vil = _first_exit(x, np.max(np.abs(y[:, driven] - low[driven]), axis=1), limit)
+    from_top = np.max(np.abs(y[::-1][:, driven] - high[driven]), axis=1)
+    vih = _first_exit(x[::-1], from_top, limit)
+    return vil, vih, [int(column) for column in driven]
 
 
 # STEP RESPONSE AND WAKE
