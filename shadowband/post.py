@@ -34,6 +34,21 @@ def ac(folder, args):
         emit(name, value)
 
 
+def psrr(folder, args):
+    """Supply to VOUT gain at 1 MHz and at each code's centre, the centre and the signal's
+    peak gain from the signal run at the same code in the same session."""
+    for code in CODES:
+        freq, signal = measure.read_ac(folder / f"sig_c{code}.txt")
+        sfreq, supply = measure.read_ac(folder / f"sup_c{code}.txt")
+        result = measure.bandpass(freq, signal)
+        emit(f"f0_c{code}_mhz", result["f0"] / 1e6)
+        emit(f"peak_c{code}_db", result["peak_db"])
+        emit(f"psrr_1mhz_c{code}_db", measure.gain_db_at(sfreq, supply, 1e6))
+        at_f0 = measure.gain_db_at(sfreq, supply, result["f0"])
+        emit(f"psrr_f0_c{code}_db", at_f0)
+        emit(f"psrr_f0_over_peak_c{code}_db", at_f0 - result["peak_db"])
+
+
 def read_number(path):
     path = Path(path)
     if not path.is_file():
@@ -55,6 +70,66 @@ def hd3(folder, args):
     emit("fund_mvpk", first * 1e3)
     emit("hd2_dbc", 20 * np.log10(max(second, 1e-30) / first))
     emit("hd3_dbc", 20 * np.log10(max(third, 1e-30) / first))
+
+
+def distortion(folder, args):
+    """HD2, HD3 and the fundamental's gain of the 50 mVpp tone at each code's centre, and
+    the worst code of each."""
+    found = {"hd2_dbc": {}, "hd3_dbc": {}}
+    for code in CODES:
+        freq = read_number(folder / f"tone_freq_c{code}.txt")
+        time, value = measure.read_wave(folder / f"tone_c{code}.txt")
+        result = measure.tone_figures(time, value, freq, args.amplitude, args.cycles)
+        emit(f"tone_c{code}_mhz", freq / 1e6)
+        emit(f"gain_c{code}_db", result["gain_db"])
+        for name in found:
+            emit(f"{name[:3]}_c{code}_dbc", result[name])
+            found[name][code] = result[name]
+    for name, values in found.items():
+        value, code = measure.worst(values)
+        emit(f"{name[:3]}_max_dbc", value)
+        emit(f"{name[:3]}_max_code", code)
+
+
+def distortion_amp(folder, args):
+    """HD2, HD3 and the fundamental's gain of a tone at the code-0 centre against its
+    amplitude, with the gain's drop from the small-signal gain at the tone."""
+    freq = read_number(folder / "amp_freq.txt")
+    sweep, response = measure.read_ac(folder / "amp_ac.txt")
+    small = measure.gain_db_at(sweep, response, freq)
+    emit("tone_mhz", freq / 1e6)
+    emit("gain_ac_db", small)
+    for mvpp in args.mvpp:
+        time, value = measure.read_wave(folder / f"amp_{mvpp}mvpp.txt")
+        result = measure.tone_figures(time, value, freq, mvpp / 2000, args.cycles)
+        emit(f"gain_{mvpp}mvpp_db", result["gain_db"])
+        emit(f"drop_{mvpp}mvpp_db", small - result["gain_db"])
+        emit(f"hd2_{mvpp}mvpp_dbc", result["hd2_dbc"])
+        emit(f"hd3_{mvpp}mvpp_dbc", result["hd3_dbc"])
+
+
+# each logic pin's sweeps: the other pins' held states, each swept up and down
+SWEEPS = {"pd": ["code3"], "code0": ["code1lo", "code1hi"], "code1": ["code0lo", "code0hi"]}
+# columns of a sweep file: the pin, VDD, then the control logic's outputs
+OUTPUTS = ["en0", "en1", "en2", "en3", "enb0", "enb1", "enb2", "enb3", "pdo", "pdbo"]
+
+
+def thresholds(folder, args):
+    """VIL and VIH of each logic pin: the least VIL and the greatest VIH over its sweeps."""
+    for pin, holds in SWEEPS.items():
+        vils, vihs = {}, {}
+        for hold in holds:
+            for direction in ("up", "down"):
+                label = f"{hold}_{direction}"
+                data = measure.read_sweep(folder / f"th_{pin}_{label}.txt", 2 + len(OUTPUTS))
+                supply = float(np.mean(data[:, 1]))
+                vil, vih, driven = measure.input_thresholds(data[:, 0], data[:, 2:], supply)
+                print(f"# {pin} {label}: drives {' '.join(OUTPUTS[c] for c in driven)}")
+                emit(f"vil_{pin}_{label}_v", vil)
+                emit(f"vih_{pin}_{label}_v", vih)
+                vils[label], vihs[label] = vil, vih
+        emit(f"vil_{pin}_v", min(vils.values()))
+        emit(f"vih_{pin}_v", max(vihs.values()))
 
 
 def step(folder, args):
@@ -190,6 +265,15 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="bench", required=True)
     sub.add_parser("ac")
     sub.add_parser("noise")
+    sub.add_parser("psrr")
+    sub.add_parser("thresholds")
+    amplitudes = sub.add_parser("distortion_amp")
+    amplitudes.add_argument("--mvpp", type=int, nargs="+", required=True,
+                            help="the input amplitudes (mVpp) that the deck ran")
+    amplitudes.add_argument("--cycles", type=int, default=8)
+    tones = sub.add_parser("distortion")
+    tones.add_argument("--amplitude", type=float, default=0.025, help="input peak amplitude (V)")
+    tones.add_argument("--cycles", type=int, default=8)
     tone = sub.add_parser("hd3")
     tone.add_argument("--cycles", type=int, default=8)
     settle = sub.add_parser("step")
@@ -213,7 +297,8 @@ def main(argv=None):
     folder = Path(args.dir)
     try:
         benches = {"ac": ac, "noise": noise, "hd3": hd3, "step": step, "hop": hop,
-                   "blocknoise": blocknoise}
+                   "blocknoise": blocknoise, "psrr": psrr, "distortion": distortion,
+                   "thresholds": thresholds, "distortion_amp": distortion_amp}
         benches[args.bench](folder, args)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

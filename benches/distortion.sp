@@ -1,0 +1,75 @@
+* shadowband distortion: 50 mVpp tone at each code's centre frequency
+.include benches/fixture.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+
+* INPUT
+* 50 mVpp about mid-rail; its frequency is set to each code's centre below
+vsig sig 0 dc {vdd/2} ac 1 sin({vdd/2} 0.025 12meg)
+rsig sig vin 1k
+
+* PINS
+vpd pdr 0 dc 0
+rpd pdr pd 1k
+vc0 c0r 0 dc 0
+rc0 c0r code0 1k
+vc1 c1r 0 dc 0
+rc1 c1r code1 1k
+
+* MACRO AND LOAD
+xdut vdd 0 vin vout iref pd code0 code1 shadowband
+xload vout 0 bench_load
+
+.control
+save vout vin vdd
+op
+let high = v(vdd)
+set vh = "$&high"
+let vmid = v(vin)
+set mid = "$&vmid"
+foreach code 0 1 2 3
+  let b1 = floor($code/2)
+  let b0 = $code - 2*b1
+  let c0v = $vh*b0
+  let c1v = $vh*b1
+  alter vc0 dc = $&c0v
+  alter vc1 dc = $&c1v
+* the centre, as the hd3 bench finds it: the sweep's top point and a parabola through it
+* and its neighbours, in log frequency
+  ac dec 200 1meg 100meg
+  let gain = db(v(vout))
+  let freq = real(frequency)
+  let top = vecmax(gain)
+  let k = 1
+  let n = length(gain)
+  while k < n - 1
+    if gain[k] = top
+      break
+    end
+    let k = k + 1
+  end
+  let x0 = log10(freq[k-1])
+  let x1 = log10(freq[k])
+  let x2 = log10(freq[k+1])
+  let y0 = gain[k-1]
+  let y1 = gain[k]
+  let y2 = gain[k+1]
+  let h = x1 - x0
+  let xp = x1 + h*(y0 - y2)/(2*(y0 - 2*y1 + y2))
+  let ftone = 10^xp
+  echo "$&ftone" > tone_freq_c{$code}.txt
+* 120 periods from the operating point, 256 steps a period at most; the post script reads
+* the last 8
+  let period = 1/ftone
+  let tstop = 120*period
+  let tmax = period/256
+  alter @vsig[sin] = [ $mid 0.025 $&ftone ]
+  tran $&tmax $&tstop 0 $&tmax
+  wrdata tone_c{$code}.txt v(vout)
+end
+.endc
+.end

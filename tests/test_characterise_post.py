@@ -1,0 +1,194 @@
+"""The characterisation benches' post scripts, on run folders written here with known
+answers, and on folders with a file missing."""
+
+import math
+
+import numpy as np
+import pytest
+
+from shadowband import post
+from shadowband.measure import figures_in
+
+SUPPLY = 1.8
+
+
+def biquad(freq, f0, q, gain=1.0):
+    s = 2j * np.pi * freq
+    w0 = 2 * np.pi * f0
+    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+def write_ac(path, freq, response):
+    np.savetxt(path, np.column_stack([freq, response.real, response.imag]))
+
+
+def run(folder, *args, capsys=None):
+    status = post.main(["--dir", str(folder), *args])
+    printed = capsys.readouterr().out if capsys else ""
+    return status, figures_in(printed)
+
+
+# SUPPLY TO OUTPUT
+
+F0 = [12.3e6, 13.7e6, 16.0e6, 19.7e6]
+
+
+def psrr_folder(folder):
+    freq = np.logspace(6, 8, 401)
+    for code, f0 in enumerate(F0):
+        write_ac(folder / f"sig_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+        # the supply's path: half the signal's response at 1 MHz plus a flat -6 dB, so that
+        # at the centre it reads 1.5 times the signal's peak
+        write_ac(folder / f"sup_c{code}.txt", freq, biquad(freq, f0, 2.0 + code) + 0.5)
+
+
+def test_psrr_known_answers(tmp_path, capsys):
+    psrr_folder(tmp_path)
+    status, figures = run(tmp_path, "psrr", capsys=capsys)
+    assert status == 0
+    for code, f0 in enumerate(F0):
+        q = 2.0 + code
+        assert figures[f"f0_c{code}_mhz"] == pytest.approx(f0 / 1e6, rel=2e-3)
+        assert figures[f"peak_c{code}_db"] == pytest.approx(0.0, abs=0.01)
+        assert figures[f"psrr_f0_c{code}_db"] == pytest.approx(20 * math.log10(1.5), abs=0.02)
+        x = 1e6 / f0
+        expected = 20 * math.log10(abs(0.5 + (1j * x / q) / (1 - x * x + 1j * x / q)))
+        assert figures[f"psrr_1mhz_c{code}_db"] == pytest.approx(expected, abs=0.01)
+        assert figures[f"psrr_f0_over_peak_c{code}_db"] == pytest.approx(3.52, abs=0.02)
+
+
+def test_psrr_fails_without_a_supply_run(tmp_path, capsys):
+    psrr_folder(tmp_path)
+    (tmp_path / "sup_c2.txt").unlink()
+    status, _ = run(tmp_path, "psrr", capsys=capsys)
+    assert status == 1
+
+
+# DISTORTION
+
+def write_tone(path, freq, first, second, third, periods=40):
+    time = np.linspace(0, periods / freq, periods * 256 + 1)
+    w = 2 * np.pi * freq
+    value = SUPPLY / 2 + first * np.sin(w * time) + second * np.sin(2 * w * time) + \
+        third * np.sin(3 * w * time + 0.5)
+    np.savetxt(path, np.column_stack([time, value]))
+
+
+def test_distortion_known_answers_and_worst(tmp_path, capsys):
+    # HD2 -50, -48, -46, -52 dBc; HD3 -60, -56, -62, -58 dBc: worst HD2 at code 2, HD3 at 1
+    hd2 = [-50, -48, -46, -52]
+    hd3 = [-60, -56, -62, -58]
+    for code, f0 in enumerate(F0):
+        (tmp_path / f"tone_freq_c{code}.txt").write_text(f"{f0}\n")
+        first = 0.05
+        write_tone(tmp_path / f"tone_c{code}.txt", f0, first, first * 10 ** (hd2[code] / 20),
+                   first * 10 ** (hd3[code] / 20))
+    status, figures = run(tmp_path, "distortion", "--amplitude", "0.025", capsys=capsys)
+    assert status == 0
+    for code in range(4):
+        assert figures[f"gain_c{code}_db"] == pytest.approx(6.0206, abs=0.01)
+        assert figures[f"hd2_c{code}_dbc"] == pytest.approx(hd2[code], abs=0.05)
+        assert figures[f"hd3_c{code}_dbc"] == pytest.approx(hd3[code], abs=0.05)
+    assert figures["hd2_max_dbc"] == pytest.approx(-46, abs=0.05)
+    assert figures["hd2_max_code"] == 2
+    assert figures["hd3_max_dbc"] == pytest.approx(-56, abs=0.05)
+    assert figures["hd3_max_code"] == 1
+
+
+def test_distortion_fails_without_a_tone(tmp_path, capsys):
+    for code, f0 in enumerate(F0):
+        (tmp_path / f"tone_freq_c{code}.txt").write_text(f"{f0}\n")
+        if code != 3:
+            write_tone(tmp_path / f"tone_c{code}.txt", f0, 0.05, 0.0005, 0.00005)
+    status, _ = run(tmp_path, "distortion", capsys=capsys)
+    assert status == 1
+
+
+def test_distortion_amp_known_answers(tmp_path, capsys):
+    f0 = 12.3e6
+    freq = np.logspace(6, 8, 401)
+    write_ac(tmp_path / "amp_ac.txt", freq, biquad(freq, f0, 2.0))
+    (tmp_path / "amp_freq.txt").write_text(f"{f0}\n")
+    # the fundamental compresses: gain -0.5 dB at 100 mVpp, -2 dB at 300
+    for mvpp, drop in ((100, 0.5), (300, 2.0)):
+        first = mvpp / 2000 * 10 ** (-drop / 20)
+        write_tone(tmp_path / f"amp_{mvpp}mvpp.txt", f0, first, first / 100, first / 1000)
+    status, figures = run(tmp_path, "distortion_amp", "--mvpp", "100", "300", capsys=capsys)
+    assert status == 0
+    assert figures["gain_ac_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["drop_100mvpp_db"] == pytest.approx(0.5, abs=0.02)
+    assert figures["drop_300mvpp_db"] == pytest.approx(2.0, abs=0.02)
+    assert figures["gain_300mvpp_db"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["hd2_300mvpp_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["hd3_300mvpp_dbc"] == pytest.approx(-60.0, abs=0.05)
+
+
+def test_distortion_amp_fails_on_an_amplitude_not_run(tmp_path, capsys):
+    f0 = 12.3e6
+    freq = np.logspace(6, 8, 401)
+    write_ac(tmp_path / "amp_ac.txt", freq, biquad(freq, f0, 2.0))
+    (tmp_path / "amp_freq.txt").write_text(f"{f0}\n")
+    write_tone(tmp_path / "amp_100mvpp.txt", f0, 0.05, 0.0005, 0.00005)
+    status, _ = run(tmp_path, "distortion_amp", "--mvpp", "100", "400", capsys=capsys)
+    assert status == 1
+
+
+# THRESHOLDS
+
+def step(x, centre, rising=True, width=0.005):
+    level = SUPPLY / 2 * (1 + np.tanh((x - centre) / width))
+    return level if rising else SUPPLY - level
+
+
+def write_thresholds(folder, centres, skip=None):
+    """Sweep files in which each pin's driven outputs switch at centres[pin][sweep]."""
+    x = np.linspace(0, SUPPLY, 901)
+    for pin, holds in post.SWEEPS.items():
+        for hold in holds:
+            for direction in ("up", "down"):
+                label = f"{hold}_{direction}"
+                if (pin, label) == skip:
+                    continue
+                centre = centres[pin][label]
+                outputs = {name: np.zeros_like(x) for name in post.OUTPUTS}
+                outputs["pdbo"] = np.full_like(x, SUPPLY)
+                if pin == "pd":
+                    outputs["pdo"] = step(x, centre)
+                    outputs["pdbo"] = step(x, centre, rising=False)
+                else:
+                    outputs["en1"] = step(x, centre)
+                    outputs["enb1"] = step(x, centre, rising=False)
+                columns = [x, np.full_like(x, SUPPLY)] + [outputs[name] for name in post.OUTPUTS]
+                order = slice(None) if direction == "up" else slice(None, None, -1)
+                scale = x[order]
+                interleaved = []
+                for column in columns:
+                    interleaved += [scale, column[order]]
+                np.savetxt(folder / f"th_{pin}_{label}.txt", np.column_stack(interleaved))
+
+
+CENTRES = {
+    "pd": {"code3_up": 0.84, "code3_down": 0.83},
+    "code0": {"code1lo_up": 0.86, "code1lo_down": 0.85, "code1hi_up": 0.80, "code1hi_down": 0.81},
+    "code1": {"code0lo_up": 0.84, "code0lo_down": 0.86, "code0hi_up": 0.79, "code0hi_down": 0.80},
+}
+EDGE = math.atanh(0.8) * 0.005
+
+
+def test_thresholds_worst_over_sweeps(tmp_path, capsys):
+    write_thresholds(tmp_path, CENTRES)
+    status, figures = run(tmp_path, "thresholds", capsys=capsys)
+    assert status == 0
+    assert figures["vil_pd_v"] == pytest.approx(0.83 - EDGE, abs=5e-4)
+    assert figures["vih_pd_v"] == pytest.approx(0.84 + EDGE, abs=5e-4)
+    assert figures["vil_code0_v"] == pytest.approx(0.80 - EDGE, abs=5e-4)
+    assert figures["vih_code0_v"] == pytest.approx(0.86 + EDGE, abs=5e-4)
+    assert figures["vil_code1_v"] == pytest.approx(0.79 - EDGE, abs=5e-4)
+    assert figures["vih_code1_v"] == pytest.approx(0.86 + EDGE, abs=5e-4)
+    assert figures["vil_code1_code0lo_down_v"] == pytest.approx(0.86 - EDGE, abs=5e-4)
+
+
+def test_thresholds_fail_without_a_sweep(tmp_path, capsys):
+    write_thresholds(tmp_path, CENTRES, skip=("code1", "code0hi_down"))
+    status, _ = run(tmp_path, "thresholds", capsys=capsys)
+    assert status == 1
