@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: all venv gmid sim layout figures crossings characterise signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -63,6 +63,24 @@ crossings: layout
 	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
 	done
 	$(PYTHON) -m shadowband.crossings build/crossings doc/crossings.rst
+
+# once, outside CI: the macro's figures that no row gates (supply to output, distortion
+# against code and amplitude, the logic pins' thresholds), with the revision they are made
+# on and each bench's command beside its runs; the tables go to doc/characterisation.rst.
+# The amplitude sweep runs at tt alone.
+CHARACTERISE := characterise/characterise.toml
+CHARACTERISED := build/characterise
+characterise: layout
+	rm -rf $(CHARACTERISED) && mkdir -p $(CHARACTERISED)
+	git describe --always --dirty > $(CHARACTERISED)/revision
+	corners=$$($(PYTHON) -m shadowband.characterise corners) || exit 1; \
+	for run in "psrr $$corners 2" "distortion $$corners 2" "thresholds $$corners 2" "distortion_amp tt 1"; do \
+	    set -- $$run; \
+	    command="signoff sim $(CHARACTERISE) $$1 --corner $$2 --samples 0 -j $$3 --out $(CHARACTERISED)/$$1"; \
+	    echo "$$command"; echo "$$command" > $(CHARACTERISED)/$$1.cmd; \
+	    $$command > $(CHARACTERISED)/$$1.txt 2>&1 || { cat $(CHARACTERISED)/$$1.txt; exit 1; }; \
+	done
+	$(PYTHON) -m shadowband.characterise $(CHARACTERISED) doc/characterisation.rst
 
 # the datasheet's plots and tables, generated from the last whole sign-off run
 datasheet: venv

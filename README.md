@@ -242,6 +242,11 @@ control logic's two Icarus benches on rtl/ctrl.sv, and `--netlist FILE` runs the
 gate-level netlist of sky130_fd_sc_hd cells written without power pins, with the kit's
 cell models.
 
+`make characterise` (outside CI) runs the figures that no row gates (supply to output,
+distortion against code and amplitude, the logic pins' thresholds) at every locked corner
+with characterise/characterise.toml, and writes doc/characterisation.rst, each table
+naming its run.
+
 The project needs the machine's `signoff` command (the project's sign-off, which it
 neither contains nor tests), ngspice 45, Magic and netgen, Icarus Verilog, OpenROAD-flow-scripts
 under `$FLOW_HOME` (`/opt/orfs/flow` by default) with its OpenROAD, Yosys, OpenSTA and
@@ -261,6 +266,7 @@ carry that, and are the place to read it.
 | spice/ | one block a file, hand-written subcircuits |
 | layout/ | the script that draws shadow_core |
 | crossings/ | the crossings configuration |
+| characterise/ | the characterisation configuration: benches whose figures no row gates |
 | rtl/ | the control logic's decoder and power-down in SystemVerilog |
 | flow/ | the control logic's OpenROAD-flow-scripts configuration, constraints and timing script |
 | benches/ | plain ngspice decks; fixture.spice holds the bench reference and load; the control logic's Icarus benches |
