@@ -560,3 +560,37 @@ Cause
 Fix
   The fast corner is the ff -40 C 1.95 V view. The flow bench reads hold slack 0.40 ns
   (``signoff sim signoff/shadowband.toml flow --corner tt``).
+
+Threshold sweeps in .dc too slow
+--------------------------------
+
+What failed
+  The first thresholds bench swept each logic pin with ``.dc`` in 1 mV steps. At tt one
+  1801-point sweep of PD took about 4 minutes, and the run was stopped after 14 minutes
+  in its third of ten sweeps, past the 10-minute budget of a bench at one corner.
+
+Cause
+  The sign-off's ``.spiceinit`` sets ``ngbehavior=hsa``. Under it ngspice's DC sweep of
+  this macro does not converge from the previous point and runs dynamic gmin stepping at
+  nearly every point: a trial sweep of 201 points of CODE0 took 70 s with 205 gmin
+  steppings, against 4.7 s and 5 steppings with that setting left out.
+
+Fix
+  Each sweep is a ramp in ``.tran``, 0 V to VDD (or back) in 36 us with a step of at most
+  20 ns (1 mV at 1.8 V). The bench takes 30 s at tt. On the up and down ramps VIL and VIH
+  agree within 1 mV, so the logic lags the ramp (50 mV/us) by less than about 20 ns and
+  reads as in a DC sweep.
+
+Amplitude sweep lost its time step after the first transient
+------------------------------------------------------------
+
+What failed
+  The first distortion_amp deck ran its 50 mVpp transient, then stopped each later one:
+  ``&tmax: no such variable``, ``TSTEP is invalid``.
+
+Cause
+  The tone's frequency, period and time step were vectors of the ac plot. Each transient
+  makes a new current plot, which does not hold them.
+
+Fix
+  They are kept as string variables before the amplitude loop; all six amplitudes run.
