@@ -29,10 +29,10 @@ vrb rbx rbb 0
 * TEST TAILS
 * each under a copy of its pair and pfet diodes, so its VDS is the real one;
 * the 0 V source reads its current
-* integrator tail, as ota_int: two W 9 L 1 fingers
+* integrator tail, as ota_int: two W 7 L 1 fingers
 .subckt tail_int vbn vcm vs
-xtia ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xtib ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xtia ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xtib ti vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 vti  tis ti 0
 xtp1 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtp2 tp1 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -53,16 +53,20 @@ xud2 up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58
 .ends tail_unit
 
 * VBN LOAD
-* one integrator tail under its pair; the two other integrator tails and the two ota_gd
-* tails (W 10.5) as gates
+* one integrator tail under its pair; the four other integrator tails (the core's second
+* and the summer's three gx cells) and the two ota_gd tails (W 10.5) as gates
 xint vbn vcm vddb tail_int
 vtl dl 0 0.3
-xt2a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xt2b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xt3a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xt3b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xt2a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt2b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt3a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt3b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt5a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt5b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt6a dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xt6b dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xt4 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
-xt5 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xt7 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * VBNU LOAD
 * groups 1, 1, 2 on; the 4-unit group switched on at 15 us
