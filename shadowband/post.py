@@ -115,21 +115,32 @@ OUTPUTS = ["en0", "en1", "en2", "en3", "enb0", "enb1", "enb2", "enb3", "pdo", "p
 
 
 def thresholds(folder, args):
-    """VIL and VIH of each logic pin: the least VIL and the greatest VIH over its sweeps."""
+    """VIL and VIH of each logic pin: the least VIL and the greatest VIH over its sweeps,
+    and the largest difference between a sweep up and the same sweep down. A threshold
+    outside the sweeps' slow stretch (args.window, fractions of the supply) fails."""
+    low, high = args.window
     for pin, holds in SWEEPS.items():
-        vils, vihs = {}, {}
+        vils, vihs, apart = [], [], 0.0
         for hold in holds:
+            found = {}
             for direction in ("up", "down"):
                 label = f"{hold}_{direction}"
                 data = measure.read_sweep(folder / f"th_{pin}_{label}.txt", 2 + len(OUTPUTS))
                 supply = float(np.mean(data[:, 1]))
                 vil, vih, driven = measure.input_thresholds(data[:, 0], data[:, 2:], supply)
+                if not low * supply <= vil <= vih <= high * supply:
+                    raise MeasureError(f"{pin} {label}: VIL {vil:.4g} V or VIH {vih:.4g} V lies "
+                                       f"outside the slow stretch, {low} to {high} of {supply:.4g} V")
                 print(f"# {pin} {label}: drives {' '.join(OUTPUTS[c] for c in driven)}")
                 emit(f"vil_{pin}_{label}_v", vil)
                 emit(f"vih_{pin}_{label}_v", vih)
-                vils[label], vihs[label] = vil, vih
-        emit(f"vil_{pin}_v", min(vils.values()))
-        emit(f"vih_{pin}_v", max(vihs.values()))
+                found[direction] = (vil, vih)
+                vils.append(vil)
+                vihs.append(vih)
+            apart = max(apart, *(abs(u - d) for u, d in zip(found["up"], found["down"])))
+        emit(f"vil_{pin}_v", min(vils))
+        emit(f"vih_{pin}_v", max(vihs))
+        emit(f"updown_{pin}_mv", apart * 1e3)
 
 
 def step(folder, args):
@@ -266,7 +277,9 @@ def main(argv=None):
     sub.add_parser("ac")
     sub.add_parser("noise")
     sub.add_parser("psrr")
-    sub.add_parser("thresholds")
+    logic = sub.add_parser("thresholds")
+    logic.add_argument("--window", type=float, nargs=2, default=[0.25, 0.75],
+                       help="the slow stretch of each sweep, as fractions of the supply")
     amplitudes = sub.add_parser("distortion_amp")
     amplitudes.add_argument("--mvpp", type=int, nargs="+", required=True,
                             help="the input amplitudes (mVpp) that the deck ran")

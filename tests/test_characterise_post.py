@@ -186,6 +186,21 @@ def test_thresholds_worst_over_sweeps(tmp_path, capsys):
     assert figures["vil_code1_v"] == pytest.approx(0.79 - EDGE, abs=5e-4)
     assert figures["vih_code1_v"] == pytest.approx(0.86 + EDGE, abs=5e-4)
     assert figures["vil_code1_code0lo_down_v"] == pytest.approx(0.86 - EDGE, abs=5e-4)
+    # the largest difference between a sweep up and down, VIL or VIH
+    assert figures["updown_pd_mv"] == pytest.approx(10.0, abs=0.5)
+    assert figures["updown_code0_mv"] == pytest.approx(10.0, abs=0.5)
+    assert figures["updown_code1_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_thresholds_fail_outside_the_slow_stretch(tmp_path, capsys):
+    centres = {pin: dict(values) for pin, values in CENTRES.items()}
+    centres["code0"]["code1hi_down"] = 0.40
+    write_thresholds(tmp_path, centres)
+    status, _ = run(tmp_path, "thresholds", capsys=capsys)
+    assert status == 1
+    write_thresholds(tmp_path, CENTRES)
+    status, _ = run(tmp_path, "thresholds", "--window", "0.25", "0.45", capsys=capsys)
+    assert status == 1
 
 
 def test_thresholds_fail_without_a_sweep(tmp_path, capsys):
