@@ -186,25 +186,31 @@ PINS = [("pd", "PD"), ("code0", "CODE0"), ("code1", "CODE1")]
 
 def thresholds_section(runs, names, supplies):
     text = heading("Logic input thresholds")
-    text += ["Each pin swept through its 1 kOhm from 0 V to VDD and back, slowly (36 us a sweep),",
-             "with the other pins held, reading the control logic's buffered outputs (EN3:0, ENB3:0,",
-             "PDO, PDBO). VIL is the highest input up to which every output the pin drives stays",
-             "within 10 % of VDD of its level at 0 V in; VIH the lowest input from which every one",
-             "stays within 10 % of VDD of its level at VDD in. Each figure is the worst over both",
-             "directions and each held state of the other pins (PD with code 3; CODE0 with CODE1",
-             "low and high; CODE1 with CODE0 low and high).", ""]
+    text += ["Each pin swept through its 1 kOhm from 0 V to VDD and back, with the other pins",
+             "held, reading the control logic's buffered outputs (EN3:0, ENB3:0, PDO, PDBO); the",
+             "sweep is slow (2.5 mV/us at 1.8 V) from a quarter to three quarters of VDD, and",
+             "the bench fails a threshold outside that stretch. VIL is the highest input up to",
+             "which every output the pin drives stays within 10 % of VDD of its level at 0 V in;",
+             "VIH the lowest input from which every one stays within 10 % of VDD of its level at",
+             "VDD in. Each figure is the worst over both directions and each held state of the",
+             "other pins (PD with code 3; CODE0 with CODE1 low and high; CODE1 with CODE0 low and",
+             "high). The last column is the largest difference between a sweep up and the same",
+             "sweep down, VIL or VIH, of any pin.", ""]
     text += runs.stamp("thresholds")
     rows = []
     for corner in names:
         wanted = [f"{level}_{pin}_v" for pin, _ in PINS for level in ("vil", "vih")]
         values = runs.figures("thresholds", corner, wanted)
+        values = runs.figures("thresholds", corner, [f"updown_{pin}_mv" for pin, _ in PINS])
         row = [corner, f"{supplies[corner]:.2f}"]
         for pin, _ in PINS:
             row += [f"{values[f'vil_{pin}_v']:.3f}", f"{values[f'vih_{pin}_v']:.3f}"]
+        row.append(f"{max(values[f'updown_{pin}_mv'] for pin, _ in PINS):.2f}")
         rows.append(row)
     header = ["corner", "VDD (V)"]
     for _, label in PINS:
         header += [f"{label} VIL (V)", f"{label} VIH (V)"]
+    header.append("up against down (mV)")
     text += list_table("logic input thresholds", header, rows)
     return text
 

@@ -55,6 +55,7 @@ def threshold_figures(corner):
     for index, pin in enumerate(("pd", "code0", "code1")):
         lines[f"vil_{pin}_v"] = 0.80 + 0.01 * index
         lines[f"vih_{pin}_v"] = 0.86 + 0.01 * index
+        lines[f"updown_{pin}_mv"] = 0.25 * (index + 1)
     return lines
 
 
@@ -92,6 +93,8 @@ def test_writes_every_table_with_its_run(tmp_path):
     # the worst HD3 of ss_cold, and a threshold, as printed
     assert "     - -51.2" in text or "     - -51.3" in text
     assert "     - 0.810" in text
+    # the largest up-against-down difference of the three pins
+    assert "     - 0.75\n" in text
     for corner in CORNERS:
         assert f"   * - {corner}" in text
     for a in AMPLITUDES:
@@ -110,6 +113,7 @@ def test_corners_are_the_locked_ones():
 
 @pytest.mark.parametrize("drop", [("psrr", "ff_cold", "psrr_f0_c3_db"),
                                   ("thresholds", "ss_hot", "vih_code1_v"),
+                                  ("thresholds", "ff_cold", "updown_code0_mv"),
                                   ("distortion_amp", "tt", "hd3_400mvpp_dbc")])
 def test_a_missing_figure_fails(tmp_path, drop):
     make_runs(tmp_path, drop=drop)
