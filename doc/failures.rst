@@ -577,9 +577,30 @@ Cause
 
 Fix
   Each sweep is a ramp in ``.tran``, 0 V to VDD (or back) in 36 us with a step of at most
-  20 ns (1 mV at 1.8 V). The bench takes 30 s at tt. On the up and down ramps VIL and VIH
-  agree within 1 mV, so the logic lags the ramp (50 mV/us) by less than about 20 ns and
-  reads as in a DC sweep.
+  20 ns (1 mV at 1.8 V). At tt the bench took 30 s, and VIL and VIH on the up and down
+  ramps agreed within 1 mV; at ss_cold they did not (the next note).
+
+Threshold ramp too fast at ss_cold
+----------------------------------
+
+What failed
+  In the first whole ``make characterise`` the 36 us ramps read PD's VIL at 0.748 V going
+  up and 0.740 V going down at ss_cold, and CODE0's 4 mV apart, where tt read them within
+  1 mV.
+
+Cause
+  The outputs lag the ramp: PD's VIL read 8 mV apart at 50 mV/us, 1.4 mV at 5 mV/us and
+  0.7 mV at 2.5 mV/us, as it would where a gate near its threshold drives its load
+  through a high output resistance, most at the slow, cold corner. A ``.dc``
+  sweep of PD at ss_cold over 0.73 to 0.76 V (61 points, a minute) put VIL at 0.7449 V
+  and VIH at 0.7477 V with no difference between the directions.
+
+Fix
+  Each sweep runs fast to a quarter of VDD, then at 2.5 mV/us (a step of at most 100 ns)
+  to three quarters, then fast to the rail, and the post script fails a threshold outside
+  the slow stretch. At ss_cold PD now reads 0.7452 and 0.7482 V up, 0.7445 and 0.7473 V
+  down, within 0.5 mV of the ``.dc`` sweep; the bench prints the largest difference
+  between directions (0.85 mV at ss_cold) and takes about 70 s a corner.
 
 Amplitude sweep lost its time step after the first transient
 ------------------------------------------------------------
