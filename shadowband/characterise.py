@@ -136,8 +136,8 @@ def supply_section(runs, names):
     if max(abs(value) for value in over) <= 6:
         text += ["The single-ended macro passes supply ripple near f0 at about the signal's gain."]
     text += ["The design review of the built specification gives the cause: VCM is VDD/2 from a",
-             "divider and every OTA mirrors from VDD; the plan's fully differential variant is",
-             "the remedy.", ""]
+             "divider and every OTA mirrors from VDD; the fully differential variant of the",
+             "plan's section 13 is the remedy.", ""]
     return text
 
 
