@@ -29,8 +29,8 @@ def figures_in(text):
     return found
 
 
-def read_columns(path, columns):
-    """Rows of a wrdata file with exactly the given number of columns."""
+def _read_table(path, columns):
+    """Rows of a wrdata file with exactly the given number of columns, all finite."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -50,6 +50,12 @@ def read_columns(path, columns):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
+    return data
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file with exactly the given number of columns."""
+    data = _read_table(path, columns)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: the sweep does not rise")
     return data
@@ -193,25 +199,7 @@ def worst(values):
 def read_sweep(path, vectors):
     """The vectors of a DC sweep that wrdata wrote (a scale column before each), in the
     sweep's order, which may rise or fall but must not turn."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 * vectors:
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {2 * vectors}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: {len(rows)} rows, too few")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
+    data = _read_table(path, 2 * vectors)
     step = np.diff(data[:, 0])
     if not (np.all(step > 0) or np.all(step < 0)):
         raise MeasureError(f"{path}: the sweep turns or stands")

@@ -9,19 +9,9 @@ import pytest
 
 from shadowband import measure
 from shadowband.measure import MeasureError
+from test_measure import biquad, sweep
 
 CASES = Path(__file__).parent / "cases"
-
-
-def biquad(freq, f0, q, gain=1.0):
-    s = 2j * np.pi * freq
-    w0 = 2 * np.pi * f0
-    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
-
-
-def sweep(start=1e6, stop=100e6, points_per_decade=200):
-    decades = math.log10(stop / start)
-    return np.logspace(math.log10(start), math.log10(stop), int(decades * points_per_decade) + 1)
 
 
 # GAIN AT A FREQUENCY
