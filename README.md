@@ -276,7 +276,7 @@ This item is listed in signoff/pending.
 
 ### Characterisation
 
-`make characterise` (outside CI; run on revision 0ede64c, 17.6 min wall, with
+`make characterise` (outside CI; run on revision 9c82d95, 17.8 min wall, with
 characterise/characterise.toml on the extracted core) writes doc/characterisation.rst,
 whose tables each name their run. Its main figures:
 
@@ -293,9 +293,8 @@ whose tables each name their run. Its main figures:
   50, 100, 150, 200, 300 and 400 mVpp, with the gain down 0.0, 0.1, 0.5, 1.0, 2.4 and
   4.0 dB.
 - Logic pins (VIL, VIH, worst over both sweep directions): PD 0.837 and 0.843 V, CODE0
-  0.804 and 0.860 V, CODE1 0.799 and 0.854 V at tt; 0.701 V (ss_cold) to 0.973 V
-  (ff_hot) over every pin and corner.
-
+  0.804 and 0.859 V, CODE1 0.799 and 0.853 V at tt; 0.703 V (ss_cold) to 0.973 V
+  (ff_hot) over every pin and corner; sweeps up and down agree within 1.1 mV.
 
 ## Running it
 
