@@ -247,7 +247,8 @@ they concern are drawn; the plan's sections 11 and 12 cover them.
        Rb returns to the reference's diode source (Kelvin), so the power-down switch's
        drop stays out of gm*Rb.
      - Row ``ratio`` and the ``fbamp`` bench at every corner with the reference in (G at
-       code 0 0.361 to 0.375); LVS of both blocks once drawn (plan, section 11).
+       code 0 0.361 to 0.375 in the sign-off run of b085aa4, schematic fbamp); LVS of both
+       blocks once drawn (plan, section 11).
    * - R20
      - The model bench parsed the core for 15 um MIM units, an Rz of l 4 and the macro's
        estimated loads by name: resizing C1 and C2, or extracting the macro flat, stops
