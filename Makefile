@@ -29,9 +29,11 @@ venv: $(VENV)/ready
 gmid: venv
 	$(PYTHON) -m shadowband.gmid build build/gmid
 
-# the drawn core: the kit's Magic generators write the device cells, gdstk the rest
+# the drawn blocks, one script each under layout/ (layout/kit.py is what they share): the
+# kit's Magic generators write the device cells, gdstk the rest; every GDS to build/gds/
+LAYOUTS := $(sort $(filter-out layout/kit.py,$(wildcard layout/*.py)))
 layout: venv
-	$(PYTHON) layout/shadow_core.py
+	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 # needs a Python with the klayout module (the machine's PYTHON_EXE)
 figures: layout
