@@ -24,10 +24,9 @@ xdut vdd 0 vin vout iref pd code0 code1 shadowband
 xload vout 0 bench_load
 
 .control
+* pins and sources only: a drawn block is simulated as its extraction, whose devices are
+* renumbered (the units' tail currents are the fbamp bench's, through its supply pins)
 save vout vdd vdd#branch
-* unit tails
-save @m.xdut.xfb.xu0.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu1.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu2.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu3.xm5.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xfb.xu4.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu5.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu6.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xfb.xu7.xm5.msky130_fd_pr__nfet_01v8[id]
 op
 let high = v(vdd)
 set vh = "$&high"
@@ -41,12 +40,7 @@ foreach code 0 1 2 3
   op
   let idd = -i(vdd)*1e6
   let vo = v(vout)
-  let units = 0
-  foreach unit 0 1 2 3 4 5 6 7
-    let units = units + @m.xdut.xfb.xu{$unit}.xm5.msky130_fd_pr__nfet_01v8[id]*1e6
-  end
   echo "idd_c{$code}_ua = $&idd"
-  echo "units_c{$code}_ua = $&units"
   echo "vout_c{$code}_v = $&vo"
 * an operating point that failed quietly writes no data, so the finder fails
   if abs(vo - $vh/2) < 0.15

@@ -21,9 +21,16 @@ xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 xdut iref pd pdb vbn vbnu vcm vcmr rbt rbb vdda 0 bias
 * Rb of the constant-gm reference: in the macro a device of fbamp; here the bench's own kit
-* res_high_po of the same size
-* res_high_po of the same size; the 0 V source reads the reference's branch current
-xrb rbt rbx 0 sky130_fd_pr__res_high_po w=1 l=61.5
+* res_high_po of the same size, eight segments in series; the 0 V source reads the
+* reference's branch current
+xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb4 rbs3 rbs4 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb5 rbs4 rbs5 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb6 rbs5 rbs6 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb7 rbs6 rbs7 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb8 rbs7 rbx 0 sky130_fd_pr__res_high_po w=1 l=6.66
 vrb rbx rbb 0
 
 * TEST TAILS
@@ -41,15 +48,21 @@ xtp4 tp2 vcm tis 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 xtd1 tp1 tp1 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xtd2 tp2 tp2 vs vs sky130_fd_pr__pfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 .ends tail_int
-* unit tail, as gm_unit: W 10 L 1 through its gate switch
+* unit tail, as gm_unit: two W 10 L 1 fingers through its gate switch, under two pair
+* halves of w 1 a side and their pfet diodes (two w 3.5 a side)
 .subckt tail_unit vbnu vcm vs
 xsu  ug vs vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtua tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtub tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vtu  tus tu 0
-xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xud1 up1 up1 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xud2 up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xup1a up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup1b up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2a up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2b up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xud1a up1 up1 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud1b up1 up1 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2a up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2b up2 up2 vs vs sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 .ends tail_unit
 
 * VBN LOAD
@@ -70,15 +83,22 @@ xt7 dl vbn 0 0 sky130_fd_pr__nfet_01v8 w=10.5 l=1 ad=3.045 as=3.045 pd=21.58 ps=
 
 * VBNU LOAD
 * groups 1, 1, 2 on; the 4-unit group switched on at 15 us
-* one unit's tail under its pair
+* one unit's tail under its pair, the other units' tails (two fingers each) as gates
 xunit vbnu vcm vddb tail_unit
-xu2 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xu3 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xu4 dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xu5 dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xu6 dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xu7 dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xu8 dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu2a dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu2b dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu3a dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu3b dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu4a dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu4b dl vbnu 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu5a dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu5b dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu6a dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu6b dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu7a dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu7b dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu8a dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xu8b dl tg 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * group switch: transmission gate, gates held at vss when off
 vens ens 0 pwl(0 0 15u 0 15.001u {vdd})
 rens ens en 1k
@@ -103,7 +123,14 @@ rpd 0 pd 1k
 xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb iref pd pdb vbn vbnu vcm vcmr rbt rbb vs 0 bias
-xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=61.5
+xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb4 rbs3 rbs4 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb5 rbs4 rbs5 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb6 rbs5 rbs6 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb7 rbs6 rbs7 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb8 rbs7 rbb 0 sky130_fd_pr__res_high_po w=1 l=6.66
 xint vbn vcm vs tail_int
 xunit vbnu vcm vs tail_unit
 .ends spread

@@ -131,8 +131,6 @@ let itail = i(vmss)*1e6
 let vos = (v(vf)-v(vcmr))*1e3
 echo "itail_c3_ua = $&itail"
 echo "vf_offset_c3_mv = $&vos"
-let vtail = v(xfb.xu7.ns)
-echo "vtail_c3_v = $&vtail"
 ac lin 1 10meg 10meg
 let g = real((v(vf)-v(vcmr))/(v(v1)-v(vcm)))
 echo "g_c3 = $&g"

@@ -46,15 +46,21 @@ xg2 vdd vcmr gxs 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 xg3 gxs vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TEST TAIL
-* a unit's tail as gm_unit has it, the bench's own: W 10 L 1 through its gate switch, under
-* a copy of the unit's pair and pfet diodes, so its VDS is the real one; vtu reads it
+* a unit's tail as gm_unit has it, the bench's own: two W 10 L 1 fingers through its gate
+* switch, under a copy of the unit's pair halves and pfet diodes, so its VDS is the real
+* one; vtu reads it
 xsu  ug vdd vbnu 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtu  tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtua tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtub tu ug 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vtu  tus tu 0
-xup1 up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xup2 up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xud1 up1 up1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xud2 up2 up2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xup1a up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup1b up1 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2a up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup2b up2 vcm tus 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xud1a up1 up1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud1b up1 up1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2a up2 up2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xud2b up2 up2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 .control
 save vdd pd vbnu vcm vtu#branch vramp#branch viref#branch
@@ -78,10 +84,10 @@ let t_r = vecmax(out_r * time) - 50u
 let t_w = vecmax(out_w * time) - 100u
 let startup_ramp_us = (t_r + abs(t_r)) / 2 * 1e6
 let startup_wake_us = (t_w + abs(t_w)) / 2 * 1e6
-* a reference that never starts settles at nothing (below 1 uA, a tenth of the tail): its
+* a reference that never starts settles at nothing (below 2 uA, a tenth of the tail): its
 * time then reads the whole window, 30 us
-let dead_r = iset_ramp lt 1u
-let dead_w = iset_wake lt 1u
+let dead_r = iset_ramp lt 2u
+let dead_w = iset_wake lt 2u
 let startup_ramp_us = startup_ramp_us * (1 - dead_r) + 30 * dead_r
 let startup_wake_us = startup_wake_us * (1 - dead_w) + 30 * dead_w
 let startup_us = (startup_ramp_us + startup_wake_us + abs(startup_ramp_us - startup_wake_us)) / 2

@@ -433,19 +433,20 @@ def _noise_listing(path, total):
     return values, devices
 
 
-def noise_shares(path):
+def noise_shares(path, r2="xfb.xr2"):
     """Integrated output noise of each block (rms volts) from ngspice's noise2 plot.
 
     Reads a `print all` listing of a .noise run with one summary point: the
     per-device totals are grouped by the instance under the macro (xdut), and
-    R2 of the feedback amplifier is kept apart. Returns the shares and the total.
+    R2 of the feedback amplifier (its instance path under the macro, r2) is kept
+    apart. Returns the shares and the total.
     """
     totals, devices = _noise_listing(path, "onoise_total")
     squares = {}
     for name in devices:
         parts = name.split(".")
         block = parts[parts.index("xdut") + 1] if "xdut" in parts else "bench"
-        if ".xdut.xfb.xr2." in name:
+        if f".xdut.{r2.lower()}." in name.lower():
             block = "r2"
         squares[block] = squares.get(block, 0.0) + totals[name] ** 2
     if squares.get("r2", 0.0) <= 0:

@@ -126,9 +126,24 @@ def spice_lines(path):
 
 def subcircuits(paths):
     """Every .subckt of the netlists: name -> (ports, element lines as word lists)."""
+    return _subcircuits((path, spice_lines(path)) for path in paths)
+
+
+def run_cells(folder):
+    """The subcircuits that one run of a deck simulated: the listed cells signoff wrote
+    (cells.spice) and the rest of the deck it ran (run.sp), whose copies of cells that
+    cells.spice defines ngspice never reads."""
+    folder = Path(folder)
+    listed = subcircuits([folder / "cells.spice"])
+    deck = _drop_cells(spice_lines(folder / "run.sp"), set(listed))
+    listed.update(_subcircuits([(folder / "run.sp", deck)]))
+    return listed
+
+
+def _subcircuits(sources):
     cells, current = {}, None
-    for path in paths:
-        for line in spice_lines(path):
+    for path, lines in sources:
+        for line in lines:
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
@@ -182,6 +197,21 @@ def flatten(cells, top=MACRO):
 
     walk(top, cells[top][0], "", 0)
     return found
+
+
+R2_MODEL = "sky130_fd_pr__res_high_po"
+
+
+def r2_instance(cells):
+    """R2's instance path under the macro (xfb.xr2 in the schematic): the one poly
+    resistor between VF and VCMR, found by net name, so an extraction's numbered
+    device is found as the schematic's is."""
+    found = [path for model_name, nodes, _, path in flatten(cells)
+             if model_name == R2_MODEL and sorted(nodes[:2]) == sorted((NODE_VF, "vcmr"))]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} {R2_MODEL} devices between {NODE_VF} and vcmr, "
+                         "expected one (R2)")
+    return found[0].replace("/", ".")
 
 
 def core_parts(paths):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, modelbench
 from .measure import MeasureError
 
 CODES = range(4)
@@ -154,7 +154,12 @@ def step(folder, args):
 
 
 def noise(folder, args):
-    shares, total = measure.noise_shares(folder / "noise_all.txt")
+    # R2 by its nets in the netlist that ran: a drawn fbamp's extraction numbers its devices
+    try:
+        r2 = modelbench.r2_instance(modelbench.run_cells(folder))
+    except modelbench.BenchError as error:
+        raise MeasureError(str(error)) from None
+    shares, total = measure.noise_shares(folder / "noise_all.txt", r2)
     labels = {"xcore": "core", "xdamp": "damp", "xsum": "summer", "xfb": "units",
               "r2": "r2", "xbias": "bias", "xctrl": "ctrl", "bench": "bench"}
     for block in sorted(shares):

@@ -22,8 +22,9 @@ xc1  vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * device (lvt, w 1, l 0.5), xg1 at the pair's 5 uA/um at tt; Rb (a device of fbamp, drawn
 * beside R2, on ports rbt and rbb) degenerates the eight, so gm(xg1)*Rb is set by their
 * ratio of 8: 1.28 at tt and 1.27 to 1.29 over the locked corners (2(1-1/sqrt 8) = 1.29 in
-* strong inversion, ln 8 = 2.08 over n in weak). The VBNU diode copies twice its current,
-* so each side of a unit's pair runs at xg1's density and gm, and G = N*gu*R2 goes as R2/Rb
+* strong inversion, ln 8 = 2.08 over n in weak). The VBNU diode copies twice its current and
+* each unit's tail twice the diode's, so each half of a unit's pair (w 1, two a side) runs
+* at xg1's density and gm, and G = N*gu*R2 goes as R2/Rb
 * Rb returns through rbb to xg1's source (Kelvin): the switch xgs carries both branches and
 * lifts both sources alike, so its drop stays out of gm*Rb
 xg1  vgu vgu rbb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,7 +50,7 @@ xgs  rbb pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * leaves the cascode 0.09 V and xg2 0.14 V of VDS above VDSAT)
 xgp1 pgu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgp2 vc pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* copy to the VBNU diode, 1:2 (two of xgp2): 10 uA at tt, a unit's tail
+* copy to the VBNU diode, 1:2 (two of xgp2): 10 uA at tt, half a unit's tail
 xgp3a vbnu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgp3b vbnu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * power-down: mirror held off, xg1's and xg2's gates at VSS
@@ -71,18 +72,21 @@ xst3 su pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 xst4 pgu su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VBNU DIODE
-* cascode: replica of the gm_unit pair on vcm, both its halves (w 1 each, 5 uA/um), so xu sits
-* at the unit tails' drain level; xm2's density left xu 40 mV above them, and one w 2 device
-* (another width bin) 13 mV above at ss_cold, where the tails' VDS is 77 mV
+* cascode: replica of a gm_unit pair's side on vcm, two halves of w 1 at the pair's 5 uA/um,
+* so xu sits at the unit tails' drain level; xm2's density left xu 40 mV above them, and one
+* w 2 device (another width bin) 13 mV above at ss_cold, where the tails' VDS is 77 mV
 xm7a vbnu vcm xu vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7b vbnu vcm xu vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * as xm1
 xm8  xu vbnu vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * pull-down: 220 uA/um at full drive (nfet tt L 0.5, gm/ID 1.2)
 xpd2 vbnu pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* hop decoupling, 5 pF: 25x the 4-unit group's gates (4 x w 10, tt 5.06 fF/um: 0.2 pF)
+* hop decoupling, 10 pF: 25x the 4-unit group's gates (8 tail fingers of w 10, tt
+* 5.06 fF/um: 0.4 pF)
 xc2a vbnu vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xc2b vbnu vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xc2c vbnu vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xc2d vbnu vss sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * VCMR DIVIDER
 * 2 x 50 kOhm: Thevenin 25 kOhm, 18 uA; unit 25 kOhm (325 Ohm/sq, w 1, l 75.75)

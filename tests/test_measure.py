@@ -261,6 +261,15 @@ def test_noise_shares_group_by_block():
     assert shares["xdamp"] > shares["xcore"]
 
 
+def test_noise_shares_take_r2_by_its_instance_path():
+    shares, _ = measure.noise_shares(CASES / "noise_extracted_r2.txt", "xfb.x7")
+    assert shares["r2"] == pytest.approx(5e-5)
+    assert shares["xdamp"] == pytest.approx(4e-4)
+    # under the schematic's name the extraction's R2 is not found, and that fails
+    with pytest.raises(MeasureError, match="R2"):
+        measure.noise_shares(CASES / "noise_extracted_r2.txt")
+
+
 @pytest.mark.parametrize("name", ["noise_silent_r2.txt", "noise_garbled.txt", "noise_short.txt", "missing.txt",
                                   "empty.txt"])
 def test_noise_shares_fail_on_bad_listings(name):

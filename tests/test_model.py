@@ -350,3 +350,31 @@ def test_budget_fails_with_a_log_missing(tmp_path):
     (folders[0] / "post.log").unlink()
     with pytest.raises(modelbench.BenchError, match="no such file"):
         modelbench.check_budget(folders, CORNERS)
+
+
+# R2 IN THE NETLIST THAT RAN
+
+def run_folder(tmp_path, cells, deck):
+    (tmp_path / "cells.spice").write_text(cells)
+    (tmp_path / "run.sp").write_text(deck)
+    return tmp_path
+
+
+def test_r2_of_an_extracted_fbamp_is_found_by_its_nets(tmp_path):
+    folder = run_folder(tmp_path, (CASES / "run_cells.spice").read_text(),
+                        (CASES / "run_deck.sp").read_text())
+    assert modelbench.r2_instance(modelbench.run_cells(folder)) == "xfb.x7"
+
+
+def test_r2_of_the_schematic_fbamp_is_its_own_name(tmp_path):
+    cells = (CASES / "run_cells.spice").read_text()
+    cells = cells[cells.index(".subckt ctrl_inv"):]
+    folder = run_folder(tmp_path, cells, (CASES / "run_deck.sp").read_text())
+    assert modelbench.r2_instance(modelbench.run_cells(folder)) == "xfb.xr2"
+
+
+def test_two_resistors_between_vf_and_vcmr_fail(tmp_path):
+    cells = (CASES / "run_cells.spice").read_text().replace("X6 rb1 rbb", "X6 vf vcmr")
+    folder = run_folder(tmp_path, cells, (CASES / "run_deck.sp").read_text())
+    with pytest.raises(modelbench.BenchError, match="expected one"):
+        modelbench.r2_instance(modelbench.run_cells(folder))
