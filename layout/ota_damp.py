@@ -47,7 +47,7 @@ def with_rings(prefix, tag, cells, name):
 
 def ota_gd(prefix, cells, name):
     """One ota_gd cell: inp inn out vbn vdd vss, its exits as integrator()'s."""
-    return with_rings(prefix, name, cells, name)
+    return with_rings(prefix, "gd", cells, name)
 
 
 def wire_ota(draw, at, exits, nets, buses):
