@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings characterise signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: all venv gmid sim layout figures crossings characterise breakdown signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -85,6 +85,19 @@ characterise: layout
 	done
 	$(PYTHON) -m shadowband.characterise $(CHARACTERISED) doc/characterisation.rst
 
+# once, outside CI: the power-down current by branch, a schematic run since it reads
+# devices inside the blocks; the table, with its command and revision, goes to
+# doc/power_breakdown.rst
+BREAKDOWN := build/breakdown
+breakdown: venv
+	rm -rf $(BREAKDOWN) && mkdir -p $(BREAKDOWN)
+	git describe --always --dirty > $(BREAKDOWN)/revision
+	corners=$$($(PYTHON) -m shadowband.characterise corners) || exit 1; \
+	command="signoff sim $(CHARACTERISE) power_breakdown --schematic --corner $$corners --samples 0 -j 2 --out $(BREAKDOWN)/run"; \
+	echo "$$command"; echo "$$command" > $(BREAKDOWN)/command; \
+	$$command > $(BREAKDOWN)/run.txt 2>&1 || { cat $(BREAKDOWN)/run.txt; exit 1; }
+	$(PYTHON) -m shadowband.breakdown $(BREAKDOWN) doc/power_breakdown.rst
+
 # the datasheet's plots and tables, generated from the last whole sign-off run
 datasheet: venv
 	@test -f build/signoff/shadowband/report.json || { echo "datasheet: no sign-off run; make signoff first" >&2; exit 1; }
@@ -119,17 +132,20 @@ flow-corners:
 unit: venv
 	$(PYTHON) -m pytest -q
 
-# what CI runs: unit tests, the layout from source, both sign-offs whole, then what is
-# still open and how long each bench took
+# what CI runs: unit tests, the layout from source, every configuration under signoff/
+# whole (the macro's, then each drawn block's, each listing its block alone), then what
+# is still open and how long each bench of each took
+CONFIGS := $(CONFIG) $(CORE_CONFIG) $(filter-out $(CONFIG) $(CORE_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 test: layout
 	$(PYTHON) -m pytest -q
 	$(REVISION)
 	status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run $(CORE_CONFIG) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== bench times, $(CONFIG)"; $(PYTHON) -m shadowband.times build/signoff/shadowband/report.json || status=1; \
-	echo "== bench times, $(CORE_CONFIG)"; $(PYTHON) -m shadowband.times build/signoff/shadow_core/report.json || status=1; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== bench times, $$config"; $(PYTHON) -m shadowband.times build/signoff/$$name/report.json || status=1; \
+	done; \
 	exit $$status
 
 clean:

@@ -718,3 +718,70 @@ Cause
 
 Fix
   They are kept as string variables before the amplitude loop; all six amplitudes run.
+
+Feedback unit halves in another threshold bin
+---------------------------------------------
+
+What failed
+  Drawn as an A B B A quad, each side of a feedback unit's pair split into two halves of
+  w 0.5 (the schematic's single w 1 device cut in two): at the same gate bias each half
+  ran 29% more current per um than the constant-gm reference's xg1, so the units' gm no
+  longer followed gm(xg1)*Rb (fbamp bench, schematic, tt).
+
+Cause
+  The kit bins nfet_01v8_lvt by W per finger, and w 0.5 lies in the bin under w 1 to 3,
+  with its own threshold and mobility. The reference's device (w 1) and the unit's halves
+  then differ by more than their size.
+
+Fix
+  Each half is the reference's device, w 1 l 0.5, two a side (w 2 a side), with the tail
+  doubled to 20 uA in two fingers of the VBNU diode's w 10 and the pfet loads in two w 3.5
+  halves, so every copy runs at its reference's density and bin; R2 l 8.1 for G0 0.368
+  (L0 1.105 at tt, row loop0).
+
+A device probe voids the run once its block is extracted
+--------------------------------------------------------
+
+What failed
+  The ac bench summed the feedback units' tail currents from their devices
+  (``@m.xdut.xfb.xu0.xm5...[id]``); with a block extracted, ngspice stopped on the
+  unknown device and signoff voided every ac run.
+
+Cause
+  Magic's extraction renumbers and flattens the devices inside a drawn block, so a
+  schematic device name no longer exists in the netlist that runs.
+
+Fix
+  The rows' benches read pins, sources' currents and nets labelled in a drawn block's
+  top cell only; the power-down current by branch moved to benches/power_breakdown.sp,
+  run with ``--schematic`` by ``make breakdown`` (doc/power_breakdown.rst).
+
+Post script without the project's Python
+----------------------------------------
+
+What failed
+  ``signoff sim`` of a drawn block's configuration ran the ac decks, then every post
+  script stopped: ``No module named scipy``.
+
+Cause
+  signoff runs ``python3`` from PATH; outside make, PATH did not hold the project's
+  environment (build/venv), which the Makefile puts first.
+
+Fix
+  Outside make, ``export PATH=$PWD/build/venv/bin:$PATH`` before ``signoff sim``; make's
+  targets already export it.
+
+Q at code 3 from the summer's VF bus
+------------------------------------
+
+What failed
+  With the summer drawn and extracted, Q at code 3 rose from 4.17 (all schematic) to 5.84
+  at tt (signoff sim of signoff/summer.toml, ac, tt, with the earlier feedback units).
+
+Cause
+  VF ran on the bus farthest from gx's three cells and along the whole row: 36 fF on VF,
+  whose pole with R2 sets the shadow loop's excess phase, which lifts Q at the top code.
+
+Fix
+  VF on the bus nearest the cells, 0.3 um wide, spanning only its three drops: 26 fF on
+  VF and Q at code 3 5.56 at tt in the same run.
