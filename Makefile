@@ -38,6 +38,7 @@ layout: venv
 # needs a Python with the klayout module (the machine's PYTHON_EXE)
 figures: layout
 	$(PLOT_PYTHON) doc/plot_layout.py build/gds/shadow_core.gds doc/shadow_core_layout.png
+	$(PLOT_PYTHON) doc/plot_layout.py build/gds/bias.gds doc/bias_layout.png
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

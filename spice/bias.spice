@@ -1,4 +1,6 @@
 .subckt bias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd vss
+* the layout's row-end dummies (every terminal on vss; in the pfet row on vdd, its well's
+* net) and the resistor array's two end dummies (both ends on vss) are left out here
 
 * VBN REFERENCE
 * iref switch, open in power-down; lvt: an nfet_01v8 with its source at vbn is near off at ss_cold
