@@ -107,7 +107,7 @@ datasheet: venv
 # the model's own budget test: its G at code 0 from the fbamp bench at every locked corner
 # against the plan's 0.23 to 0.40
 MODEL_RUNS := build/signoff/shadowband.sim.fbamp/spec/fbamp
-model-check: venv
+model-check: layout
 	signoff sim $(CONFIG) fbamp --samples 0 > build/model-check.log 2>&1 || { cat build/model-check.log; exit 1; }
 	$(PYTHON) -m shadowband.modelbench check $(MODEL_RUNS)/*/
 

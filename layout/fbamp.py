@@ -178,8 +178,8 @@ def unit(draw, nrow, prow, x0, enables):
     return loads, x
 
 
-# RESISTORS: Rb x4, R2, Rb x4 between two dummies, one direction, 1.48 apart (the kit's
-# own pitch for a row of these bodies)
+# RESISTORS: Rb x4, R2, Rb x4 between two dummies, one direction, placed by their
+# outlines: w 1 bodies sit 1.48 apart (the kit's own pitch for a row of these bodies)
 RES_ROW = ["dummy", "rb1", "rb2", "rb3", "rb4", "r2", "rb5", "rb6", "rb7", "rb8", "dummy"]
 RES_PITCH = 1.48
 # series links of Rb: (segment, segment, end); R2 sits between rb4 and rb5, so that link
@@ -193,10 +193,16 @@ def resistors(draw, cells, x0, yc, y_vss):
     """The resistor row from x0, bodies centred on yc. Returns R2's x and its pads."""
     pads = {}
     xs = {}
+    width = {kind: cells[kind].bounding_box()[1][0] - cells[kind].bounding_box()[0][0]
+             for kind in ("r2", "rb")}
+    gap = RES_PITCH - width["rb"]
+    x, before = x0, None
     for index, name in enumerate(RES_ROW):
         kind = "r2" if name == "r2" else "rb"
         cell = cells[kind]
-        x = x0 + index * RES_PITCH
+        if before:
+            x += (width[before] + width[kind]) / 2 + gap
+        before = kind
         draw.cell.add(gdstk.Reference(cell, (snap(x), snap(yc))))
         heads = sorted(boxes(cell, M1), key=lambda b: b[1])
         pads[index] = [(b[0] + x, b[1] + yc, b[2] + x, b[3] + yc) for b in heads]  # bottom, top
@@ -204,11 +210,12 @@ def resistors(draw, cells, x0, yc, y_vss):
     # one p+ implant and one poly-resistor mark over the whole row, as the generator
     # draws for a row of its own
     for layer in ((86, 20), PSDM):
-        found = [b for kind in ("r2", "rb") for b in boxes(cells[kind], layer)]
-        half = max(b[2] for b in found)
-        y0 = min(b[1] for b in found)
-        y1 = max(b[3] for b in found)
-        draw.rect(layer, x0 - half, yc + y0, xs[len(RES_ROW) - 1] + half, yc + y1)
+        found = {kind: boxes(cells[kind], layer) for kind in ("r2", "rb")}
+        first, last = ("r2" if RES_ROW[i] == "r2" else "rb" for i in (0, len(RES_ROW) - 1))
+        y0 = min(b[1] for kind in found for b in found[kind])
+        y1 = max(b[3] for kind in found for b in found[kind])
+        draw.rect(layer, xs[0] + min(b[0] for b in found[first]), yc + y0,
+                  xs[len(RES_ROW) - 1] + max(b[2] for b in found[last]), yc + y1)
 
     index_of = {name: index for index, name in enumerate(RES_ROW) if name != "dummy"}
     for a, b, end in RB_LINKS:
@@ -233,7 +240,7 @@ def resistors(draw, cells, x0, yc, y_vss):
         draw.label(M1, net, xs[index_of[name]], top[3] - 0.3)
     bottom, top = pads[index_of["r2"]]
     draw.label(M1, "vcmr", xs[index_of["r2"]], bottom[1] + 0.3)
-    return xs[index_of["r2"]], top
+    return xs[index_of["r2"]], top, xs[len(RES_ROW) - 1]
 
 
 # TOP
@@ -291,8 +298,8 @@ def main():
     r2_top = max(b[3] for b in boxes(r2_cell, M1))
     yc = snap(Y_VF - 1.1 - r2_top)
     res_x0 = rx1 + 2.5
-    xr2, r2_head = resistors(draw, cells, res_x0, yc, NRING[1])
-    block_x1 = res_x0 + (len(RES_ROW) - 1) * RES_PITCH + 1.2
+    xr2, r2_head, x_last = resistors(draw, cells, res_x0, yc, NRING[1])
+    block_x1 = x_last + 1.2
 
     # BUSES on metal 4
     y_vdd = pring_y1 + 1.0

@@ -20,7 +20,7 @@ DEVICES = {
     "tail": ("sky130_fd_pr__nfet_01v8", "w 7 l 1"),
     "mirror_p": ("sky130_fd_pr__pfet_01v8", "w 1.6 l 0.5"),
     "mim": ("sky130_fd_pr__cap_mim_m3_1", f"w {MIM_SIDE} l {MIM_SIDE}"),
-    "rz": ("sky130_fd_pr__res_high_po_5p73", "l 8"),
+    "rz": ("sky130_fd_pr__res_high_po_5p73", "l 11"),
 }
 
 

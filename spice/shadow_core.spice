@@ -13,12 +13,13 @@ xc1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * INTEGRATOR 2: +g2 from node 1 into node 2
 xi2 v1 vcm v2 vbn vdd vss ota_int
 
-* RZ about 525 Ohm: body 457 Ohm, contacts 68 Ohm; the 5.73 um device as drawn, one
+* RZ about 696 Ohm: body 628 Ohm, contacts 68 Ohm; the 5.73 um device as drawn, one
 * straight body, so the extracted w and l are the drawn ones
-* Rz*C2 1.1 ns cancels the loop's delay at code 3, where G/(1 + G) weights the feedback
-* path (three gx cells' gates on VF behind R2, and gx's own delay); at l 4 Q at code 3
-* reached 7.4 at tt
-xrz nz v2 vss sky130_fd_pr__res_high_po_5p73 l=8
+* Rz*C2 1.45 ns cancels the loop's delay at code 3, where G/(1 + G) weights the feedback
+* path (three gx cells' gates and fbamp's wiring on VF behind R2, and gx's own delay); at
+* l 4 Q at code 3 reached 7.4 at tt with the core alone drawn; at l 8, with every block
+* drawn, 8.39 at ff_cold (VF's extracted 44 fF in fbamp); l 11: 5.90 at ff_cold
+xrz nz v2 vss sky130_fd_pr__res_high_po_5p73 l=11
 
 * C2 2.0 pF: four units in the array's corners, the same size as C1's
 * the two dummy units between them have both plates on vss and are left out here

@@ -16,22 +16,30 @@ xsum VIN vf vcm vcmr VOUT v2 vbn VDD VSS summer
 xfb VOUT vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu rbt rbb VDD VSS fbamp
 
 * ESTIMATED WIRE LOADS
-* routes between blocks, outside the drawn core, at about 0.1 fF/um on metal 2 to 4
-* the core's v1 bus runs along its top edge and v2, vcm, vbn along its bottom edge,
-* 114 um long; summer and damping OTA sit at its left end, fbamp above, bias below
-* VOUT: 40 um to summer and damping OTA, 80 um along fbamp's eight inputs, 60 um to the pin
-cw_vout VOUT VSS 20f
-* v2: summer's gx output to the core's bottom edge, 40 um, and its far end
-cw_v2 v2 VSS 8f
-cw_vf vf VSS 15f
-* vcm: bias to the core, 30 um; summer and damping OTA, 40 um; fbamp's eight units, 150 um
-cw_vcm vcm VSS 25f
-cw_vcmr vcmr VSS 15f
-* vbn: bias to the core, 30 um; summer and damping OTA tails, 80 um
+* routes between the drawn blocks only (each block's own wiring is in its extraction), at
+* about 0.1 fF/um on metal 2 to 4, from the blocks' port positions in a floorplan of 332 x
+* 188 um: bias (172 x 188 um) on the left; on its right, top to bottom, the core
+* (116 x 82 um) with ota_damp (28 x 25 um) at its left end, the summer (112 x 30 um)
+* under the core, fbamp (154 x 35 um, mirrored so that Rb's ends face bias) under the
+* summer; each block's buses run its whole width
+* VOUT: core's top-edge bus down the right column to fbamp's bottom-edge v1, 190 um; to
+* ota_damp 10 um; to the pin 50 um
+cw_vout VOUT VSS 25f
+* v2: core's bottom edge to the summer's gx outputs under it, 36 um
+cw_v2 v2 VSS 4f
+* vf: the summer's gx gates to fbamp's VF under it, 35 um
+cw_vf vf VSS 4f
+* vcm: bias's channel to the right column, 10 um, and down it to the four blocks, 190 um
+cw_vcm vcm VSS 20f
+* vcmr: bias to the summer's left end, 60 um, and along fbamp to R2's return, 140 um
+cw_vcmr vcmr VSS 20f
+* vbn: bias to the core, ota_damp and the summer, 150 um
 cw_vbn vbn VSS 15f
-cw_vbnu vbnu VSS 20f
-* rbt, rbb: bias below the core to Rb beside R2 in fbamp above it, 150 um each, side by side;
-* drawn 1 um wide, so their metal (about 20 Ohm each) stays near 0.1% of Rb
-cw_rbt rbt VSS 15f
-cw_rbb rbb VSS 15f
+* vbnu: bias to fbamp's units' bus at its near end, 20 um
+cw_vbnu vbnu VSS 2f
+* rbt, rbb: bias's channel out to its right edge, 96 um, and to Rb's ends at fbamp's near
+* end, 14 um, side by side; drawn 1 um wide, so their metal (about 10 Ohm each) stays
+* near 0.05% of Rb
+cw_rbt rbt VSS 11f
+cw_rbb rbb VSS 11f
 .ends shadowband
