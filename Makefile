@@ -38,7 +38,8 @@ layout: venv
 # needs a Python with the klayout module (the machine's PYTHON_EXE)
 figures: layout
 	$(PLOT_PYTHON) doc/plot_layout.py build/gds/shadow_core.gds doc/shadow_core_layout.png
-	$(PLOT_PYTHON) doc/plot_layout.py build/gds/bias.gds doc/bias_layout.png
+	$(PLOT_PYTHON) doc/plot_layout.py --row doc/drawn_blocks.png build/gds/shadow_core.gds \
+	    build/gds/summer.gds build/gds/ota_damp.gds build/gds/fbamp.gds build/gds/bias.gds
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -42,7 +42,7 @@ def side_by_side(paths, gap=20.0):
         cell.copy_tree(source)
         box = cell.dbbox()
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-        text = db.DText(source.name, x, -4.0)
+        text = db.DText(source.name, x, -6.0)
         top.shapes(joined.layer(LABEL, 0)).insert(text)
         x += box.width() + gap
     return joined

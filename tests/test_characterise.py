@@ -153,3 +153,23 @@ def test_a_missing_command_fails(tmp_path):
 def test_main_fails_on_a_missing_run(tmp_path, capsys):
     assert characterise.main([str(tmp_path / "nothing"), str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_each_stamp_names_the_extracted_blocks(tmp_path):
+    make_runs(tmp_path)
+    for run in (tmp_path / "psrr" / "spec" / "psrr").iterdir():
+        netlist = run / "cells.spice"
+        netlist.write_text(netlist.read_text() + "* fbamp, extracted by Magic\n")
+    target = tmp_path / "characterisation.rst"
+    characterise.write(tmp_path, target)
+    text = target.read_text()
+    assert text.count("``cells.spice``): fbamp, shadow_core;") == 1
+    assert text.count("``cells.spice``): shadow_core;") == 3
+
+
+def test_runs_that_extract_different_blocks_fail(tmp_path):
+    make_runs(tmp_path)
+    netlist = tmp_path / "psrr" / "spec" / "psrr" / "ss_hot" / "cells.spice"
+    netlist.write_text(netlist.read_text() + "* bias, extracted by Magic\n")
+    with pytest.raises(characterise.Missing, match="one set of extracted blocks"):
+        characterise.write(tmp_path, tmp_path / "out.rst")
