@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings characterise breakdown signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: all venv gmid sim layout figures crossings characterise breakdown core-only signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -99,6 +99,18 @@ breakdown: venv
 	echo "$$command"; echo "$$command" > $(BREAKDOWN)/command; \
 	$$command > $(BREAKDOWN)/run.txt 2>&1 || { cat $(BREAKDOWN)/run.txt; exit 1; }
 	$(PYTHON) -m shadowband.breakdown $(BREAKDOWN) doc/power_breakdown.rst
+
+# once, outside CI: the rows that the specification holds on extracted blocks, with the
+# core alone drawn, for the README's comparison with the sign-off run (all five drawn);
+# the revision and the command beside the runs
+CORE_ONLY := build/core_only
+core-only: layout
+	rm -rf $(CORE_ONLY) && mkdir -p $(CORE_ONLY)
+	git describe --always --dirty > $(CORE_ONLY)/revision
+	command="signoff sim characterise/core_only.toml ac noise -j 4 --out $(CORE_ONLY)/run"; \
+	echo "$$command"; echo "$$command" > $(CORE_ONLY)/command; \
+	$$command > $(CORE_ONLY)/run.txt 2>&1 || { cat $(CORE_ONLY)/run.txt; exit 1; }
+	grep "^row" $(CORE_ONLY)/run.txt
 
 # the datasheet's plots and tables, generated from the last whole sign-off run
 datasheet: venv
