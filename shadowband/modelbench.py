@@ -141,7 +141,10 @@ def run_cells(folder):
 
 
 def _subcircuits(sources):
-    cells, current = {}, None
+    """A subcell written again under a second block (signoff writes each listed block
+    with the subcells it uses, so ota_gd comes under ota_damp and under summer) is taken
+    once if both copies are the same; copies that differ fail."""
+    cells, current, name = {}, None, None
     for path, lines in sources:
         for line in lines:
             words = line.split()
@@ -149,14 +152,16 @@ def _subcircuits(sources):
                 continue
             key = words[0].lower()
             if key == ".subckt":
-                current = words[1].lower()
-                if current in cells:
-                    raise BenchError(f"{path}: .subckt {current} defined twice")
-                cells[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+                name = words[1].lower()
+                current = ([word.lower() for word in words[2:] if "=" not in word], [])
             elif key == ".ends":
+                if current is not None:
+                    if name in cells and cells[name] != current:
+                        raise BenchError(f"{path}: .subckt {name} defined twice, differently")
+                    cells[name] = current
                 current = None
             elif current is not None and not key.startswith("."):
-                cells[current][1].append(words)
+                current[1].append(words)
     return cells
 
 

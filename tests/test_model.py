@@ -378,3 +378,23 @@ def test_two_resistors_between_vf_and_vcmr_fail(tmp_path):
     folder = run_folder(tmp_path, cells, (CASES / "run_deck.sp").read_text())
     with pytest.raises(modelbench.BenchError, match="expected one"):
         modelbench.r2_instance(modelbench.run_cells(folder))
+
+
+# A SUBCELL WRITTEN UNDER TWO BLOCKS
+
+def test_a_subcell_written_twice_alike_is_read_once(tmp_path):
+    cells = (CASES / "run_cells.spice").read_text()
+    inverter = cells[cells.index(".subckt ctrl_inv"):cells.index(".ends ctrl_inv") + len(".ends ctrl_inv")]
+    folder = run_folder(tmp_path, cells + "\n" + inverter + "\n", (CASES / "run_deck.sp").read_text())
+    found = modelbench.run_cells(folder)
+    assert len(found["ctrl_inv"][1]) == 2
+    assert modelbench.r2_instance(found) == "xfb.x7"
+
+
+def test_a_subcell_written_twice_differently_fails(tmp_path):
+    cells = (CASES / "run_cells.spice").read_text()
+    inverter = cells[cells.index(".subckt ctrl_inv"):cells.index(".ends ctrl_inv") + len(".ends ctrl_inv")]
+    folder = run_folder(tmp_path, cells + "\n" + inverter.replace("w=0.84", "w=1.68") + "\n",
+                        (CASES / "run_deck.sp").read_text())
+    with pytest.raises(modelbench.BenchError, match="defined twice, differently"):
+        modelbench.run_cells(folder)
