@@ -205,8 +205,9 @@ schematic unless a row names the extracted core, in the runs named.
      - The README's results table, schematic and extracted columns side by side.
 
 The plan's measurements of the built specification (R22 to R25) and its plan beyond the
-specification (R17 to R21) had a review each. R17, R18 and R24 stay open until the blocks
-they concern are drawn; the plan's sections 11 and 12 cover them.
+specification (R17 to R21) had a review each. R17 and R18 were closed when the
+feedback amplifier, the summer, the damping OTA and the bias block were drawn (sign-off
+run of c19678a); R24 stays open until the macro is drawn whole (the plan's section 12).
 
 .. list-table::
    :header-rows: 1
@@ -223,32 +224,42 @@ they concern are drawn; the plan's sections 11 and 12 cover them.
        spice/fbamp.spice, so the simulated circuit would not change and neither fault
        would be caught.
      - high
-     - Open. A circuit fault in a drawn block patches its schematic and its layout script
-       together and rebuilds with ``make layout`` (plan, section 11). fbamp is still a
-       schematic, so today both faults change what is simulated and are caught.
-     - Every fault entry in the whole sign-off run (caught today with fbamp as a
-       schematic); the first whole run after fbamp's layout key.
+     - A circuit fault in a drawn block patches its schematic and its layout script
+       together, and its entry rebuilds with ``build = "make layout"``: enable_neighbour
+       changes the units' enable table in layout/fbamp.py, r2_decade_low R2's width there,
+       startup_injector the injector's gate in layout/bias.py. Each patched layout passes
+       DRC and matches its patched schematic (checked with ``signoff run
+       signoff/fbamp.toml --only drc,lvs,pex`` and the same for bias on copies of
+       5d5774e with each patch applied). decoder_slip stays on the RTL. fbamp's own layout
+       fault (a unit's tail switch on another group's enable, in the layout alone) fails
+       LVS.
+     - Covered: every fault entry caught in the sign-off run of c19678a, the first whole
+       run with all five blocks' layout keys (shadowband 5 of 5, fbamp 1 of 1, shadow_core
+       1 of 1).
    * - R18
      - The ``ac`` bench sums the unit tails' drain currents and the ``power`` bench reads
        bias and control-logic devices by name. An extraction renumbers devices, so each
        probe voids its run once that block is drawn.
      - high
-     - Open. Rows read pins, sources' currents and nets labelled in a drawn block's top
-       cell; breakdowns by device move to a recorded ``--schematic`` run (plan,
-       section 11). Only the core is drawn today, and no bench probes inside it; the new
-       ``startup`` bench reads only its own test tail and the pins of bias and fbamp.
-     - A whole run after each layout key with no error in any bench's log.
+     - Rows read pins, sources' currents and nets labelled in a drawn block's top cell:
+       the ``ac`` bench dropped the unit tails' currents, and the power-down current by
+       branch moved to benches/power_breakdown.sp, run with ``--schematic`` by ``make
+       breakdown`` (doc/power_breakdown.rst, with its command and revision). The bias
+       block labels xn, xu, pgu, vgu and d2 in its top cell for the bias bench.
+     - Covered: the sign-off run of c19678a, every analog block extracted, has no error
+       in any bench's log (22 of 22 rows measured and met).
    * - R19
      - Rb drawn beside R2 in fbamp's layout but placed in the bias block's schematic
        makes LVS fail in both blocks' configurations.
      - medium
-     - Rb is a device of spice/fbamp.spice (res_high_po w 1, l 61.5, R2's width and
-       direction), with two ports ``rbt`` and ``rbb`` to the reference in the bias block;
+     - Rb is a device of spice/fbamp.spice (eight res_high_po segments of w 1, l 6.66,
+       R2's width and direction, drawn four each side of R2), with two ports ``rbt`` and
+       ``rbb`` to the reference in the bias block;
        Rb returns to the reference's diode source (Kelvin), so the power-down switch's
        drop stays out of gm*Rb.
      - Row ``ratio`` and the ``fbamp`` bench at every corner with the reference in (G at
-       code 0 0.361 to 0.375 in the sign-off run of b085aa4, schematic fbamp); LVS of both
-       blocks once drawn (plan, section 11).
+       code 0 0.360 to 0.373 in the model bench of the sign-off run of c19678a, fbamp and
+       bias extracted); LVS matches in both blocks' configurations in the same run.
    * - R20
      - The model bench parsed the core for 15 um MIM units, an Rz of l 4 and the macro's
        estimated loads by name: resizing C1 and C2, or extracting the macro flat, stops

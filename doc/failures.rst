@@ -785,3 +785,87 @@ Cause
 Fix
   VF on the bus nearest the cells, 0.3 um wide, spanning only its three drops: 26 fF on
   VF and Q at code 3 5.56 at tt in the same run.
+
+Q at code 3 over 8 with every block drawn
+-----------------------------------------
+
+What failed
+  With fbamp drawn beside the core, the summer and the damping OTA, Q at code 3 read 8.28
+  at ff_cold (``signoff sim signoff/shadowband.toml ac --corner ff_cold``, bias still a
+  schematic) and 8.39 with the bias block drawn too, over the limit of 8; 6.58 before
+  fbamp was drawn.
+
+Cause
+  fbamp's extracted VF carries 44 fF of wiring (the eight units' drains and the bus to
+  R2). With the three gx gates it lowers the VF pole from 886 to 489 MHz at tt, and the
+  shadow loop's delay at code 3, weighted G/(1 + G), lifts Q most at the fast, cold
+  corner. Rz at l 8 (525 Ohm) had been sized for the delay without it.
+
+Fix
+  Rz l 11 (696 Ohm, Rz*C2 1.45 ns) in the schematic and in the core's layout script:
+  Q at code 3 5.90 at ff_cold and 4.75 at tt in the same bench (l 10: 6.55, l 12: 5.36 at
+  ff_cold); the ratio and f0 at code 0 move by under 1 %. The core's DRC and LVS stay
+  clean (116.0 x 82.0 um).
+
+VF wiring in the first drawn fbamp
+----------------------------------
+
+What failed
+  The first cut of fbamp's layout put 67 fF on VF, and Q at code 3 read 4.70 at tt with
+  fbamp alone extracted, against 3.83 on the schematic (``signoff sim
+  signoff/fbamp.toml ac --corner tt``).
+
+Cause
+  Each unit's nd column ran beside its vf column for 16 um (about 2.4 fF a unit), the vcm
+  column sat close, and every vf column spanned the 10 um tail fingers, since the drain
+  tracks lay below the nfet row.
+
+Fix
+  The quad mirrored about its centre with the nd and vcm columns moved away (51 fF, Q
+  4.48); the nfet row hung from its baseline, so the drain tracks face the pfet row and
+  each vf drop is about 5 um (48 fF); the VF bus 1 um clear of the VSS bus and the VSS
+  bus narrowed to 0.6 um (44.4 fF, Q 4.38).
+
+Metal spacing at via stacks in fbamp and bias
+---------------------------------------------
+
+What failed
+  Magic and the KLayout deck both reported metal 1 spacing at a vdd via stack in fbamp
+  (unit 7's stack on the right-end pfet dummy's strip), metal 1 spacing at each bias row
+  ring's supply stack (0.08 um from the first dummy's source strip), and metal 2 spacing
+  between the paired stacks that take bias's over-row MIM bottom plates to the rings.
+
+Cause
+  The stacks' pads were placed by the devices' pitch, not by their own metal's spacing to
+  the strips and to each other.
+
+Fix
+  fbamp's vdd column moved from 9.0 to 10.2 um into each unit; each bias ring has a 2 um
+  margin inside it with the drops 0.6 and 1.4 um in; the paired stacks sit 0.8 um apart.
+
+A hung row drawn upward
+-----------------------
+
+What failed
+  fbamp's nfet row, drawn hanging from its baseline (gates down), first gave hundreds of
+  licon and mcon errors, and LVS and extraction failed.
+
+Cause
+  The reflected device's origin was taken from the top of its diffusion, not the bottom.
+
+Fix
+  The origin is the baseline plus the device's lower diffusion edge (layout/fbamp.py,
+  HangingRow).
+
+VBN coupled to VBNU in the drawn bias block
+-------------------------------------------
+
+What failed
+  With the bias block extracted, VBN moved 0.099 mV in the bias bench's VBNU hop against
+  0.001 mV on the schematic (``signoff sim signoff/bias.toml bias --corner tt``).
+
+Cause
+  The vbn and vbnu buses ran side by side across the block's channel.
+
+Fix
+  The buses reordered so that vbnu sits between pdb and pd, which are driven: 0.030 mV.

@@ -13,11 +13,14 @@ resistor Rb is res_high_po of R2's width beside R2, so G = N*gu*R2 goes as R2/Rb
 code-3 to code-0 ratio is then 2.10 to 2.11 at every locked corner and at least 2.06 at
 every crossing, above the specification's stretch of 2.0.
 
-Every block is transistors and the kit's resistors and capacitors. The biquad core
-(`shadow_core`: both integrators with their common-centroid input pairs, C1, C2 and Rz) is
-drawn, passes DRC and LVS, and every whole-macro row simulates its extracted netlist. The
-other blocks are schematics with junction areas and estimated wire loads for the routes
-between blocks.
+Every block is transistors and the kit's resistors and capacitors. The five analog
+blocks are drawn, each by its own short script: the biquad core (`shadow_core`: both
+integrators with their common-centroid input pairs, C1, C2 and Rz), the summing OTAs
+(`summer`), the damping OTA (`ota_damp`), the feedback amplifier (`fbamp`: the eight units,
+R2 and Rb) and the bias block (`bias`). Each passes DRC and LVS in its own configuration,
+and every whole-macro row simulates their extracted netlists. The control logic is a
+schematic of static CMOS cells, and the routes between blocks are estimated wire loads
+until the macro is drawn whole.
 
 The datasheet, with the pins, the modes and every figure with its source, is
 doc/datasheet.rst.
@@ -69,48 +72,54 @@ term only. At tt the loop factor at code 0 is L0 = 1.10 (G0 = 0.367), fb = 8.6 M
 
 ## Results
 
-Every figure below is from the whole sign-off run of revision b085aa4 (`make signoff`,
-which runs `signoff run signoff/shadowband.toml`, 2026-12-24 01:58 UTC), unless the row
-names another run. In that run the core is its extracted netlist and the other blocks are
-schematics. The worst corner is given where the row covers every corner. Both
-configurations end SIGNOFF PASS: shadowband with 22 of 22 rows and 5 of 5 faults,
-shadow_core with drc, lvs, pex, spec and its fault.
+Every figure below is from the whole sign-off run of revision c19678a (`make test` on a
+clean clone, which runs `signoff run` on each configuration under signoff/, 2026-12-24
+05:25 UTC), unless the row names another run. In that run every analog block (the core,
+the summer, the damping OTA, the feedback amplifier and the bias block) is its netlist as
+Magic extracted it, with capacitance only, and the control logic is its schematic; the
+routes between blocks are estimated loads (spice/shadowband.spice). The worst corner is
+given where the row covers every corner. All six configurations end SIGNOFF PASS:
+shadowband with 22 of 22 rows and 5 of 5 faults; shadow_core, fbamp, summer, ota_damp
+and bias each with drc, lvs, pex and its row, and shadow_core and fbamp with their
+layout faults.
 
-The four rows that the specification holds on the extracted core, with the same benches run
-on the core's schematic beside them (`signoff sim signoff/shadowband.toml ac noise
---schematic --out build/schematic_run`, same revision):
+The four rows that the specification holds on extracted blocks, with the core alone
+drawn beside them (`make core-only`: `signoff sim characterise/core_only.toml ac noise -j 4
+--out build/core_only/run`, revision 158d16f, the same circuits and layouts as c19678a):
 
-| row | limit | schematic | extracted | where |
+| row | limit | core alone extracted | all five extracted | where (all five) |
 |---|---|---|---|---|
-| centre-frequency ratio, code 3 to code 0 | >= 1.4 | 2.103 (2.103 to 2.118) | 2.100 (2.100 to 2.114) | ff_hot |
-| code-0 centre frequency | 8 to 20 MHz | 10.38 to 17.60 MHz | 9.79 to 16.36 MHz | ss_hot to ff_cold |
-| code-0 centre frequency, 30 mismatch samples | 8 to 20 MHz | 11.72 to 14.18 MHz | 11.38 to 13.00 MHz | tt |
-| output noise, 1 to 50 MHz, code 0 | <= 400 uVrms | 303.7 uVrms | 299.2 uVrms | tt |
+| centre-frequency ratio, code 3 to code 0 | >= 1.4 | 2.102 (2.102 to 2.118) | 2.094 (2.094 to 2.115) | ff_hot |
+| code-0 centre frequency | 8 to 20 MHz | 9.77 to 16.32 MHz | 9.56 to 15.88 MHz | ss_hot to ff_cold |
+| code-0 centre frequency, 30 mismatch samples | 8 to 20 MHz | 10.98 to 12.96 MHz | 11.12 to 12.80 MHz | tt |
+| output noise, 1 to 50 MHz, code 0 | <= 400 uVrms | 271.8 uVrms | 281.5 uVrms | tt |
+| highest Q over the codes (row q_high, <= 8) | <= 8 | 3.82 (ff_hot) | 5.73 | ff_cold |
 
-The schematic reads about 7 % higher in f0 (13.30 against 12.46 MHz at tt) because it
-lacks what the extraction adds: about 28 fF at the edges of each MIM unit and the wiring
-inside the core. signoff prints these rows as "met on the schematic", which is its word
-for a row that names no cell; the runs' netlists (`cells.spice` in each run folder) hold
-the core as Magic extracted it, and the core's own configuration, whose row names the
-cell, reports the same code-0 figures (9.79 to 16.36 MHz) as measured on the layout.
+Drawing the other four blocks lowers f0 at code 0 by 2 to 3 % (their wiring on nodes 1 and 2 and on
+the gx and gin gates) and raises Q at code 3 most: fbamp's extracted VF carries 44 fF of
+wiring (the eight units' drains and the bus to R2), which lowers the VF pole from 886 to
+489 MHz at tt and adds delay to the shadow loop. Rz, lengthened from l 8 to l 11
+(696 Ohm, doc/failures.rst), answers it: with l 8, Q at code 3 reached 8.39 at ff_cold.
+signoff prints these rows as "met on the schematic", which is its word for a row that
+names no cell; the runs' netlists (`cells.spice` in each run folder) hold each drawn block
+as Magic extracted it.
 
-The other rows, extracted core:
+The other rows, every analog block extracted:
 
 | row | limit | result | where |
 |---|---|---|---|
-| stretch: ratio, code 3 to code 0 | >= 2.0, gates nothing | 2.100, met at every corner | ff_hot |
+| stretch: ratio, code 3 to code 0 | >= 2.0, gates nothing | 2.094, met at every corner | ff_hot |
 | smallest step between adjacent codes | >= 1.01 | 1.228 | ss_hot |
-| Q over codes | 1 to 8 | 1.85 to 5.27 | ss_hot, ff_cold |
-| step settling, slowest code | <= 2 us | 0.31 us | ss_hot |
-| HD3, 50 mVpp at the code-0 centre | <= -40 dBc (stretch -46) | -57.3 dBc | tt |
-| supply current, code 3 | <= 1.6 mA | 0.308 mA | tt |
-| power-down current, I(VDD) + I(IREF) | <= 2 uA | 0.034 uA, of which I(IREF) 0.15 nA | ff_hot |
-| whole macro through its pins: ring ratio, code 3 to code 0 | >= 1.4 | 2.10 at tt, 2.09 worst | tt; ss_hot |
-| wake from power-down, nodes at VSS | <= 10 us | 0.97 us | ss_hot |
-| code-0 centre frequency, core's own configuration | 8 to 20 MHz | 9.79 to 16.36 MHz | ss_hot to ff_cold |
-| model against transistors, worst f0 error over the codes | <= 5 % | 1.91 % | ff_cold |
-| project row startup: unit tail within 2 % after a 50 us supply ramp and after a PD wake | <= 3 us | 0.72 us | ss_cold |
-| project row loop0: L0 = G0*gx/g2 | 1.067 to 1.133 | 1.084 to 1.124 | ss_cold, ff_cold |
+| Q over codes | 1 to 8 | 1.88 to 5.73 | ss_hot, ff_cold |
+| step settling, slowest code | <= 2 us | 0.32 us | ss_hot |
+| HD3, 50 mVpp at the code-0 centre | <= -40 dBc (stretch -46) | -57.5 dBc | tt |
+| supply current, code 3 | <= 1.6 mA | 0.386 mA | tt |
+| power-down current, I(VDD) + I(IREF) | <= 2 uA | 0.035 uA, of which I(IREF) 0.15 nA | ff_hot |
+| whole macro through its pins: ring ratio, code 3 to code 0 | >= 1.4 | 2.09 at tt, 2.085 worst | tt; ss_hot |
+| wake from power-down, nodes at VSS | <= 10 us | 1.22 us | ss_cold |
+| model against transistors, worst f0 error over the codes | <= 5 % | 1.49 % | ff_cold |
+| project row startup: unit tail within 2 % after a 50 us supply ramp and after a PD wake | <= 3 us | 1.62 us | ss_cold |
+| project row loop0: L0 = G0*gx/g2 | 1.067 to 1.133 | 1.079 to 1.119 | ss_cold, ff_cold |
 | control logic, self-checking bench on the RTL: mismatching outputs | 0 | 0 of 1472 checks | once |
 | control logic, reset test: outputs X or Z after PD settles | 0 | 0 in 4002 samples | once |
 | control logic through the OpenROAD flow: worst setup and hold slack, slow and fast, 5 % derate | >= 0 ns | 5.87 ns, 0.40 ns | ss -40 C 1.60 V; ff -40 C 1.95 V |
@@ -118,42 +127,61 @@ The other rows, extracted core:
 
 The rows startup and loop0 are the project's own (signoff/shadowband.toml), not the
 specification's: the plan's wake budget with the reference (3 us) and its loop factor of
-1.1 within 3 %.
+1.1 within 3 %. The wake and the start-up are slower than with the earlier 2.5 pF on VBNU
+(0.97 and 0.72 us at the b085aa4 sign-off): VBNU's decoupling is now 10 pF, 25 times the
+four-unit group's tail gates, which the reference charges at wake.
 
-The ratio, G0 and L0 per corner, from the same run (ac, fbamp and model benches):
+Each drawn block's own configuration (same run) holds one row of the specification with
+that block alone extracted and the rest of the macro as schematics:
+
+| configuration | row | limit | worst | where |
+|---|---|---|---|---|
+| shadow_core | f0 at code 0 | 8 to 20 MHz | 9.77 MHz | ss_hot |
+| fbamp | ratio, code 3 to code 0 | >= 1.4 | 2.100 | ff_hot |
+| summer | f0 at code 0 | 8 to 20 MHz | 10.27 MHz | ss_hot |
+| ota_damp | Q at most 8 | <= 8 | 3.63 | ff_hot |
+| bias | power-down current | <= 2 uA | 0.035 uA | ff_hot |
+
+The ratio, G0 and L0 per corner, from the same run (ac and model benches; the model bench
+runs the fbamp bench on the extracted fbamp):
 
 | corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| ratio, code 3 to code 0 | 2.105 | 2.113 | 2.101 | 2.100 | 2.114 |
+| ratio, code 3 to code 0 | 2.104 | 2.115 | 2.102 | 2.094 | 2.109 |
 | stretch row, >= 2.0 | met | met | met | met | met |
-| G0 | 0.367 | 0.361 | 0.363 | 0.369 | 0.375 |
-| L0 | 1.102 | 1.084 | 1.090 | 1.108 | 1.124 |
+| G0 | 0.367 | 0.360 | 0.363 | 0.368 | 0.373 |
+| L0 | 1.100 | 1.079 | 1.090 | 1.105 | 1.119 |
 
 The tt figures per code, from the `ac` bench in the same run:
 
-| code | f0 (MHz) | Q | peak gain (dB) | unit tail current (uA) |
+| code | f0 (MHz) | Q | peak gain (dB) | supply current (uA) |
 |---|---|---|---|---|
-| 0 | 12.46 | 1.92 | -0.63 | 10.0 |
-| 1 | 15.31 | 2.40 | -0.49 | 20.1 |
-| 2 | 19.74 | 3.19 | -0.21 | 40.1 |
-| 3 | 26.23 | 4.51 | +0.35 | 80.2 |
+| 0 | 12.14 | 1.98 | -0.70 | 245.8 |
+| 1 | 14.92 | 2.46 | -0.56 | 265.9 |
+| 2 | 19.23 | 3.27 | -0.28 | 306.0 |
+| 3 | 25.53 | 4.65 | +0.34 | 386.3 |
 
-Block benches, schematic, tt, as the model bench runs them in the same sign-off run (each
-biased by the macro's own bias cell; build/signoff/shadowband/spec/model/tt):
+Each unit adds 20 uA of tail current (the fbamp bench: 20.06, 40.12, 80.24 and 160.47 uA
+over the codes at tt). The power-down current by branch, which reads devices inside the
+blocks, is a schematic run of its own: `make breakdown`, doc/power_breakdown.rst.
 
-| block | gm | gm*Rout | phase lag at 20 MHz | tail | output noise at 10 MHz |
-|---|---|---|---|---|---|
-| ota_int (g1, g2, each gx copy) | 115.6 uS | 94 | 2.23 degrees | 14.0 uA | 3.47 pA/rtHz |
-| ota_gd (gd, gin) | 80.5 uS | 85 | 2.02 degrees | 10.5 uA | 2.99 pA/rtHz |
-| fbamp | G = 0.367 at code 0, 2.808 at code 3 (read at 10 MHz); one unit 61.8 uS | | 2.95 degrees | VF pole 604 MHz | VF 17.2 nV/rtHz at code 0 |
+Block benches at tt, as the model bench runs them in the same sign-off run (each biased by
+the macro's own bias cell; build/signoff/shadowband/spec/model/tt); ota_int and ota_gd are
+the schematic cells, fbamp its extraction:
 
-The VF pole sits at 604 MHz at tt and 494 MHz at ss_cold: R2*C_VF is 0.26 to 0.32 ns
-with the three gx copies' gates on VF, against the first plan's 0.3 ns, and Rz*C2
-(525 Ohm, 1.1 ns) answers the loop's delay at code 3.
+| block | gm | gm*Rout | phase lag at 20 MHz | tail |
+|---|---|---|---|---|
+| ota_int (g1, g2, each gx copy) | 115.6 uS | 94 | 2.23 degrees | 14.0 uA |
+| ota_gd (gd, gin) | 80.5 uS | 85 | 2.02 degrees | 10.5 uA |
+| fbamp | G = 0.367 at code 0, 2.800 at code 3 (read at 10 MHz); one unit 123.7 uS | | 3.38 degrees | 20.1 uA a unit |
 
-The output noise at tt, 299.2 uVrms, splits by block as the noise bench prints it: the
-summer 181.7 uVrms (gin and the three gx cells), the core 148.6, the units 120.2, the
-damping OTA 104.5, R2 84.4, the bias block 41.9 and the 1 kOhm source 11.9.
+The VF pole sits at 489 MHz at tt on the extracted fbamp (R2*C_VF 0.33 ns with 116 fF on
+VF: the three gx copies' gates, the units' drains and the drawn wiring), against 886 MHz on
+fbamp's schematic; Rz*C2 (696 Ohm, 1.45 ns) answers the loop's delay at code 3.
+
+The output noise at tt, 281.5 uVrms, splits by block as the noise bench prints it: the
+summer 182.8 uVrms (gin and the three gx cells), the core 149.8, the damping OTA 103.1, the
+units 86.0, R2 60.7, the bias block 39.7 and the 1 kOhm source 11.5.
 
 doc/crossings.rst holds the block benches at every corner and crossing.
 
@@ -177,38 +205,42 @@ four codes, same sign-off run:
 
 | corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| model f0 error, worst code | 1.44 % | 1.01 % | 1.07 % | 1.66 % | 1.91 % |
+| model f0 error, worst code | 0.98 % | 0.56 % | 0.59 % | 1.18 % | 1.49 % |
 
-At tt the model's noise from 1 to 50 MHz is 289.7 uVrms against the transistors'
-299.2 uVrms; it leaves out the bias block's noise. The error shares per code are in the
+At tt the model's noise from 1 to 50 MHz is 261.5 uVrms against the transistors'
+281.5 uVrms; it leaves out the bias block's noise. The error shares per code are in the
 datasheet. `make model-check` is the model's own budget test: the model's G at code 0 must
 lie within the plan's G0 = 1.1/3 = 0.367 within 10 % (0.33 to 0.40) at every locked
-corner (0.361 at ss_cold to 0.375 at ff_cold). The planted fault
-tests/faults/r2_decade_low.patch (R2 drawn ten times as wide) is caught by row ratio and,
-in a second entry, by this test.
+corner (the model bench of the same run reads 0.360 at ss_cold to 0.373 at ff_cold). The
+planted fault tests/faults/r2_decade_low.patch (R2 drawn ten times as wide, in the
+schematic and in fbamp's layout script alike) is caught by row ratio and, in a second
+entry, by this test.
 
-The hop bench (`signoff sim signoff/shadowband.toml hop --corner tt`, extracted core,
-schematic ctrl) shows VBN moving by at most 0.26 mV at a code change, while VBNU dips by
-up to 25.7 mV when a group's tail gates join it (the skewed 1-to-2 hop, which passes
-through code 3) and the output glitch stays under 15 mV (14.3 mV at that hop). No enable
-pair's EN and ENB are both above half the supply at any hop or at the wake at any locked
-corner (overlap 0). The ring ratio at tt (2.102) agrees with the ac bench's 2.105.
+The hop bench (the sign-off run's hop/tt, every analog block extracted, schematic ctrl)
+shows VBN moving by at most 0.37 mV at a code change, while VBNU dips by up to 27.2 mV
+when a group's tail gates join it (the skewed 1-to-2 hop, which passes through code 3)
+and the output glitch is at most 15.7 mV (at that hop). No enable pair's EN and ENB are
+both above half the supply at any hop or at the wake at any locked corner (overlap 0).
+The ring ratio at tt (2.090) agrees with the ac bench's 2.104 within 0.7 %.
 
 The power bench takes the power-down current in two windows, 30 to 45 and 45 to 60 us
-after PD rises: at ff_hot they read 0.03361 and 0.03357 uA, of which the control logic
-takes 0.0314 uA and the bias block's dividers, mirrors, reference and IREF switch 0.2 nA.
+after PD rises: at ff_hot they read 0.03495 and 0.03481 uA on the extracted blocks. The
+schematic breakdown (doc/power_breakdown.rst, `make breakdown` at revision 158d16f) puts
+31.4 nA of its 33.8 nA at ff_hot in the control logic, 0.2 nA in the bias block's divider
+switches, mirrors and IREF switch, and the rest in junction and gate leakage.
 
 The start-up bench (benches/startup.sp, row startup) ramps the supply from 0 over 50 us
 with PD low, then powers down and wakes, and reads a copy of a unit's tail under its own
 pair on VBNU. At every locked corner the tail is already within 2 % of its settled value
-when the ramp ends (it enters the band at 1.42 to 1.67 V on the ramp), and comes within
-2 % 0.30 us (ff_hot) to 0.72 us (ss_cold) after PD falls. The planted fault
-tests/faults/startup_injector.patch (the injector's gate tied off) leaves the reference at
-zero current and is caught by that row. The bias bench (`signoff sim
-signoff/shadowband.toml bias --corner tt --out build/biastt`, schematic, the bench as
-committed in 85d85ca) prints the integrator and unit tail
+when the ramp ends (it enters the band at 1.46 to 1.66 V on the ramp), and comes within
+2 % 0.68 us (ff_hot) to 1.62 us (ss_cold) after PD falls. The planted fault
+tests/faults/startup_injector.patch (the injector's gate tied off, in the schematic and in
+bias's layout script alike) leaves the reference at zero current and is caught by that
+row. The bias bench on the extracted bias block (`signoff sim signoff/bias.toml bias
+--corner tt --out build/bias_tt`, revision 158d16f) prints the integrator and unit tail
 currents against IREF at 1.62 and 1.98 V: 1.401 and 1.396 times IREF for an integrator
-tail, 0.995 and 1.009 for a unit tail, which now follows the reference, not IREF.
+tail, 1.991 and 2.019 for a unit tail (20 uA at tt), which follows the constant-gm
+reference, not IREF.
 
 ### Mismatch
 
@@ -220,42 +252,80 @@ circuit's equations; no run splits the spread by device.
 
 | figure | mean | sigma | least | greatest | mainly set by the matching of |
 |---|---|---|---|---|---|
-| f0 code 0 | 12.32 MHz | 0.33 MHz | 11.38 MHz | 13.00 MHz | the integrator tails against the bias reference (VBN), the pfet mirrors in each integrator, then C1 and C2 |
-| ratio, code 3 to code 0 | 2.111 | 0.038 | 2.031 | 2.183 | the constant-gm reference's diode against its eight degenerated devices (about 100 mV across Rb), the unit tails against the VBNU diode, the units' pairs, and R2 against Rb |
-| highest Q | 4.54 | 0.24 | 4.14 | 5.10 | gd against the integrators' gm (damping and integrator tails), and the loop's excess delay |
-| VOUT DC level, code 0 | 0.903 V | 13.3 mV | 0.873 V | 0.933 V | the offset of integrator 2's lvt pair and the three gx pairs, which close the DC loop on node 1 |
+| f0 code 0 | 11.99 MHz | 0.42 MHz | 11.12 MHz | 12.80 MHz | the integrator tails against the bias reference (VBN), the pfet mirrors in each integrator, then C1 and C2 |
+| ratio, code 3 to code 0 | 2.104 | 0.037 | 2.013 | 2.168 | the constant-gm reference's diode against its eight degenerated devices (about 100 mV across Rb), the unit tails against the VBNU diode, the units' pairs, and R2 against Rb |
+| highest Q | 4.64 | 0.27 | 4.12 | 5.20 | gd against the integrators' gm (damping and integrator tails), and the loop's excess delay |
+| VOUT DC level, code 0 | 0.904 V | 9.7 mV | 0.880 V | 0.923 V | the offset of integrator 2's lvt pair and the three gx pairs, which close the DC loop on node 1 |
 
-Every sample keeps the ratio above 2.0. A development check of the reference alone (12
+Every sample keeps the ratio above 2.0, but mean less three sigma is 1.994. A development check of the reference alone (12
 seeds at tt, not kept in the project) put its tail current's sigma at 8.1 % against 4.9 %
 for the fixed IREF copy it replaced.
 
-### The drawn core
+### The drawn blocks
 
-![shadow_core layout](doc/shadow_core_layout.png)
+![the five drawn blocks](doc/drawn_blocks.png)
 
-The picture is generated from build/gds/shadow_core.gds by `make figures`
-(doc/plot_layout.py, with the klayout module). `layout/shadow_core.py` draws the core:
-the kit's Magic generators write the device cells, and the script places and wires them.
-Each integrator has its input pair as one row A B B A with a dummy at each end, flanked by
-its two 7 um tail fingers, with the output mirror at the row's end, all in one p-tap ring.
-The pfet diodes sit beside their copies in one n-well with an n-tap ring. C1 (three units,
-the middle column) and C2 (four units, the corners) share a 3 x 3 array of equal 15.5 um
-MIM units, common-centroid, with the two remaining units as dummies. Rz is one straight
-res_high_po body (l 8) under the array. The two integrators are mirror images about the
-core's axis.
+The picture is generated from the five GDS files under build/gds by `make figures`
+(doc/plot_layout.py, with the klayout module), at one scale, from revision c19678a's
+layout scripts. Each block has its own short script under layout/, which places and wires
+the cells that the kit's Magic generators write; what the scripts share (the kit's layers,
+via stacks, the call to the generators and a row of like devices) is layout/kit.py. Every
+figure in this table is from the sign-off run of c19678a (`make test`): each block's own
+configuration (signoff/BLOCK.toml) runs Magic's full DRC and the kit's KLayout deck, LVS
+with netgen and a capacitance-only extraction, and holds one row of the specification on
+the whole macro with that block extracted.
 
-| figure | value | run |
-|---|---|---|
-| size, area | 116.0 x 79.0 um, 9160.9 um2 (`shadow_core.area_um2`) | `signoff run signoff/shadow_core.toml`, revision b085aa4 |
-| DRC (Magic full rules and the kit's KLayout deck), LVS, extraction | pass, match, capacitance only | same run |
-| wiring capacitance in the core (`shadow_core.wiring_fF`) | 360.4 fF | same run |
-| wiring on v1, v2 and C2's node | 102, 37 and 118 fF | the extracted netlist of the sign-off run (model/tt/cells.spice) |
+| block | size (um) | area (`CELL.area_um2`) | wiring (`CELL.wiring_fF`) | DRC, LVS | its locked row, worst |
+|---|---|---|---|---|---|
+| shadow_core | 116.0 x 82.0 | 9509.0 um2 | 362.0 fF | 0 errors, match | f0 at code 0 9.77 MHz (8 to 20), ss_hot |
+| summer | 111.9 x 29.8 | 3338.0 um2 | 235.9 fF | 0 errors, match | f0 at code 0 10.27 MHz (8 to 20), ss_hot |
+| ota_damp | 27.8 x 25.4 | 707.0 um2 | 55.1 fF | 0 errors, match | highest Q 3.63 (<= 8), ff_hot |
+| fbamp | 153.7 x 35.2 | 5408.6 um2 | 552.0 fF | 0 errors, match | ratio 2.100 (>= 1.4), ff_hot |
+| bias | 172.5 x 187.9 | 32412.6 um2 | 1697.8 fF | 0 errors, match | power-down current 0.035 uA (<= 2), ff_hot |
 
-The plan allowed 50 fF of wiring on v1 and v2. v2 is inside it. On v1 about 84 fF of the
-102 fF is the three C1 units' edges, which the extraction finds in every unit and the
-units' size allows for. The planted layout fault (an A B B A drain slipped to the other
-side's node, tests/faults/core_pair_drain.patch) is caught by LVS in the core's
-configuration.
+The arrangements, each for the matching that sets a figure of the specification:
+
+- shadow_core: each integrator has its input pair as one row A B B A with a dummy at each
+  end, flanked by its two 7 um tail fingers, with the output mirror at the row's end, all
+  in one p-tap ring; the pfet diodes sit beside their copies in one n-well with an n-tap
+  ring. C1 (three units, the middle column) and C2 (four units, the corners) share a 3 x 3
+  array of equal 15.5 um MIM units, common-centroid, with the two remaining units as
+  dummies. Rz is one straight res_high_po body (l 11) under the array. The two integrators
+  are mirror images about the core's axis. Wiring on v1, v2 and C2's node: 102, 37 and
+  118 fF (the run's extracted netlist, ac/tt/cells.spice).
+- summer: gx as three of the core's own integrator cells side by side in one row, their
+  outputs facing node 2, and gin (the ota_gd cell) beside them, so gx/g2 is a count of like
+  cells; VF on the bus nearest the cells, 0.3 um wide, over its three drops only (26 fF).
+- ota_damp: one ota_gd cell (its pair as an A B B A quad between two tail fingers, its
+  mirrors in one n-well), wired as a grounded 1/gd from node 1 to VCM.
+- fbamp: the eight units in one row at one pitch, the groups placed 3 2 3 1 0 3 2 3 (the
+  4-unit and 2-unit groups centred on the row, 1 and 0 beside the centre); each unit's pair
+  an A B B A quad of w 1 halves between its two tail fingers, the pfet mirrors of all units
+  in one n-well, dummies at both ends of both rows. R2 sits in the middle of Rb's eight
+  segments (Rb x4, R2, Rb x4, a dummy at each end), all w 1 in one direction, so G, which
+  goes as R2/Rb, follows their ratio. VF is one 0.3 um bus between the rows: 44.4 fF, V1
+  41.4 fF.
+- bias: three rows in their tap and well rings: xm1 beside xm8 and the cascode replicas
+  xm7a xm2 xm7b centred; xg1 centred among the eight xg2 (4 + 1 + 4, a dummy at each end)
+  with the start-up beside them; the pfet mirror as D 3a 1 2 3b D. The dividers' fourteen
+  res_high_po bodies lie straight, side by side in one direction between two dummies; the
+  eight 35.2 um MIMs (VBNU's and VCMR's 10 pF) sit under the bus channel, the 2 pF of VBN
+  and VCM over the rows. The inner nets xn, xu, pgu, vgu and d2 are labelled in the top
+  cell, so the bias bench reads them on the extraction.
+
+Each drawn block's planted faults: the core's (an A B B A drain slipped to the other
+side's node, tests/faults/core_pair_drain.patch) and fbamp's (a unit's tail switch on
+another group's enable in the layout alone, tests/faults/fbamp_enable_crossed.patch) are
+caught by LVS in their own configurations. A circuit fault in a drawn block
+(enable_neighbour and r2_decade_low in fbamp, startup_injector in bias) patches the block's
+schematic and its layout script together and rebuilds the layout, so the extraction that
+the rows simulate carries it and LVS still matches; each is caught by its row in the
+macro's configuration.
+
+The routes between blocks are not drawn yet (the plan's section 12): spice/shadowband.spice
+keeps estimated loads for them, from the blocks' port positions in a floorplan of 332 x
+188 um (VOUT 25 fF, v2 4 fF, VF 4 fF, VCM 20 fF, VCMR 20 fF, VBN 15 fF, VBNU 2 fF, Rb's two
+ends 11 fF each).
 
 ### Crossings
 
@@ -305,14 +375,17 @@ The main run is the sign-off, and the tests are the README's test command:
 
 Both make their own Python environment (build/venv, from requirements.txt) first, and put
 it first on PATH so that signoff's post scripts use it. `make test` builds the layout from
-source, runs pytest, runs `signoff run` whole on both configurations in signoff/, then
-prints signoff/pending and each bench's time. `.ci/run` installs the system packages it
+source, runs pytest, runs `signoff run` whole on each of the six configurations in
+signoff/ (the macro's, and one for each drawn block), then prints signoff/pending and each
+configuration's bench times. `.ci/run` installs the system packages it
 needs and calls `make test`.
 
 `make datasheet` writes the datasheet's plots and tables from the last `make signoff`.
-`make layout` draws the core into build/gds/shadow_core.gds, `make sim BENCH=ac CORNER=tt`
+`make layout` runs every block's script under layout/ into build/gds/, `make sim BENCH=ac CORNER=tt`
 runs one bench at one corner, `make gmid` builds the gm/ID tables in build/gmid, `make
-crossings` runs the crossings (outside CI), and `make figures` redraws the layout picture
+crossings` runs the crossings (outside CI), `make breakdown` the power-down current by
+branch (a schematic run, doc/power_breakdown.rst), `make core-only` the rows held on
+extracted blocks with the core alone drawn, and `make figures` redraws the layout pictures
 (with a Python that has the klayout module, `PYTHON_EXE` by default). `make flow` takes the
 control logic's RTL through the stock OpenROAD-flow-scripts at `$FLOW_HOME` (sky130hd, slow
 and fast corners) into build/flow, prints the flow bench's slacks and route violations, and
@@ -343,13 +416,13 @@ carry that, and are the place to read it.
 | path | contents |
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
-| layout/ | the script that draws shadow_core |
+| layout/ | one script a drawn block (shadow_core, summer, ota_damp, fbamp, bias), and kit.py, which they share: the kit's layers and via stacks, the call to Magic's device generators, a row of like devices |
 | crossings/ | the crossings configuration |
-| characterise/ | the characterisation configuration: benches whose figures no row gates |
+| characterise/ | the characterisation configuration (benches whose figures no row gates, the power-down breakdown) and the core-only configuration |
 | rtl/ | the control logic's decoder and power-down in SystemVerilog |
 | flow/ | the control logic's OpenROAD-flow-scripts configuration, constraints and timing script |
 | benches/ | plain ngspice decks; fixture.spice holds the bench reference and load; the control logic's Icarus benches |
 | shadowband/ | gm/ID tables, the finders, the post scripts the benches call, the model and its bench, the logic and flow benches |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | the macro's configuration, one for each drawn block, the locked limits and the pending list |
 | tests/ | pytest tests, their cases, and the planted faults |
 | doc/ | datasheet with its generated plots and tables, design review, design failures, crossings, the layout picture, and the scripts that make the pictures |
