@@ -10,7 +10,7 @@ their capacitors stay untouched. Nothing is trimmed.
 The loop's input gx is three copies of the integrator's own cell, so gx/g2 = 3 is a count
 of like cells, and the units' tail current comes from a constant-gm reference whose
 resistor Rb is res_high_po of R2's width beside R2, so G = N*gu*R2 goes as R2/Rb. The
-code-3 to code-0 ratio is then 2.10 to 2.11 at every locked corner and at least 2.06 at
+code-3 to code-0 ratio is then 2.09 to 2.12 at every locked corner and at least 2.05 at
 every crossing, above the specification's stretch of 2.0.
 
 Every block is transistors and the kit's resistors and capacitors. The five analog
@@ -331,13 +331,13 @@ ends 11 fF each).
 
 The crossings of the specification's ranges outside the locked corners (slow transistors
 at high supply and cold, fast at low supply and hot, passives against transistors) are
-run by `make crossings` and tabulated in doc/crossings.rst, with the revision they ran on.
-Every row holds there. The worst ratio over the locked corners and the crossings is 2.061,
-with ss transistors and low R and C at 85 C; Q peaks at 5.81 (ss, low R and C, -40 C) and
-HD3 at -53.8 dBc there.
+run by `make crossings` and tabulated in doc/crossings.rst, with the revision they ran on
+(158d16f, every analog block extracted). Every row holds there. The worst ratio over the
+locked corners and the crossings is 2.052, with ss transistors and low R and C at 85 C; Q
+peaks at 6.47 (ss, low R and C, -40 C) and HD3 at -53.8 dBc there.
 
-The loop factor misses the plan's spread of 3 % at the crossings: G0 runs from 0.339
-(ss, low R and C, 85 C) to 0.391 (ff, high R and C, 85 C), so L0 from 1.02 to 1.17,
+The loop factor misses the plan's spread of 3 % at the crossings: G0 runs from 0.338
+(ss, low R and C, 85 C) to 0.391 (ff, high R and C, 85 C), so L0 from 1.01 to 1.17,
 about 7 % either side, against about 2 % over the locked corners. Where R moves against the
 transistors, the reference's current moves about twice as far as R, and a beta
 multiplier's gm*Rb falls as its devices move from weak toward strong inversion (ln 8 at
@@ -346,25 +346,25 @@ This item is listed in signoff/pending.
 
 ### Characterisation
 
-`make characterise` (outside CI; run on revision 9c82d95, 17.8 min wall, with
-characterise/characterise.toml on the extracted core) writes doc/characterisation.rst,
-whose tables each name their run. Its main figures:
+`make characterise` (outside CI; run on revision 158d16f, 39.8 min wall, with
+characterise/characterise.toml, every analog block extracted) writes
+doc/characterisation.rst, whose tables each name their run. Its main figures:
 
-- Supply to VOUT: -6.1 to -6.3 dB at 1 MHz at every corner and code, and near f0 above
-  the signal's own gain, by 1.3 to 1.6 dB at code 0 and 6.4 to 6.7 dB at code 3 (+6.9 dB
+- Supply to VOUT: -6.2 to -6.4 dB at 1 MHz at every corner and code, and near f0 above
+  the signal's own gain, by 1.1 to 1.8 dB at code 0 and 6.1 to 6.9 dB at code 3 (+6.8 dB
   absolute at code 3, tt). The single-ended macro passes supply ripple near f0 at about
   the signal's gain or more: VCM is VDD/2 from a divider and every OTA mirrors from VDD.
   The fully differential variant is the remedy.
-- 50 mVpp at each code's centre: HD3 -57.3 dBc at code 0 and -46.7 dBc at code 3 (tt),
-  -44.4 dBc at worst (ff_cold, code 3); HD2 -46.2 dBc at code 0 and -40.4 dBc at code 3
-  (tt), -36.1 dBc at worst (ff_cold, code 3). The loop factor of 1.1 swings VF by
+- 50 mVpp at each code's centre: HD3 -57.5 dBc at code 0 and -46.8 dBc at code 3 (tt),
+  -44.3 dBc at worst (ff_cold, code 3); HD2 -46.4 dBc at code 0 and -39.7 dBc at code 3
+  (tt), -35.5 dBc at worst (ff_cold, code 3). The loop factor of 1.1 swings VF by
   G3 = 2.8 times V1 at code 3.
-- Code 0 at tt against amplitude: HD3 -57.3, -47.4, -44.1, -44.3, -42.1 and -35.3 dBc at
-  50, 100, 150, 200, 300 and 400 mVpp, with the gain down 0.0, 0.1, 0.5, 1.0, 2.4 and
+- Code 0 at tt against amplitude: HD3 -57.5, -47.6, -44.4, -44.4, -41.3 and -34.9 dBc at
+  50, 100, 150, 200, 300 and 400 mVpp, with the gain down 0.0, 0.1, 0.5, 1.0, 2.5 and
   4.0 dB.
 - Logic pins (VIL, VIH, worst over both sweep directions): PD 0.837 and 0.843 V, CODE0
   0.804 and 0.859 V, CODE1 0.799 and 0.853 V at tt; 0.703 V (ss_cold) to 0.973 V
-  (ff_hot) over every pin and corner; sweeps up and down agree within 1.1 mV.
+  (ff_hot) over every pin and corner; sweeps up and down agree within 1.9 mV.
 
 ## Running it
 
