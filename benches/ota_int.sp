@@ -35,6 +35,9 @@ xgl vss oh vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58
 hno nno 0 vamo 1
 .control
 op
+* the tail devices by name: xdut is ota_int's schematic, a library cell in every
+* configuration (the drawn blocks that hold its copies are extracted as cells of their
+* own), also where the model bench runs this deck
 let itail_ua = 1e6*(@m.xdut.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmt2.msky130_fd_pr__nfet_01v8[id])
 let idd_ua = 1e6*i(vamd)
 echo "itail_ua = $&itail_ua"
