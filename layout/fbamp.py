@@ -12,7 +12,7 @@ places and wires them. Run from the project's root: python layout/fbamp.py
 
 import gdstk
 
-from kit import (LVTN, M1, M2, M3, M4, NSDM, PSDM, TRACK, Drawing, Mos, Row, boxes,
+from kit import (LVTN, M1, M2, M3, M4, NSDM, PSDM, TRACK, Drawing, Row, boxes,
                  magic_cells, snap, widen, write_gds)
 
 OUT = "build/gds/fbamp.gds"
@@ -63,18 +63,12 @@ Y_BUS = {net: NRING[0] - 1.2 - 0.8 * index for index, net in enumerate(BUSES)}
 class HangingRow(Row):
     """MOSFETs hung from one baseline, gates down, sources and drains up."""
 
-    def place(self, kind, x, nets):
-        mos = Mos(self.cells[kind])
+    def frame(self, mos, x):
+        # reflected about the baseline: the origin sits at the baseline plus the device's
+        # lower diffusion edge
         origin = (snap(x - (mos.dx0 + mos.dx1) / 2), snap(self.y0 + mos.dy0))
-        self.draw.cell.add(gdstk.Reference(mos.cell, origin, x_reflection=True))
         shift = lambda b: (b[0] + origin[0], origin[1] - b[3], b[2] + origin[0], origin[1] - b[1])
-        device = {
-            "x": x, "kind": kind, "nets": nets,
-            "left": shift(mos.left), "right": shift(mos.right), "gate": shift(mos.gate),
-            "diff": shift((mos.dx0, mos.dy0, mos.dx1, mos.dy1)),
-        }
-        self.devices.append(device)
-        return device
+        return gdstk.Reference(mos.cell, origin, x_reflection=True), shift
 
     def strip_down(self, device, side, y):
         x0, _, x1, y1 = device[side]

@@ -187,12 +187,17 @@ class Row:
         self.y0 = y0
         self.devices = []
 
+    def frame(self, mos, x):
+        """The device cell's reference centred on x, and its boxes moved into the row."""
+        origin = (snap(x - (mos.dx0 + mos.dx1) / 2), snap(self.y0 - mos.dy0))
+        shift = lambda b: (b[0] + origin[0], b[1] + origin[1], b[2] + origin[0], b[3] + origin[1])
+        return gdstk.Reference(mos.cell, origin), shift
+
     def place(self, kind, x, nets):
         """nets: (left strip, right strip, gate)"""
         mos = Mos(self.cells[kind])
-        origin = (snap(x - (mos.dx0 + mos.dx1) / 2), snap(self.y0 - mos.dy0))
-        self.draw.cell.add(gdstk.Reference(mos.cell, origin))
-        shift = lambda b: (b[0] + origin[0], b[1] + origin[1], b[2] + origin[0], b[3] + origin[1])
+        reference, shift = self.frame(mos, x)
+        self.draw.cell.add(reference)
         device = {
             "x": x, "kind": kind, "nets": nets,
             "left": shift(mos.left), "right": shift(mos.right), "gate": shift(mos.gate),
