@@ -21,16 +21,12 @@ xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 xdut iref pd pdb vbn vbnu vcm vcmr rbt rbb vdda 0 bias
 * Rb of the constant-gm reference: in the macro a device of fbamp; here the bench's own kit
-* res_high_po of the same size, eight segments in series; the 0 V source reads the
+* res_high_po of the same size, four segments in series; the 0 V source reads the
 * reference's branch current
-xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb4 rbs3 rbs4 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb5 rbs4 rbs5 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb6 rbs5 rbs6 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb7 rbs6 rbs7 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb8 rbs7 rbx 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=8.92
+xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=8.92
+xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=8.92
+xrb4 rbs3 rbx 0 sky130_fd_pr__res_high_po w=1 l=8.92
 vrb rbx rbb 0
 
 * TEST TAILS
@@ -123,14 +119,10 @@ rpd 0 pd 1k
 xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb iref pd pdb vbn vbnu vcm vcmr rbt rbb vs 0 bias
-xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb4 rbs3 rbs4 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb5 rbs4 rbs5 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb6 rbs5 rbs6 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb7 rbs6 rbs7 0 sky130_fd_pr__res_high_po w=1 l=6.66
-xrb8 rbs7 rbb 0 sky130_fd_pr__res_high_po w=1 l=6.66
+xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=8.92
+xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=8.92
+xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=8.92
+xrb4 rbs3 rbb 0 sky130_fd_pr__res_high_po w=1 l=8.92
 xint vbn vcm vs tail_int
 xunit vbnu vcm vs tail_unit
 .ends spread

@@ -15,7 +15,7 @@ xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
 xbias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
 * Rb of the bias block's constant-gm reference: in the macro a device of fbamp; here the
 * bench's own kit res_high_po of the same size
-xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=61.5
+xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=39.2
 vss vss 0 0
 * INPUTS: mid-rail through 1 kOhm
 vsig sig 0 dc {vdd/2} ac 1

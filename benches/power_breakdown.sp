@@ -38,7 +38,8 @@ set pf = msky130_fd_pr__pfet_01v8[id]
 let i_div = @m.xdut.xbias.xsp1.$pf + @m.xdut.xbias.xsp2.$pf
 * mirrors: the constant-gm reference's mirror, its copy to VBNU, the pull-up that holds
 * them off, and the start-up's sensing pull-up
-let i_mir = @m.xdut.xbias.xgp1.$pf + @m.xdut.xbias.xgp2.$pf + @m.xdut.xbias.xgp3a.$pf
+let i_mir = @m.xdut.xbias.xgp1a.$pf + @m.xdut.xbias.xgp1b.$pf + @m.xdut.xbias.xgp2a.$pf
+let i_mir = i_mir + @m.xdut.xbias.xgp2b.$pf + @m.xdut.xbias.xgp3a.$pf
 let i_mir = i_mir + @m.xdut.xbias.xgp3b.$pf + @m.xdut.xbias.xgpu.$pf + @m.xdut.xbias.xst1.$pf
 * IREF switch: all of the IREF pin's current passes it
 let i_sw = @m.xdut.xbias.xsw.msky130_fd_pr__nfet_01v8_lvt[id]

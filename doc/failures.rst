@@ -869,3 +869,34 @@ Cause
 
 Fix
   The buses reordered so that vbnu sits between pdb and pd, which are driven: 0.030 mV.
+
+The ratio's mismatch tail
+-------------------------
+
+What failed
+  Over the 30 fixed-seed mismatch samples at tt (the ``ac`` bench, every analog block
+  extracted) the ratio had mean 2.104 and sigma 0.037: mean less three sigma 1.994, under the
+  plan's 2.05 (design review R26).
+
+Cause
+  The constant-gm reference set G's spread: one xg1 (lvt w 1 l 0.5, sigma(VT) about
+  7.7 mV) against eight xg2 over about 100 mV on Rb. The fbamp bench over 30 samples
+  (``signoff sim signoff/shadowband.toml fbamp --schematic --samples 30``) read the unit
+  tail's sigma 10.5 % and G0's 7.0 %; the units' own spread (G3 against 8 G0) 1.5 %.
+
+Fix, three recorded attempts
+  1. Two xg1 against 32 xg2 (K = 16, Rb 13.1 kOhm as four segments of l 8.92), the
+     reference's branches at 10 uA: G0's sigma 4.1 %; the ratio over the 30 extracted samples
+     mean 2.107, sigma 0.0196, mean less three sigma 2.048 (``signoff sim ... ac --corner tt
+     --samples 30``). Kept.
+  2. As 1, with the VBNU diode doubled (two fingers at a unit's 20 uA, four cascode halves,
+     four pfet copies): 2.029 over the 30 extracted samples (sigma 0.0257). Over 120
+     schematic samples both read sigma 0.026 (0.0257 and 0.0259): the diode's share is
+     small, and the 30-sample sigma itself moves by about 15 % whenever the device list
+     changes the draws. Reverted.
+  3. Schematic trials before them (30 samples each): four xg1 against 32 (K = 8) 2.027;
+     four against 64 (K = 16) 2.036.
+  What remains (sigma about 0.026 in 120 samples) is set mostly outside the reference: the
+  units' pfet mirrors (gm/ID 12, w 3.5 halves), which weigh unit 0 against the other seven,
+  and gx's three integrator cells against g2's. The row ratio_tail (the project's own)
+  stays in signoff/pending with 2.048.

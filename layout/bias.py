@@ -19,10 +19,10 @@ OUT = "build/gds/bias.gds"
 NLVT, NFET, PFET = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8",
                     "sky130_fd_pr__pfet_01v8")
 DEVICES = {
-    "lv1": (NLVT, "w 1 l 0.5"),      # xg1, xg2a..h, xst2, xm7a/b and their dummies
+    "lv1": (NLVT, "w 1 l 0.5"),      # xg1a/b, xg2_1..32, xst2, xm7a/b and their dummies
     "lv34": (NLVT, "w 3.4 l 0.5"),   # xm2
     "lv4": (NLVT, "w 4 l 0.5"),      # xsw
-    "lv8": (NLVT, "w 8 l 0.5"),      # xgc
+    "lv8": (NLVT, "w 8 l 0.5"),      # xgca/b
     "n10": (NFET, "w 10 l 1"),       # xm1, xm8
     "n1": (NFET, "w 1 l 0.5"),       # pull-downs xpd1..4, xgpd
     "n2s": (NFET, "w 2 l 0.15"),     # xgs
@@ -30,7 +30,7 @@ DEVICES = {
     "n042l": (NFET, "w 0.42 l 1"),   # xst4
     "n4q": (NFET, "w 4 l 0.25"),     # xsn1
     "n2q": (NFET, "w 2 l 0.25"),     # xsn2
-    "p10": (PFET, "w 10 l 1"),       # xgp1, xgp2, xgp3a/b
+    "p10": (PFET, "w 10 l 1"),       # xgp1a/b, xgp2a/b, xgp3a/b
     "p1": (PFET, "w 1 l 0.5"),       # xgpu
     "p15": (PFET, "w 0.42 l 15"),    # xst1
     "p16": (PFET, "w 16 l 0.25"),    # xsp1
@@ -56,19 +56,22 @@ ROW_A = [("n10", DN), ("n10", (V, "xn", "vbn")), ("n10", ("xu", V, "vbnu")), ("n
          ("lv1", ("xu", "vbnu", "vcm")), ("lv1", DN), ("lv4", ("vbn", "iref", "pdb")), 0.6,
          ("n1", ("vbn", V, "pd")), ("n1", (V, "vbnu", "pd")), ("n1", ("vcmr", V, "pd")),
          ("n1", (V, "vcm", "pd")), ("n4q", ("tb", V, "pdb")), ("n2q", (V, "td", "pdb"))]
-# B: the constant-gm reference: xg1 centred among the eight xg2 (4 + 1 + 4, a dummy at each
-# end), since gm(xg1)*Rb is set by their ratio; the start-up's sensing device xst2 (xg1's
-# device) beside them, the cascode, the return switch, the pull-down and the start-up
-G2 = ("lv1", ("rbt", "d2", "vgu"))
-ROW_B = ([("lv1", DN)] + [G2] * 4 + [("lv1", ("rbb", "vgu", "vgu"))] + [G2] * 4 +
-         [("lv1", DN), ("lv1", ("su", V, "vgu")), ("lv8", ("d2", "pgu", "vc")), 0.6,
+# B: the constant-gm reference: the two xg1 among the 32 xg2 (8 + 1 + 16 + 1 + 8, a dummy at
+# each end), so both sets share one centroid, since gm(xg1)*Rb is set by their ratio; the
+# start-up's sensing device xst2 (xg1's device) beside them, the cascode's two halves, the
+# return switch, the pull-down and the start-up
+G1, G2 = ("lv1", ("rbb", "vgu", "vgu")), ("lv1", ("rbt", "d2", "vgu"))
+ROW_B = ([("lv1", DN)] + [G2] * 8 + [G1] + [G2] * 16 + [G1] + [G2] * 8 +
+         [("lv1", DN), ("lv1", ("su", V, "vgu")), ("lv8", ("d2", "pgu", "vc")),
+          ("lv8", ("pgu", "d2", "vc")), 0.6,
           ("n2s", ("rbb", V, "pdb")), ("n1", ("vgu", V, "pd")), ("n042", ("su", V, "pd")),
           ("n042l", (V, "pgu", "su"))])
-# C: the pfet mirror centred on itself, 3a 1 2 3b with a dummy at each end (the VBNU copy's
-# two halves about the diode and its 1:1 copy), then the pull-up, the start-up's injector
-# source and the dividers' pfet switches, all in one n-well
+# C: the pfet mirror centred on itself, 3a 1a 2a 2b 1b 3b with a dummy at each end (the
+# VBNU copy's two halves about the diode's and its 1:1 copy's), then the pull-up, the
+# start-up's injector source and the dividers' pfet switches, all in one n-well
 ROW_C = [("p10", DP), ("p10", (P, "vbnu", "pgu")), ("p10", ("pgu", P, "pgu")),
-         ("p10", (P, "vc", "pgu")), ("p10", ("vbnu", P, "pgu")), ("p10", DP), 0.6,
+         ("p10", (P, "vc", "pgu")), ("p10", ("vc", P, "pgu")), ("p10", (P, "pgu", "pgu")),
+         ("p10", ("vbnu", P, "pgu")), ("p10", DP), 0.6,
          ("p1", ("pgu", P, "pdb")), ("p15", (P, "su", "pd")), ("p16", ("ta", P, "pd")),
          ("p8", (P, "tc", "pd"))]
 LOCAL = {"xn", "xu", "d2"}  # nets within one row: a track and a label, no bus
@@ -87,9 +90,10 @@ RES_PITCH = 2.5  # rpm 1.1 apart, over its 0.84 spacing
 MIMS = [[("mim35", "vbnu", V), ("mim35", "vbnu", V), ("mim35", "vbnu", V), ("mim35", "vbnu", V)],
         [("mim35", "vcmr", V), ("mim35", "vcmr", V), ("mim35", "vcmr", P), ("mim35", "vcmr", P)]]
 # the smaller three over the rows, bottom plates down onto the rings below them: xc1 and
-# xc4a on the p-tap rings of rows A and B, xc4b on row C's n-well ring; (kind, top, bottom, x, row)
-OVER = [("mim31", "vbn", V, 1.0, "a"), ("mim22", "vcm", V, 37.8, "b"),
-        ("mim22", "vcm", P, 92.0, "c")]
+# xc4a on the p-tap rings of rows A and B, xc4b on row C's n-well ring; (kind, top, bottom,
+# x from the row's ring's left edge, row)
+OVER = [("mim31", "vbn", V, 0.21, "a"), ("mim22", "vcm", V, -6.17, "b"),
+        ("mim22", "vcm", P, 6.08, "c")]
 MIM_GAP = 3.4
 # vbn and vcm at the top, reached from the MIMs over the rows; vbnu and vcmr at the bottom,
 # reached from the array under the channel, so the two sets of metal 5 never overlap; vbnu,
@@ -278,7 +282,7 @@ def over_rows(draw, cells, rings, bus_y):
     for kind, top, bottom, x, ring in OVER:
         cell = cells[kind]
         (bx0, by0), (bx1, by1) = cell.bounding_box()
-        at = (snap(x - bx0), snap(y0 - by0))
+        at = (snap(rings[ring][0] + x - bx0), snap(y0 - by0))
         draw.cell.add(gdstk.Reference(cell, at))
         m3 = (at[0] + bx0, at[1] + by0, at[0] + bx1, at[1] + by1)
         plates.append((m3, bottom))

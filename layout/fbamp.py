@@ -4,7 +4,7 @@ constant-gm reference's Rb drawn beside R2.
 The code steps are ratios of like units, so the eight units share one row at one pitch,
 their groups placed common-centroid; each unit's pair is one A B B A quad of its halves
 between its two tail fingers; the pfet mirrors of all units sit in one n-well. G goes as
-R2/Rb, so R2 and Rb's eight segments are one row of w 1 bodies in one direction; R2*C_VF
+R2/Rb, so R2 and Rb's four segments are one row of w 1 bodies in one direction; R2*C_VF
 sets the VF pole near 0.9 GHz, so VF is one narrow bus between the rows, with one drop a
 unit. The kit's Magic generators write the device cells (layout/kit.py); this script
 places and wires them. Run from the project's root: python layout/fbamp.py
@@ -21,7 +21,7 @@ OUT = "build/gds/fbamp.gds"
 # the 4-unit and 2-unit groups share the row's centre, 1 and 0 sit beside it)
 UNIT_ENABLES = [("en3", "enb3"), ("en2", "enb2"), ("en3", "enb3"), ("en1", "enb1"), ("en0", "enb0"), ("en3", "enb3"), ("en2", "enb2"), ("en3", "enb3")]
 R2_W, R2_L = 1, 8.1  # spice/fbamp.spice xr2: 3.0 kOhm at tt
-RB_W, RB_L = 1, 6.66  # each of Rb's eight segments, spice/fbamp.spice xrb1..xrb8
+RB_W, RB_L = 1, 8.92  # each of Rb's four segments, spice/fbamp.spice xrb1..xrb4
 
 # DEVICES
 # sizes as in spice/gm_unit.spice; the res_high_po bodies are drawn by the kit's
@@ -172,15 +172,13 @@ def unit(draw, nrow, prow, x0, enables):
     return loads, x
 
 
-# RESISTORS: Rb x4, R2, Rb x4 between two dummies, one direction, placed by their
+# RESISTORS: Rb x2, R2, Rb x2 between two dummies, one direction, placed by their
 # outlines: w 1 bodies sit 1.48 apart (the kit's own pitch for a row of these bodies)
-RES_ROW = ["dummy", "rb1", "rb2", "rb3", "rb4", "r2", "rb5", "rb6", "rb7", "rb8", "dummy"]
+RES_ROW = ["dummy", "rb1", "rb2", "r2", "rb3", "rb4", "dummy"]
 RES_PITCH = 1.48
-# series links of Rb: (segment, segment, end); R2 sits between rb4 and rb5, so that link
+# series links of Rb: (segment, segment, end); R2 sits between rb2 and rb3, so that link
 # runs on metal 2 over R2's upper head
-RB_LINKS = [("rb1", "rb2", "bottom"), ("rb2", "rb3", "top"), ("rb3", "rb4", "bottom"),
-            ("rb4", "rb5", "top"), ("rb5", "rb6", "bottom"), ("rb6", "rb7", "top"),
-            ("rb7", "rb8", "bottom")]
+RB_LINKS = [("rb1", "rb2", "bottom"), ("rb2", "rb3", "top"), ("rb3", "rb4", "bottom")]
 
 
 def resistors(draw, cells, x0, yc, y_vss):
@@ -228,8 +226,8 @@ def resistors(draw, cells, x0, yc, y_vss):
         bottom, top = pads[index]
         draw.rect(M1, bottom[0], bottom[1], bottom[2], max(top[3], y_vss + 0.16))
         draw.stack(xs[index], y_vss, 4)
-    # ports on the heads: rbt at rb1's top, rbb at rb8's top
-    for net, name in (("rbt", "rb1"), ("rbb", "rb8")):
+    # ports on the heads: rbt at rb1's top, rbb at rb4's top
+    for net, name in (("rbt", "rb1"), ("rbb", "rb4")):
         _, top = pads[index_of[name]]
         draw.label(M1, net, xs[index_of[name]], top[3] - 0.3)
     bottom, top = pads[index_of["r2"]]

@@ -149,13 +149,14 @@ class Drawing:
     def mcon_row(self, x0, x1, y):
         """Metal 1 on a ring side's local interconnect, contacted along its length."""
         self.rect(M1, x0, y - 0.145, x1, y + 0.145)
-        count = int((x1 - x0 - 0.17) / 0.5)
+        # the last contact keeps metal 1's 0.03 enclosure (m1.4) inside x1
+        count = int((x1 - x0 - 0.26) / 0.5)
         for index in range(count + 1):
             self.square(MCON, x0 + 0.085 + 0.06 + index * 0.5, y, 0.085)
 
     def mcon_column(self, x, y0, y1):
         self.rect(M1, x - 0.145, y0, x + 0.145, y1)
-        count = int((y1 - y0 - 0.17) / 0.5)
+        count = int((y1 - y0 - 0.26) / 0.5)
         for index in range(count + 1):
             self.square(MCON, x, y0 + 0.085 + 0.06 + index * 0.5, 0.085)
 

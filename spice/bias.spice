@@ -20,39 +20,72 @@ xpd1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xc1  vbn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * VBNU REFERENCE
-* constant-gm (beta-multiplier) reference. xg1 and the eight xg2 are the gm_unit pair's
-* device (lvt, w 1, l 0.5), xg1 at the pair's 5 uA/um at tt; Rb (a device of fbamp, drawn
-* beside R2, on ports rbt and rbb) degenerates the eight, so gm(xg1)*Rb is set by their
-* ratio of 8: 1.28 at tt and 1.27 to 1.29 over the locked corners (2(1-1/sqrt 8) = 1.29 in
-* strong inversion, ln 8 = 2.08 over n in weak). The VBNU diode copies twice its current and
-* each unit's tail twice the diode's, so each half of a unit's pair (w 1, two a side) runs
-* at xg1's density and gm, and G = N*gu*R2 goes as R2/Rb
+* constant-gm (beta-multiplier) reference. xg1a/b and the 32 xg2 are the gm_unit pair's
+* device (lvt, w 1, l 0.5), each at the pair's 5 uA/um at tt; Rb (a device of fbamp, drawn
+* beside R2, on ports rbt and rbb) degenerates the 32, so gm(xg1)*Rb is set by their
+* ratio K = 16 (32 devices against 2). The VBNU diode copies the reference's 10 uA and each
+* unit's tail twice the diode's, so each half of a unit's pair (w 1, two a side) runs at
+* xg1's density and gm, and G = N*gu*R2 goes as R2/Rb.
+* Device count and K set G's mismatch: the error is the threshold mismatch of xg1 against
+* the 32 over Rb's voltage. With one xg1 against eight (K = 8, about 100 mV on Rb) the unit
+* tail's sigma was 8 to 10 % and the ratio's mean - 3 sigma over the 30 samples 1.99; two
+* xg1 (sigma(VT) down by sqrt 2) against 32 (K = 16, Rb's voltage up by about a third)
+* halve it, for 10 uA more (doc/failures.rst)
 * Rb returns through rbb to xg1's source (Kelvin): the switch xgs carries both branches and
 * lifts both sources alike, so its drop stays out of gm*Rb
-xg1  vgu vgu rbb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2a d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2b d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2c d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2d d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2e d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2f d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2g d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xg2h d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode: holds the eight's drains at 0.34 V at tt (0.27 to 0.40 V over the locked corners)
+xg1a vgu vgu rbb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg1b vgu vgu rbb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_1 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_2 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_3 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_4 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_5 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_6 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_7 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_8 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_9 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_10 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_11 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_12 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_13 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_14 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_15 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_16 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_17 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_18 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_19 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_20 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_21 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_22 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_23 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_24 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_25 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_26 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_27 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_28 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_29 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_30 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_31 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg2_32 d2 vgu rbt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode: holds the 32 drains at 0.34 V at tt (0.27 to 0.40 V over the locked corners)
 * at any supply. Uncascoded, their VDS followed VDD and drain-induced barrier lowering moved
 * gm*Rb 2.6% from 1.62 to 1.98 V (tt, with an ideal mirror)
-* w 8: 0.6 uA/um, VGS a little under xg1's, so d2 sits a little over I*Rc above xg1's source
-xgc  pgu vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two of w 8: 0.6 uA/um, VGS a little under xg1's, so d2 sits a little over I*Rc above
+* xg1's source
+xgca pgu vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgcb pgu vc d2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * its gate bias, from xg1's own branch: 2 x 25 kOhm (the dividers' unit), 0.25 V at tt
 xgr1 vc gr vss sky130_fd_pr__res_high_po w=1 l=75.75
 xgr2 gr vgu vss sky130_fd_pr__res_high_po w=1 l=75.75
-* return switch, open in power-down: 10 uA through it drops 4 mV (nfet tt L 0.15)
+* return switch, open in power-down: 20 uA through it drops 8 mV (nfet tt L 0.15)
 xgs  rbb pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1:1 mirror, 0.5 uA/um at L 1 (pfet tt: vsg 1.11 V, gm/ID 13; ss_cold: vsg 1.20 V, which
-* leaves the cascode 0.09 V and xg2 0.14 V of VDS above VDSAT)
-xgp1 pgu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xgp2 vc pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* copy to the VBNU diode, 1:2 (two of xgp2): 10 uA at tt, half a unit's tail
+* 1:1 mirror, two of w 10 a side at 0.5 uA/um at L 1 (pfet tt: vsg 1.11 V, gm/ID 13;
+* ss_cold: vsg 1.20 V, which leaves the cascode 0.09 V and xg2 0.14 V of VDS above VDSAT)
+xgp1a pgu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgp1b pgu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgp2a vc pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgp2b vc pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* copy to the VBNU diode, 1:1 (as xgp2a/b): 10 uA at tt, half a unit's tail
 xgp3a vbnu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xgp3b vbnu pgu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * power-down: mirror held off, xg1's and xg2's gates at VSS

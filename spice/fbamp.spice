@@ -16,16 +16,12 @@ xu7 v1 vcm vf en3 enb3 vbnu vdd vss gm_unit
 * RB
 * the bias block's constant-gm resistor, drawn beside R2 at R2's width and direction, so
 * G = N*gu*R2 goes as R2/Rb; its length sets the units' tail current (20 uA at tt)
-* eight segments of w 1 l 6.66 in series (2.54 kOhm each at tt, 20.4 kOhm), drawn four
+* four segments of w 1 l 8.92 in series (3.28 kOhm each at tt, 13.1 kOhm), drawn two
 * each side of R2, segments of nearly R2's length so that sheet and heads share alike
-xrb1 rbt rb1 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=1 l=6.66
-xrb8 rb7 rbb vss sky130_fd_pr__res_high_po w=1 l=6.66
+xrb1 rbt rb1 vss sky130_fd_pr__res_high_po w=1 l=8.92
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=1 l=8.92
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=1 l=8.92
+xrb4 rb3 rbb vss sky130_fd_pr__res_high_po w=1 l=8.92
 
 * R2
 * 3.0 kOhm at tt (325 Ohm/sq plus 380 Ohm of heads): G0 = gu*R2 = 0.367 with gu 124 uS,
