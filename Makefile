@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings characterise breakdown core-only signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -142,6 +142,18 @@ flow-orfs:
 
 flow-corners:
 	@$(ORFS) -s print-CORNERS print-SLOW_LIB_FILES print-FAST_LIB_FILES
+
+# once, outside CI: ctrl's transistor netlist through benches/ctrl_tran.sp, at tt and at
+# ff_hot (its power-down current with CLK running): the record that the transistor view
+# does what the RTL's bench checks; the revision and the command beside the run
+CTRL_TRAN := build/ctrl_tran
+ctrl-tran: venv
+	rm -rf $(CTRL_TRAN) && mkdir -p $(CTRL_TRAN)
+	git describe --always --dirty > $(CTRL_TRAN)/revision
+	command="signoff sim characterise/ctrl.toml ctrl_tran --corner tt,ff_hot -j 2 --out $(CTRL_TRAN)/run"; \
+	echo "$$command"; echo "$$command" > $(CTRL_TRAN)/command; \
+	$$command > $(CTRL_TRAN)/run.txt 2>&1 || { cat $(CTRL_TRAN)/run.txt; exit 1; }
+	cat $(CTRL_TRAN)/run.txt
 
 unit: venv
 	$(PYTHON) -m pytest -q

@@ -43,19 +43,35 @@ let i_mir = i_mir + @m.xdut.xbias.xgp3b.$pf + @m.xdut.xbias.xgpu.$pf + @m.xdut.x
 * IREF switch: all of the IREF pin's current passes it
 let i_sw = @m.xdut.xbias.xsw.msky130_fd_pr__nfet_01v8_lvt[id]
 * logic: every ctrl pfet whose source is on VDD
-let i_logic = @m.xdut.xctrl.xand_n.xpa.$pf + @m.xdut.xctrl.xand_n.xpb.$pf
-foreach d xpd1 xpd2 xpd3 xpd4 xc1b xi1 xi2 xi3
+let i_logic = 0
+foreach d xand_n xckg xst1
+  let i_logic = i_logic + @m.xdut.xctrl.{$d}.xpa.$pf + @m.xdut.xctrl.{$d}.xpb.$pf
+end
+foreach d xpd1 xpd2 xpd3 xpd4 xc1b xi1 xi2 xi3 xcko xcki xchp xchpb xrsi xtu1 xtu2 xst3 xsi2
   let i_logic = i_logic + @m.xdut.xctrl.{$d}.xp.$pf
 end
-foreach d xor_n xx1 xx2 xx3
+foreach d xk1 xk2 xk3 xk4 xk5 xk6 xk7 xk8
+  let i_logic = i_logic + @m.xdut.xctrl.{$d}.xp.$pf
+end
+foreach d xor_n xx1 xx2 xx3 xrs xckc xst2 xsi1
   let i_logic = i_logic + @m.xdut.xctrl.{$d}.xpa.$pf
 end
-foreach g xg0 xg1 xg2 xg3
+foreach g xg0 xg1 xg2 xg3 xsel
   foreach d xe1 xe2 xb1 xb2
     let i_logic = i_logic + @m.xdut.xctrl.{$g}.{$d}.xp.$pf
   end
   foreach d xnen xnenb
     let i_logic = i_logic + @m.xdut.xctrl.{$g}.{$d}.xpa.$pf
+  end
+end
+* the flip-flops: two nand2 and four nand3 each
+foreach f xfc xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7 xf8
+  foreach d xg1 xg5
+    let i_logic = i_logic + @m.xdut.xctrl.{$f}.{$d}.xpa.$pf + @m.xdut.xctrl.{$f}.{$d}.xpb.$pf
+  end
+  foreach d xg2 xg3 xg4 xg6
+    let i_logic = i_logic + @m.xdut.xctrl.{$f}.{$d}.xpa.$pf + @m.xdut.xctrl.{$f}.{$d}.xpb.$pf
+    let i_logic = i_logic + @m.xdut.xctrl.{$f}.{$d}.xpc.$pf
   end
 end
 let t = ipd_op*1e6

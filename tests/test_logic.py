@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,6 +13,29 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 FAULTS = Path(__file__).parent / "faults"
 LIBERTY = Path("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
+# THE TWO VIEWS' PORTS
+
+def rtl_ports(text):
+    header = re.search(r"^module\s+ctrl\s*\((.*?)\);", text, re.MULTILINE | re.DOTALL).group(1)
+    return re.findall(r"(?:input|output)\s+logic\s+(\w+)", header)
+
+
+def spice_ports(text, cell):
+    text = re.sub(r"\n\+", " ", text)
+    line = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    return line.group(1).split()
+
+
+def test_rtl_and_transistor_netlist_have_the_same_ports():
+    rtl = rtl_ports((ROOT / "rtl" / "ctrl.sv").read_text())
+    spice = spice_ports((ROOT / "spice" / "ctrl.spice").read_text(), "ctrl")
+    assert spice[-2:] == ["vdd", "vss"]
+    assert rtl == spice[:-2]
+    assert rtl == ["pd", "code0", "code1", "clk", "tune", "mclk", "en0", "en1", "en2", "en3",
+                   "enb0", "enb1", "enb2", "enb3", "pdo", "pdbo", "ck", "chp", "chpb", "seli",
+                   "selt"]
 
 
 # READING THE FIGURES

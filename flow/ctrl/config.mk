@@ -11,7 +11,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
-# ABC's delay target: the virtual clock's 20 ns period, in ps
+# ABC's delay target: the virtual clock's 20 ns period, in ps (ck's 56.8 ns is longer)
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # The stock flow repairs one corner unless given two. Slow: ss at 1.60 V, -40 C (below the
@@ -28,10 +28,10 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# A few dozen cells: a fixed 50 um square die, big enough for 13 pins and one met4/met5
-# strap pair of the platform's grid.
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+# About a hundred cells with the lock counter's ten flip-flops: a fixed 60 um square die,
+# big enough for 21 pins and one met4/met5 strap pair of the platform's grid.
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.40
 
 # port buffers of a plain buffer (the stock choice here was the delay cell clkdlybuf4s15_1)
@@ -41,5 +41,9 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/pad_conb.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/pad_conb.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pad_conb.tcl
+
+# CTS without its dummy loads: a dummy load's output drives no net, which leaves a driver
+# that the SPEF cannot annotate, and the flow bench refuses a partly annotated netlist
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 export NUM_CORES = 2

@@ -392,7 +392,10 @@ and fast corners) into build/flow, prints the flow bench's slacks and route viol
 leaves the routed netlist at build/flow/ctrl.v. `python3 -m shadowband.logic` runs the
 control logic's two Icarus benches on rtl/ctrl.sv, and `--netlist FILE` runs them on a
 gate-level netlist of sky130_fd_sc_hd cells written without power pins, with the kit's
-cell models.
+cell models. `make ctrl-tran` (outside CI) runs ctrl's transistor netlist alone through
+benches/ctrl_tran.sp at tt and ff_hot (characterise/ctrl.toml): the clock gating, the
+chopper phase, the lock counter's hand-over and the bias-current selects, checked against
+the behaviour that the RTL's bench checks, and the power-down current with CLK running.
 
 `make characterise` (outside CI) runs the figures that no row gates (supply to output,
 distortion against code and amplitude, the logic pins' thresholds) at every locked corner
