@@ -7,6 +7,7 @@
 .include spice/gm_unit.spice
 .include spice/bias.spice
 .include spice/ctrl.spice
+.include spice/tune.spice
 
 * BLOCKS ABOVE THE LEAF CELLS
 .include spice/shadow_core.spice

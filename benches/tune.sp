@@ -1,0 +1,195 @@
+tune bench: lock from a wake, locked gm against K*fclk*Cs, ripple, dead time, missing clock
+* SUPPLY
+vdd vdd 0 {vdd}
+* BIAS: the macro's own bias cell for VCM, fed as in the macro by the test set's 10 uA
+* through a pfet mirror
+.include benches/fixture.spice
+vrefsup vrs 0 {vdd}
+xref iref_src vrs bench_iref
+viref iref_src iref 0
+* power-down pins: PD falls at t = 0 with every node at VSS (uic), held at run through
+* 10 kOhm, as the control logic's buffers drive them
+vpdr pdr 0 dc 0
+vpdbr pdbr 0 dc {vdd}
+xrpd pdr pd 0 sky130_fd_pr__res_high_po w=1 l=29
+xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
+xbias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
+* Rb of the bias block's constant-gm reference: in the macro a device of fbamp
+xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=61.5
+vss vss 0 0
+
+* CLOCK: 16 MHz, 0.5 ns edges, through 1 kOhm into two of ctrl's inverters (ck), high in
+* the first half of each period; stopped high at 16.016 us (mid high phase), so that the
+* operating point after the transient, and the one-shot that must time out, are those of
+* a clock stopped high (phase 1 on: Cs's top plates on the string's taps)
+.param fclk = 16e6
+.param tck = {1/fclk}
+.param tstop = 16.015625e-6
+vclkp clkp 0 pulse({vdd} 0 {tck/2} 0.5n 0.5n {tck/2-0.5n} {tck})
+bclk clks 0 v = (time < {tstop}) ? v(clkp) : {vdd}
+xrclk clks clki 0 sky130_fd_pr__res_high_po w=2.85 l=7.5
+xck1 clki ckn vdd vss ctrl_inv
+xck2 ckn ck vdd vss ctrl_inv
+* CHOPPER PHASE: ctrl's flip-flop toggles on ck's rise; here a second pulse source at
+* fclk/2, 0.5 ns after ck rises, through ctrl's inverters (chp, and chpb one inverter on)
+vchp chpp 0 pulse(0 {vdd} 0.6n 0.5n 0.5n {tck-0.5n} {2*tck})
+bchp chps 0 v = (time < {tstop}) ? v(chpp) : 0
+xrchp chps chpi 0 sky130_fd_pr__res_high_po w=2.85 l=7.5
+xcp1 chpi chpn vdd vss ctrl_inv
+xcp2 chpn chp vdd vss ctrl_inv
+xcp3 chpn chpx vdd vss ctrl_inv
+xcp4 chpx chpb vdd vss ctrl_inv
+
+* DUT
+vamd vdd vddt 0
+xdut ck chp chpb pd pdb vcm itune mclk vddt vss tune
+* mclk's load: a logic gate's input
+xml mclk mclkn vdd vss ctrl_inv
+
+* ITUNE'S LOAD: a copy of bias's VBN diode (cascode lvt w 3.4 l 0.5 on vcm over nfet w 10
+* l 1), its 2 pF, and two integrators on that line as the next stage, read as a probe of
+* the gm the integrators see: inputs +-0.5 mV about VCM (+1 mV and -1 mV differential),
+* outputs held at mid-rail
+vamt itune vbnc 0
+xvc vbnc vcm vxc vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xvd vxc vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvb vbnc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+vpp pp vcm dc 0.5m
+vpn pn vcm dc -0.5m
+xpa pp pn oa vbnc vdd vss ota_int
+xpb pn pp ob vbnc vdd vss ota_int
+vmo mo 0 dc {vdd/2}
+vama oa mo 0
+vamb ob mo 0
+* the same probe on the replica's own line vbnt (gates only): the replica's gm at its
+* locked tail current, without ITUNE's copy
+xpc pp pn oc xdut.vbnt vdd vss ota_int
+xpd pn pp od xdut.vbnt vdd vss ota_int
+vamc oc mo 0
+vamd2 od mo 0
+* Cs METER: a 1 A ac current into each top plate, read by .ac at the operating point of a
+* clock stopped high (dc 0: no effect on the transient)
+ita 0 xdut.ta dc 0 ac 1
+itb 0 xdut.tb dc 0 ac 0
+
+* tune is a schematic here: besides its labelled nets vbnt and vctl, the figures below read
+* its inner nets (p, n, ta, tb, the string's taps, the phases, the one-shots) by their
+* schematic names; once tune is drawn, those must be labelled in its top cell
+.save v(xdut.vbnt) v(xdut.vctl) v(xdut.vo) v(xdut.p) v(xdut.n) v(xdut.ta) v(xdut.tb)
+.save v(xdut.mid) v(xdut.kp) v(xdut.kn) v(xdut.dp) v(xdut.dn) v(vcm) v(ck) v(mclk)
+.save v(xdut.c1) v(xdut.c2) v(xdut.vz) v(vdd) v(xdut.ph1) v(xdut.ph2) i(vamd) i(vamt) i(vama) i(vamb)
+.save i(vamc) i(vamd2) v(xdut.sdi) v(xdut.xrep.tail) v(vbnc) v(xdut.sst) v(xdut.sd1) v(xdut.pf) v(xdut.nf)
+
+.control
+tran 0.1n 18.5u 0 0.5n uic
+* mid-rail, the logic threshold used below
+meas tran vddm avg v(vdd) from=1u to=2u
+let vh = 0.5 * vddm
+* last whole clock periods before the stop: 48 periods (3 us), ending on a period edge
+let t1 = 13e-6
+let t2 = 16e-6
+meas tran vbnt_fin avg v(xdut.vbnt) from=$&t1 to=$&t2
+let vbnt_v = vbnt_fin
+echo "vbnt_v = $&vbnt_v"
+* lock: the last time VBNT leaves a band of 1% of its final value
+let lerr = (abs(v(xdut.vbnt) - vbnt_fin) - 0.01 * vbnt_fin) * (time lt t2) - 1e-3 * (time ge t2)
+meas tran tlock when lerr=0 cross=last
+let lock_us = 1e6 * tlock
+echo "lock_us = $&lock_us"
+meas tran vctl_fin avg v(xdut.vctl) from=$&t1 to=$&t2
+echo "vctl_v = $&vctl_fin"
+* ITUNE, averaged over 3 us; its ripple over the last two chopper periods
+meas tran itune_a avg i(vamt) from=$&t1 to=$&t2
+let itune_ua = 1e6 * itune_a
+echo "itune_ua = $&itune_ua"
+meas tran itune_pp pp i(vamt) from=15.75u to=$&t2
+let ripple_ua = 1e6 * itune_pp
+echo "itune_ripple_pp_ua = $&ripple_ua"
+meas tran vbnt_pp pp v(xdut.vbnt) from=15.75u to=$&t2
+let vbnt_ripple_mv = 1e3 * vbnt_pp
+echo "vbnt_ripple_pp_mv = $&vbnt_ripple_mv"
+* the integrators' gm: two probe integrators on ITUNE's diode line, +-1 mV
+meas tran ia avg i(vama) from=$&t1 to=$&t2
+meas tran ib avg i(vamb) from=$&t1 to=$&t2
+let gm_us = 1e6 * (ia - ib) / 2e-3
+echo "gm_us = $&gm_us"
+meas tran ic avg i(vamc) from=$&t1 to=$&t2
+meas tran id avg i(vamd2) from=$&t1 to=$&t2
+let gm_rep_us = 1e6 * (ic - id) / 2e-3
+echo "gm_rep_us = $&gm_rep_us"
+* headroom at the locked current: the replica's tail node (its tails' VDS), the source
+* mirror's output VSD (VDD - vbnt) against its diode's VSG, ITUNE's diode line
+meas tran vtail avg v(xdut.xrep.tail) from=$&t1 to=$&t2
+meas tran vsdi avg v(xdut.sdi) from=$&t1 to=$&t2
+meas tran vbnc_v avg v(vbnc) from=$&t1 to=$&t2
+let vsg_src_v = vddm - vsdi
+let vsd_src_v = vddm - vbnt_fin
+echo "rep_tail_v = $&vtail"
+echo "vsg_src_v = $&vsg_src_v"
+echo "vsd_src_v = $&vsd_src_v"
+echo "vbn_copy_v = $&vbnc_v"
+* K from the string as loaded: charge taps about the mid point against dV
+meas tran vkp avg v(xdut.kp) from=$&t1 to=$&t2
+meas tran vkn avg v(xdut.kn) from=$&t1 to=$&t2
+meas tran vdp avg v(xdut.dp) from=$&t1 to=$&t2
+meas tran vdn avg v(xdut.dn) from=$&t1 to=$&t2
+meas tran vmid avg v(xdut.mid) from=$&t1 to=$&t2
+meas tran vvcm avg v(vcm) from=$&t1 to=$&t2
+let dv_mv = 1e3 * (vdp - vdn)
+let k_loaded = (vkp - vkn) / 2 / (vdp - vdn)
+* the servo's inputs: p against n, averaged (its offset, which Cs's charge sees)
+meas tran vpa avg v(xdut.p) from=$&t1 to=$&t2
+meas tran vna avg v(xdut.n) from=$&t1 to=$&t2
+let pn_mv = 1e3 * (vpa - vna)
+echo "pn_mv = $&pn_mv"
+let tap_err_mv = 1e3 * (vmid - vvcm)
+echo "dv_mv = $&dv_mv"
+echo "k_loaded = $&k_loaded"
+* K as Cs is charged: the top plates at the end of phase 1 (ck's fall) in the last two
+* periods, one of each chopper phase, against dV
+meas tran vta1 find v(xdut.ta) at=15.9061u
+meas tran vta2 find v(xdut.ta) at=15.9686u
+meas tran vtb1 find v(xdut.tb) at=15.9061u
+meas tran vtb2 find v(xdut.tb) at=15.9686u
+let k_sampled = (vtb1 + vtb2 - vta1 - vta2) / 4 / (vdp - vdn)
+echo "k_sampled = $&k_sampled"
+echo "tap_err_mv = $&tap_err_mv"
+* supply current of tune (ITUNE included), averaged over 3 us
+meas tran idd_a avg i(vamd) from=$&t1 to=$&t2
+let idd_ua = 1e6 * idd_a
+echo "idd_ua = $&idd_ua"
+* dead time: phase 1 falling to phase 2 rising and back, at mid-rail
+meas tran td12 trig v(xdut.ph1) val=$&vh fall=last targ v(xdut.ph2) val=$&vh rise=last
+meas tran td21 trig v(xdut.ph2) val=$&vh fall=last targ v(xdut.ph1) val=$&vh rise=last
+let dead_ns = 1e9 * min(td12, td21)
+echo "dead_ns = $&dead_ns"
+* missing clock: mclk while the clock runs (from 2 us), and from the stop to mclk high
+meas tran mclk_run_max max v(mclk) from=2u to=$&t2
+echo "mclk_run_max_v = $&mclk_run_max"
+meas tran tmc when v(mclk)=$&vh rise=last
+let mclk_us = 1e6 * (tmc - 16.015625e-6)
+echo "mclk_us = $&mclk_us"
+* Cs as built, its top-plate strays included: each top plate's capacitance at 5 GHz, where
+* phase 1's switch and the string behind it (1.5 kOhm and more) carry a few percent of the
+* current, at the operating point of a clock stopped high (plates on the taps, 0.82 and
+* 0.98 V at tt); read after the transient, which the ac sources do not touch
+op
+ac lin 1 5g 5g
+let csa_pf = 1e12 * imag(1 / v(xdut.ta)) / (2 * pi * 5e9)
+alter ita acmag=0
+alter itb acmag=1
+ac lin 1 5g 5g
+let csb_pf = 1e12 * imag(1 / v(xdut.tb)) / (2 * pi * 5e9)
+let csa2 = ac1.csa_pf
+let cs_pf = csa2 + csb_pf
+echo "csa_pf = $&csa2"
+echo "csb_pf = $&csb_pf"
+echo "cs_pf = $&cs_pf"
+let g_target_us = 1e6 * tran1.k_loaded * 16e6 * cs_pf * 1e-12
+let g_target_count_us = 1e6 * 8 * 16e6 * cs_pf * 1e-12
+echo "g_target_us = $&g_target_us"
+echo "g_target_count_us = $&g_target_count_us"
+let gm_err_pct = 100 * (tran1.gm_us - g_target_us) / g_target_us
+echo "gm_err_pct = $&gm_err_pct"
+.endc
+.end
