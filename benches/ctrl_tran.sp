@@ -68,7 +68,10 @@ cpdbo pdbo 0 20f
 
 .control
 save vdd vdd#branch clk pd tune mclk ck chp chpb seli selt
-tran 0.1n 41.5u 0 0.5n
+* steps of at most 0.2 ns: at ff_hot, with steps of up to 0.5 ns, the counter's first
+* stage toggled twice on some ck edges (the count ran 4 ahead after 31 edges from a wake),
+* and with steps of up to 0.1 or 0.2 ns it counted every edge once
+tran 0.05n 41.5u 0 0.2n
 let vh = v(vdd)[0] / 2
 let period = 62.5n
 let fails = 0
