@@ -19,7 +19,8 @@ rpds pds pd 1k
 xi1p pdb pd vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xdut iref pd pdb vbn vbnu vcm vcmr rbt rbb vdda 0 bias
+* mode TUNE = 0: IREF's switch on pdb, ITUNE's off; with no tune cell here its node rests on the dump diode
+xdut iref itune pdb 0 pd pdb vbn vbnu vcm vcmr rbt rbb vdda 0 bias
 * Rb of the constant-gm reference: in the macro a device of fbamp; here the bench's own kit
 * res_high_po of the same size, four segments in series; the 0 V source reads the
 * reference's branch current
@@ -118,7 +119,8 @@ viref mo iref 0
 rpd 0 pd 1k
 xi1p pdb pd vs vs sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi1n pdb pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb iref pd pdb vbn vbnu vcm vcmr rbt rbb vs 0 bias
+* mode TUNE = 0: IREF's switch on pdb, ITUNE's off; with no tune cell here its node rests on the dump diode
+xb iref itune pdb 0 pd pdb vbn vbnu vcm vcmr rbt rbb vs 0 bias
 xrb1 rbt rbs1 0 sky130_fd_pr__res_high_po w=1 l=8.92
 xrb2 rbs1 rbs2 0 sky130_fd_pr__res_high_po w=1 l=8.92
 xrb3 rbs2 rbs3 0 sky130_fd_pr__res_high_po w=1 l=8.92

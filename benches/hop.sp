@@ -23,6 +23,11 @@ vc0 c0r 0 pwl(0 0 6u 0 6.001u {vdd} 7.5u {vdd} 7.501u 0 9u 0 9.001u {vdd} 11u {v
 rc0 c0r code0 1k
 vc1 c1r 0 pwl(0 0 7.48u 0 7.481u {vdd} 10.5u {vdd} 10.501u 0 11.02u 0 11.021u {vdd})
 rc1 c1r code1 1k
+* mode TUNE = 0, the clock held low
+vclk clkr 0 dc 0
+rclk clkr clk 1k
+vtun tunr 0 dc 0
+rtun tunr tune 1k
 
 * TIME-STEP GUIDES
 * flat 0 V sources, each on a node of its own: their corners, every 30 ps for 4.9 ns from
@@ -39,7 +44,7 @@ vg_hop4a g_hop4a 0 pulse(0 0 11.0002u 30p 30p 30p 90p 54)
 vg_hop4b g_hop4b 0 pulse(0 0 11.0202u 30p 30p 30p 90p 54)
 
 * MACRO AND LOAD
-xdut vdd 0 vin vout iref pd code0 code1 shadowband
+xdut vdd 0 vin vout iref pd code0 code1 clk tune shadowband
 xload vout 0 bench_load
 
 .control

@@ -12,7 +12,8 @@ vpdr pdr 0 dc 0
 vpdbr pdbr 0 dc {vdd}
 xrpd pdr pd 0 sky130_fd_pr__res_high_po w=1 l=29
 xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
-xbias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
+* mode TUNE = 0: IREF's switch on pdb, ITUNE's off; with no tune cell here its node rests on the dump diode
+xbias iref itune pdb 0 pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
 * Rb of the bias block's constant-gm reference: in the macro a device of fbamp; here the
 * bench's own kit res_high_po of the same size
 xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=39.2

@@ -37,7 +37,8 @@ xrb3 enb3 0 0 sky130_fd_pr__res_high_po w=1 l=29
 * BLOCKS
 * the bias block and fbamp, which holds Rb and loads VBNU with its eight tail gates; node 1
 * stands at VCM through 1 kOhm, with no signal
-xbias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
+* mode TUNE = 0: IREF's switch on pdb, ITUNE's off; with no tune cell here its node rests on the dump diode
+xbias iref itune pdb 0 pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
 xfb v1 vcm vf vcmr en0 en1 en2 en3 enb0 enb1 enb2 enb3 vbnu rbt rbb vdd 0 fbamp
 xrs vcm v1 0 sky130_fd_pr__res_high_po w=1 l=2
 * VF's next stage: gx's input pair, lvt W 3 L 0.5, VF against VCMR, tail on VBN

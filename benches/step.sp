@@ -19,9 +19,14 @@ vc0 c0r 0 dc 0
 rc0 c0r code0 1k
 vc1 c1r 0 dc 0
 rc1 c1r code1 1k
+* mode TUNE = 0, the clock held low
+vclk clkr 0 dc 0
+rclk clkr clk 1k
+vtun tunr 0 dc 0
+rtun tunr tune 1k
 
 * MACRO AND LOAD
-xdut vdd 0 vin vout iref pd code0 code1 shadowband
+xdut vdd 0 vin vout iref pd code0 code1 clk tune shadowband
 xload vout 0 bench_load
 
 .control

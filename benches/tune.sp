@@ -13,9 +13,10 @@ vpdr pdr 0 dc 0
 vpdbr pdbr 0 dc {vdd}
 xrpd pdr pd 0 sky130_fd_pr__res_high_po w=1 l=29
 xrpdb pdbr pdb 0 sky130_fd_pr__res_high_po w=1 l=29
-xbias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
+* mode TUNE = 0 in the bias cell: IREF holds its VBN; tune's ITUNE goes to its own diode copy below
+xbias iref itb pdb 0 pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
 * Rb of the bias block's constant-gm reference: in the macro a device of fbamp
-xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=61.5
+xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=39.2
 vss vss 0 0
 
 * CLOCK: 16 MHz, 0.5 ns edges, through 1 kOhm into two of ctrl's inverters (ck), high in

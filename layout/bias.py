@@ -20,10 +20,10 @@ NLVT, NFET, PFET = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8",
                     "sky130_fd_pr__pfet_01v8")
 DEVICES = {
     "lv1": (NLVT, "w 1 l 0.5"),      # xg1a/b, xg2_1..32, xst2, xm7a/b and their dummies
-    "lv34": (NLVT, "w 3.4 l 0.5"),   # xm2
-    "lv4": (NLVT, "w 4 l 0.5"),      # xsw
+    "lv34": (NLVT, "w 3.4 l 0.5"),   # xm2, xmd2
+    "lv4": (NLVT, "w 4 l 0.5"),      # xsw, xswt, xswd
     "lv8": (NLVT, "w 8 l 0.5"),      # xgca/b
-    "n10": (NFET, "w 10 l 1"),       # xm1, xm8
+    "n10": (NFET, "w 10 l 1"),       # xm1, xm8, xmd1
     "n1": (NFET, "w 1 l 0.5"),       # pull-downs xpd1..4, xgpd
     "n2s": (NFET, "w 2 l 0.15"),     # xgs
     "n042": (NFET, "w 0.42 l 0.5"),  # xst3
@@ -50,10 +50,13 @@ DP = ("vdd", "vdd", "vdd")  # a pfet dummy: every terminal on vdd, the well's ow
 # A: the VBN reference and the VBNU diode side by side, each copy beside its reference:
 # xm1 beside xm8 (the tails' copies of IREF and of the constant-gm current go through like
 # devices), the cascode replicas xm7a xm2 xm7b centred on each other; then the iref switch,
-# the pull-downs and the dividers' nfet switches
+# ITUNE's two switches and its dump diode (a replica of xm2 over xm1), the pull-downs and
+# the dividers' nfet switches
 ROW_A = [("n10", DN), ("n10", (V, "xn", "vbn")), ("n10", ("xu", V, "vbnu")), ("n10", DN), 0.6,
          ("lv1", DN), ("lv1", ("vbnu", "xu", "vcm")), ("lv34", ("xn", "vbn", "vcm")),
-         ("lv1", ("xu", "vbnu", "vcm")), ("lv1", DN), ("lv4", ("vbn", "iref", "pdb")), 0.6,
+         ("lv1", ("xu", "vbnu", "vcm")), ("lv1", DN), ("lv4", ("vbn", "iref", "seli")),
+         ("lv4", ("itune", "vbn", "selt")), ("lv4", ("itd", "itune", "seli")),
+         ("lv34", ("xd", "itd", "vcm")), ("n10", (V, "xd", "itd")), 0.6,
          ("n1", ("vbn", V, "pd")), ("n1", (V, "vbnu", "pd")), ("n1", ("vcmr", V, "pd")),
          ("n1", (V, "vcm", "pd")), ("n4q", ("tb", V, "pdb")), ("n2q", (V, "td", "pdb"))]
 # B: the constant-gm reference: the two xg1 among the 32 xg2 (8 + 1 + 16 + 1 + 8, a dummy at
@@ -74,7 +77,7 @@ ROW_C = [("p10", DP), ("p10", (P, "vbnu", "pgu")), ("p10", ("pgu", P, "pgu")),
          ("p10", ("vbnu", P, "pgu")), ("p10", DP), 0.6,
          ("p1", ("pgu", P, "pdb")), ("p15", (P, "su", "pd")), ("p16", ("ta", P, "pd")),
          ("p8", (P, "tc", "pd"))]
-LOCAL = {"xn", "xu", "d2"}  # nets within one row: a track and a label, no bus
+LOCAL = {"xn", "xu", "d2", "xd"}  # nets within one row: a track and a label, no bus
 
 # RESISTORS: one array, every body straight and side by side in one direction (the dividers'
 # ratios are ratios of like bodies), a dummy at each end; each chain snakes, joined
@@ -98,7 +101,7 @@ MIM_GAP = 3.4
 # vbn and vcm at the top, reached from the MIMs over the rows; vbnu and vcmr at the bottom,
 # reached from the array under the channel, so the two sets of metal 5 never overlap; vbnu,
 # which dips in a hop, between pdb and pd, which are driven
-SIGNALS = ["vbn", "iref", "vcm", "ta", "tc", "tb", "td", "rbt", "rbb", "vgu", "vc", "su", "pgu",
+SIGNALS = ["vbn", "iref", "itune", "itd", "selt", "seli", "vcm", "ta", "tc", "tb", "td", "rbt", "rbb", "vgu", "vc", "su", "pgu",
            "pdb", "vbnu", "pd", "vcmr"]
 DROP = 0.9  # metal 3 drops apart: a via2 pad, the 0.3 um spacing and the next drop
 

@@ -181,6 +181,24 @@ def ideal():
                   c2_mim=c2_mim)
 
 
+def tuned(design, g_rep):
+    """The design in TUNE = 1: the servo holds the integrator cell's gm at
+
+        g_rep = K*fclk*Cs          (Cs with its strays, K a ratio of like resistors)
+
+    and g1 = g2 = gx/count = g_rep, since the integrators are the replica's own cell with
+    tails copied from one line. gd and gin ride on the same VBN and follow by the same
+    ratio; each output conductance scales with its tail alike. G and the capacitors keep
+    their values."""
+    ratio = g_rep / design.g1.gm
+
+    def scaled(ota):
+        return replace(ota, gm=ota.gm * ratio, go=ota.go * ratio)
+
+    return replace(design, g1=scaled(design.g1), g2=scaled(design.g2), gx=scaled(design.gx),
+                   gd=scaled(design.gd), gin=scaled(design.gin))
+
+
 def ideal_f0(code, g, c1, c2, gain0, count=GX_COPIES):
     """f0 = sqrt(g1*(g2 + G*gx)/(C1*C2))/(2*pi), with g1 = g2 = g and gx = count*g."""
     return np.sqrt(g * g * (1 + count * gain0 * UNITS[code]) / (c1 * c2)) / (2 * np.pi)

@@ -338,11 +338,11 @@ def design_from(blocks, caps, parts, temp):
     )
 
 
-def transistors(folder):
-    """The macro's f0 and Q at each code from the ac deck's data."""
+def transistors(folder, prefix="ac"):
+    """The macro's f0 and Q at each code from the ac deck's data (prefix ac_tune: TUNE = 1)."""
     result = {}
     for code in model.CODES:
-        freq, response = measure.read_ac(Path(folder) / f"ac_c{code}.txt")
+        freq, response = measure.read_ac(Path(folder) / f"{prefix}_c{code}.txt")
         result[code] = measure.bandpass(freq, response)
     return result
 
@@ -393,6 +393,23 @@ def report(design, measured):
     return worst
 
 
+def report_tuned(design, g_rep, measured):
+    """TUNE = 1: the model's f0 at g = K*fclk*Cs against the transistors' tuned f0."""
+    tuned = model.tuned(design, g_rep)
+    predicted = model.predict(tuned)
+    worst = 0.0
+    emit("tune_g_us", g_rep * 1e6)
+    for code in model.CODES:
+        mine, theirs = predicted[code], measured[code]
+        error = 100 * (mine["f0"] / theirs["f0"] - 1)
+        worst = max(worst, abs(error))
+        emit(f"model_tune_f0_c{code}_mhz", mine["f0"] / 1e6)
+        emit(f"tune_f0_c{code}_mhz", theirs["f0"] / 1e6)
+        emit(f"tune_f0_err_c{code}_pct", error)
+    emit("tune_f0_err_pct", worst)
+    return worst
+
+
 def design_from_folder(folder, netlist=None, temp=None):
     """The Design from a finished model run folder: its decks' logs and noise listings.
 
@@ -433,8 +450,10 @@ def header_temp(path):
     raise BenchError(f"{path}: no .temp line")
 
 
-def main_bench():
-    """One corner: block decks, the caps deck, the model, the macro's ac deck, the report.
+def main_bench(tune=False):
+    """One corner: block decks, the caps deck, the model, the macro's ac deck, the report;
+    with tune, then TUNE = 1: the tune cell's bench, the tuned ac deck and the tuned report
+    (make model-tune: the tuned macro locks by a long transient, too long for every run).
 
     Run by signoff from the project's root with $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the
     extracted core among the listed cells) and $SIGNOFF_DIR. Each deck runs in its own
@@ -452,6 +471,12 @@ def main_bench():
     design = design_from_folder(env["SIGNOFF_DIR"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]))
     measured = transistors(env["SIGNOFF_DIR"])
     report(design, measured)
+    if tune:
+        # TUNE = 1: the tune cell's bench gives K*fclk*Cs with Cs's strays; the tuned ac
+        # deck the transistors' f0 with the loop locked and held
+        g_rep = need(run_deck("tune", "benches/tune.sp", env), ["g_target_us"], "tune")[0] * 1e-6
+        run_deck("tuned", "benches/tuned.sp", env)
+        report_tuned(design, g_rep, transistors(env["SIGNOFF_DIR"], "ac_tune"))
 
 
 def locked_corners(path=None):
@@ -492,11 +517,14 @@ def check_budget(folders, corners=None):
 
 
 def main(argv):
-    """No argument: the command bench. `check RUN...`: the budget test on fbamp runs."""
+    """No argument: the command bench. `tune`: the command bench with TUNE = 1 as well.
+    `check RUN...`: the budget test on fbamp runs."""
     try:
         if argv and argv[0] == "check":
             return check_budget(argv[1:])
-        main_bench()
+        if argv and argv[0] not in ("tune",):
+            raise BenchError(f"unknown argument {argv[0]}")
+        main_bench(tune=bool(argv))
     except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

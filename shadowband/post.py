@@ -25,7 +25,7 @@ def emit(name, value, digits=5):
 def ac(folder, args):
     results = {}
     for code in CODES:
-        freq, response = measure.read_ac(folder / f"ac_c{code}.txt")
+        freq, response = measure.read_ac(folder / f"{args.prefix}_c{code}.txt")
         results[code] = measure.bandpass(freq, response)
         emit(f"f0_c{code}_mhz", results[code]["f0"] / 1e6)
         emit(f"q_c{code}", results[code]["q"])
@@ -223,6 +223,96 @@ def hop(folder, args):
     overlaps(folder, args)
 
 
+def tunewake(folder, args):
+    """The wake in TUNE = 1: from PD's fall until VOUT stays within 1 mV of its level at the
+    record's end, which follows the hand-over to ITUNE; fails unless the hand-over came."""
+    data = measure.read_columns(folder / "tune_wake.txt", 4)
+    time, vout, selt = data[:, 0], data[:, 1], data[:, 3]
+    if selt[-1] < 0.5 * float(np.max(selt)) or float(np.max(selt)) < 0.5:
+        raise MeasureError("ITUNE was never selected: no hand-over in the record")
+    emit("wake_us", measure.wake_time(time, vout, args.t_wake, time[-1], 1e-3) * 1e6)
+
+
+def tuned(folder, args):
+    """TUNE = 1: the wake on IREF from the lock's transient, then the held loop's ac at each
+    code (files ac_tune_cN.txt), step at each code and the hd3 tone, as their own benches."""
+    data = measure.read_columns(folder / "tuned_wake.txt", 4)
+    time, vout = data[:, 0], data[:, 1]
+    emit("wake_us", measure.wake_time(time, vout, args.t_wake, time[-1], 1e-3) * 1e6)
+    args.prefix = "ac_tune"
+    ac(folder, args)
+    args.t_step = 100e-9
+    step(folder, args)
+    args.cycles = 8
+    hd3(folder, args)
+
+
+def uniform(time, value, start, stop, step):
+    """The record resampled on a uniform grid from start to stop."""
+    grid = np.arange(start, stop, step)
+    if time[0] > start or time[-1] < stop - step:
+        raise MeasureError(f"the record does not cover {start:.4g} to {stop:.4g} s")
+    return grid, np.interp(grid, time, value)
+
+
+def modes(folder, args):
+    """Mode changes and a stopped clock in TUNE = 1: VBN averaged over one clock period
+    against its settled level on ITUNE, the fall-back to IREF after the clock stops, the
+    hand-over again after it resumes, and the selects after each change of TUNE."""
+    data = measure.read_columns(folder / "modes.txt", 10)
+    time, vbn, seli, selt, mclk, vout = (data[:, i] for i in (0, 1, 3, 5, 7, 9))
+    high = float(np.max(seli))
+    period = 1.0 / args.fclk
+    step = period / 125
+    settled = mean_level(*window(time, vbn, args.t_locked - 1e-6, args.t_locked))
+    if np.interp(args.t_locked, time, selt) < high / 2:
+        raise MeasureError("ITUNE not selected at the settled time: the loop never handed over")
+    grid, v = uniform(time, vbn, args.t_locked - 2e-6, time[-1], step)
+    kernel = np.ones(125) / 125
+    averaged = np.convolve(v, kernel, mode="valid")
+    emit("vbn_itune_v", settled)
+    emit("vbn_avg_min_v", float(np.min(averaged)))
+    emit("vbn_avg_min_ratio", float(np.min(averaged)) / settled)
+    # each change of TUNE: the select that should stand 0.9 us after it
+    right = 0
+    for t_change, want in zip(args.t_changes, ("seli", "selt", "seli", "selt")):
+        trace = seli if want == "seli" else selt
+        right += int(np.interp(t_change + 0.9e-6, time, trace) > high / 2)
+    emit("mode_changes_right", right)
+    after = time > args.t_stop
+    for name, trace in (("mclk", mclk), ("fallback", seli)):
+        up = np.nonzero(after & (trace > high / 2))[0]
+        if len(up) == 0:
+            raise MeasureError(f"no {name} after the clock stopped")
+        emit(f"{name}_us", (time[up[0]] - args.t_stop) * 1e6)
+    back = np.nonzero((time > args.t_resume) & (selt > high / 2))[0]
+    if len(back) == 0:
+        raise MeasureError("no hand-over after the clock resumed")
+    emit("rehandover_us", (time[back[0]] - args.t_resume) * 1e6)
+    level = mean_level(*window(time, vout, args.t_locked - 1e-6, args.t_locked))
+    tail = time > args.t_locked
+    emit("vout_excursion_mv", float(np.max(np.abs(vout[tail] - level))) * 1e3)
+
+
+def clockvout(folder, args):
+    """The clock's tones at VOUT (peak amplitude at fclk and 2*fclk) over the last whole
+    periods before each code's end, in TUNE = 1 after the hand-over."""
+    data = measure.read_columns(folder / "clockvout.txt", 4)
+    time, vout, selt = data[:, 0], data[:, 1], data[:, 3]
+    if np.interp(args.t_ends[0] - args.span, time, selt) < 0.5 * float(np.max(selt)):
+        raise MeasureError("ITUNE not selected when code 0's window opens")
+    worst = 0.0
+    step = 1.0 / args.fclk / 64
+    for code, end in enumerate(args.t_ends):
+        grid, v = uniform(time, vout, end - args.span, end, step)
+        for harmonic in (1, 2):
+            tone = np.exp(-2j * np.pi * harmonic * args.fclk * grid)
+            amplitude = 2 * abs(np.sum((v - np.mean(v)) * tone)) / len(v)
+            emit(f"clk_c{code}_h{harmonic}_uv", amplitude * 1e6)
+            worst = max(worst, amplitude)
+    emit("clk_vout_uv", worst * 1e6)
+
+
 def overlaps(folder, args):
     """Each switching enable pair's EN and ENB overlap, at the wake and at each hop.
 
@@ -279,7 +369,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     sub = parser.add_subparsers(dest="bench", required=True)
-    sub.add_parser("ac")
+    spectra = sub.add_parser("ac")
+    spectra.add_argument("--prefix", default="ac", help="the deck's files PREFIX_cN.txt")
     sub.add_parser("noise")
     sub.add_parser("psrr")
     logic = sub.add_parser("thresholds")
@@ -304,6 +395,20 @@ def main(argv=None):
     hopping.add_argument("--hop-window", type=float, default=0.5e-6)
     hopping.add_argument("--hop-lead", type=float, default=0.1e-6)
     hopping.add_argument("--edge-step", type=float, default=0.05e-9)
+    tunewaking = sub.add_parser("tunewake")
+    tunewaking.add_argument("--t-wake", type=float, required=True)
+    held = sub.add_parser("tuned")
+    held.add_argument("--t-wake", type=float, required=True)
+    changes = sub.add_parser("modes")
+    changes.add_argument("--fclk", type=float, default=16e6)
+    changes.add_argument("--t-locked", type=float, required=True)
+    changes.add_argument("--t-changes", type=float, nargs=4, required=True)
+    changes.add_argument("--t-stop", type=float, required=True)
+    changes.add_argument("--t-resume", type=float, required=True)
+    clocktones = sub.add_parser("clockvout")
+    clocktones.add_argument("--fclk", type=float, default=16e6)
+    clocktones.add_argument("--t-ends", type=float, nargs=4, required=True)
+    clocktones.add_argument("--span", type=float, default=1.5e-6)
     ownnoise = sub.add_parser("blocknoise")
     ownnoise.add_argument("--block", required=True, help="instance of the block, such as xdut")
     ownnoise.add_argument("figures", nargs="+", help="FIGURE=FILE, FIGURE ending _pa or _nv")
@@ -316,7 +421,8 @@ def main(argv=None):
     try:
         benches = {"ac": ac, "noise": noise, "hd3": hd3, "step": step, "hop": hop,
                    "blocknoise": blocknoise, "psrr": psrr, "distortion": distortion,
-                   "thresholds": thresholds, "distortion_amp": distortion_amp}
+                   "thresholds": thresholds, "distortion_amp": distortion_amp,
+                   "tunewake": tunewake, "tuned": tuned, "modes": modes, "clockvout": clockvout}
         benches[args.bench](folder, args)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,11 +1,22 @@
-.subckt bias iref pd pdb vbn vbnu vcm vcmr rbt rbb vdd vss
+.subckt bias iref itune seli selt pd pdb vbn vbnu vcm vcmr rbt rbb vdd vss
 * the layout's row-end dummies (every terminal on vss; in the pfet row on vdd, its well's
 * net) and the resistor array's two end dummies (both ends on vss) are left out here
 
 * VBN REFERENCE
-* iref switch, open in power-down; lvt: an nfet_01v8 with its source at vbn is near off at ss_cold
+* iref switch, closed by seli (TUNE = 0, or the loop not yet handed over), open in
+* power-down; lvt: an nfet_01v8 with its source at vbn is near off at ss_cold
 * (lvt ss_cold L 0.5: 19 uA/um at vgs 0.8 V)
-xsw  iref pdb vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsw  iref seli vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ITUNE's switch onto the VBN diode, closed by selt (TUNE = 1 and the loop handed over); ctrl
+* makes seli and selt break before make, and VBN holds on its 2 pF meanwhile; as xsw, since
+* ITUNE runs 0.65 to 1.6 times IREF over the corners
+xswt itune selt vbn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* while IREF holds VBN, ITUNE goes to a replica of the VBN diode (xmd2 over xmd1, as xm2 over
+* xm1), so tune's output stays at VBN's level and in saturation, and the hand-over moves no
+* charge onto VBN; the loop runs in both modes
+xswd itune seli itd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2 itd vcm xd vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xmd1 xd itd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode: replica of an OTA input device on vcm, so xn sits at the tails' drain level
 * gm/ID 16 at L 0.5 (lvt tt: 2.93 uA/um) -> 10 uA on w 3.4
 * kept in place of a wide-swing cascode bias: the tails are single devices whose VDS follows

@@ -1,11 +1,19 @@
 * shadowband macro
 
-.subckt shadowband VDD VSS VIN VOUT IREF PD CODE0 CODE1
+.subckt shadowband VDD VSS VIN VOUT IREF PD CODE0 CODE1 CLK TUNE
 * CONTROL
-xctrl PD CODE0 CODE1 en0 en1 en2 en3 enb0 enb1 enb2 enb3 pdo pdbo VDD VSS ctrl
+* decoder and enables; CLK gated by PD (ck), the chopper's phase (chp), the lock counter and
+* the break-before-make pair that selects IREF (seli) or ITUNE (selt) for VBN
+xctrl PD CODE0 CODE1 CLK TUNE mclk en0 en1 en2 en3 enb0 enb1 enb2 enb3 pdo pdbo ck chp chpb
++ seli selt VDD VSS ctrl
 
 * BIAS
-xbias IREF pdo pdbo vbn vbnu vcm vcmr rbt rbb VDD VSS bias
+xbias IREF itune seli selt pdo pdbo vbn vbnu vcm vcmr rbt rbb VDD VSS bias
+
+* GM TUNING
+* a chopped replica of the integrator cell held at K*fclk*Cs; it runs whenever PD = 0, in both
+* modes, and hands ITUNE to the bias block; mclk flags a missing clock
+xtune ck chp chpb pdo pdbo vcm itune mclk VDD VSS tune
 
 * BIQUAD
 xcore VOUT v2 vcm vbn VDD VSS shadow_core
@@ -29,8 +37,9 @@ cw_vout VOUT VSS 25f
 cw_v2 v2 VSS 4f
 * vf: the summer's gx gates to fbamp's VF under it, 35 um
 cw_vf vf VSS 4f
-* vcm: bias's channel to the right column, 10 um, and down it to the four blocks, 190 um
-cw_vcm vcm VSS 20f
+* vcm: bias's channel to the right column, 10 um, and down it to the four blocks, 190 um;
+* to tune, 60 um
+cw_vcm vcm VSS 26f
 * vcmr: bias to the summer's left end, 60 um, and along fbamp to R2's return, 140 um
 cw_vcmr vcmr VSS 20f
 * vbn: bias to the core, ota_damp and the summer, 150 um
@@ -42,4 +51,14 @@ cw_vbnu vbnu VSS 2f
 * near 0.05% of Rb
 cw_rbt rbt VSS 11f
 cw_rbb rbb VSS 11f
+* tune (not drawn yet; its size is taken as 100 x 60 um, beside bias below the core column):
+* ITUNE to bias's VBN diode, 100 um; ctrl's ck, chp, chpb to tune and seli, selt to bias,
+* 80 um each; mclk back to ctrl, 80 um; vcm to tune, 60 um more on its bus
+cw_itune itune VSS 10f
+cw_ck ck VSS 8f
+cw_chp chp VSS 8f
+cw_chpb chpb VSS 8f
+cw_seli seli VSS 8f
+cw_selt selt VSS 8f
+cw_mclk mclk VSS 8f
 .ends shadowband
