@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: tuned all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -111,6 +111,22 @@ core-only: layout
 	echo "$$command"; echo "$$command" > $(CORE_ONLY)/command; \
 	$$command > $(CORE_ONLY)/run.txt 2>&1 || { cat $(CORE_ONLY)/run.txt; exit 1; }
 	grep "^row" $(CORE_ONLY)/run.txt
+
+# once, outside CI: TUNE = 1 beyond the rows: the 30 fixed-seed mismatch samples of the tuned
+# deck at tt (30 whole-macro lock transients, about 4 CPU-minutes each), f0 against fclk at
+# 14.4, 16 and 17.6 MHz at tt, and the model against the transistors in TUNE = 1 at every
+# corner; the revision and each command beside the runs; the tables go to doc/tuned.rst
+TUNED := build/tuned
+tuned: layout
+	rm -rf $(TUNED) && mkdir -p $(TUNED)
+	git describe --always --dirty > $(TUNED)/revision
+	for run in "mismatch tuned --corner tt --samples 30 -j 6" "fclk tuned --corner tt --samples 0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5"; do \
+	    set -- $$run; name=$$1; shift; \
+	    command="signoff sim $(CHARACTERISE) $$* --out $(TUNED)/$$name"; \
+	    echo "$$command"; echo "$$command" > $(TUNED)/$$name.cmd; \
+	    $$command > $(TUNED)/$$name.txt 2>&1 || { cat $(TUNED)/$$name.txt; exit 1; }; \
+	done
+	$(PYTHON) -m shadowband.tuned $(TUNED) doc/tuned.rst
 
 # the datasheet's plots and tables, generated from the last whole sign-off run
 datasheet: venv

@@ -35,7 +35,7 @@ xload vout 0 bench_load
 
 .control
 save vout xdut.selt
-tran 0.5n 27.5u 0 1n
+tran 1n 27.5u 0 2n
 wrdata clockvout.txt v(vout) v(xdut.selt)
 .endc
 .end

@@ -43,7 +43,7 @@ xload vout 0 bench_load
 
 .control
 save vout xdut.vbn xdut.seli xdut.selt xdut.mclk
-tran 1n 52u 0 2n
+tran 1n 36u 0 2n
 wrdata modes.txt v(xdut.vbn) v(xdut.seli) v(xdut.selt) v(xdut.mclk) v(vout)
 .endc
 .end

@@ -49,7 +49,8 @@ save vout vdd xdut.xtune.vctl xdut.selt
 * from the wake at 0.5 us the output settles on IREF, and the loop locks on its own line;
 * the lock counter hands VBN over 256 periods (16 us) after the wake, past this record, so
 * the wake is read on IREF (the hand-over's step is the modes bench's). vctl's last two
-* 1 us averages must agree within 0.5 mV (about 0.4 % of ITUNE) or the run gives no figure
+* 1 us averages must agree within 1 mV, or the run gives no figure: 1 mV on vctl is about
+* 0.75 % of ITUNE and 0.07 % of VBNT, against the plan's lock of VBNT within 1 %
 tran 10n 15.5u
 wrdata tuned_wake.txt v(vout) v(xdut.selt)
 meas tran vctl_a avg v(xdut.xtune.vctl) from=13.5u to=14.5u
@@ -61,6 +62,7 @@ echo "vctl_drift_mv = $&drift"
 * kept as strings: the reset below leaves the transient's vectors behind
 set vh = "$&high"
 set lockdrift = "$&drift"
+set vctlv = "$&vctl_b"
 * HELD: the loop at its locked control, the selects at the hand-over's state, the clock
 * stopped, PD low, so each run below starts from the locked operating point
 alterparam vic = $&vctl_b
@@ -69,7 +71,8 @@ alterparam rhold = 1
 alterparam ckamp = 0
 alterparam pdon = 0
 reset
-if $lockdrift < 0.5
+* locked: vctl settled, and inside its range (a servo at its rail has stopped, not locked)
+if ($lockdrift < 1) & ($vctlv < $vh - 0.15) & ($vctlv > 0.15)
 * ac at each code
   foreach code 0 1 2 3
     let b1 = floor($code/2)
@@ -103,11 +106,13 @@ if $lockdrift < 0.5
     tran 0.1n 2.3u 0 0.5n
     wrdata step_c{$code}.txt v(vout)
   end
-* the 50 mVpp tone at the code-0 centre, read from the ac run's peak
+* the 50 mVpp tone at the code-0 centre, read from the ac run's peak: at the typical corner
+* alone (1.8 V), the row's corner
   alterparam stepon = 0
   reset
   alter vc0 dc = 0
   alter vc1 dc = 0
+  if abs($vh - 1.8) < 0.001
   op
   ac dec 200 1meg 100meg
   let gain = db(v(vout))
@@ -138,8 +143,11 @@ if $lockdrift < 0.5
   alter @vtone[sin] = [ 0 0.025 $&ftone ]
   tran $&tmax $&tstop 0 $&tmax
   wrdata hd3_tone.txt v(vout)
+  else
+    echo "hd3 tone: run at the typical corner alone"
+  end
 else
-  echo "the loop did not lock: no figure"
+  echo "the loop did not lock (vctl unsettled or at a rail): no figure"
 end
 .endc
 .end

@@ -243,8 +243,12 @@ def tuned(folder, args):
     ac(folder, args)
     args.t_step = 100e-9
     step(folder, args)
-    args.cycles = 8
-    hd3(folder, args)
+    # the deck plays the hd3 tone at the typical corner alone (the row's corner) and says so
+    if (folder / "hd3_freq.txt").is_file():
+        args.cycles = 8
+        hd3(folder, args)
+    elif "hd3 tone: run at the typical corner alone" not in (folder / "run.log").read_text(errors="replace"):
+        raise MeasureError("no hd3 tone, and the deck did not say why")
 
 
 def uniform(time, value, start, stop, step):
@@ -258,7 +262,7 @@ def uniform(time, value, start, stop, step):
 def modes(folder, args):
     """Mode changes and a stopped clock in TUNE = 1: VBN averaged over one clock period
     against its settled level on ITUNE, the fall-back to IREF after the clock stops, the
-    hand-over again after it resumes, and the selects after each change of TUNE."""
+    flag's clearing after it resumes, and the selects after each change of TUNE."""
     data = measure.read_columns(folder / "modes.txt", 10)
     time, vbn, seli, selt, mclk, vout = (data[:, i] for i in (0, 1, 3, 5, 7, 9))
     high = float(np.max(seli))
@@ -285,10 +289,12 @@ def modes(folder, args):
         if len(up) == 0:
             raise MeasureError(f"no {name} after the clock stopped")
         emit(f"{name}_us", (time[up[0]] - args.t_stop) * 1e6)
-    back = np.nonzero((time > args.t_resume) & (selt > high / 2))[0]
-    if len(back) == 0:
-        raise MeasureError("no hand-over after the clock resumed")
-    emit("rehandover_us", (time[back[0]] - args.t_resume) * 1e6)
+    # after the clock resumes the flag clears, and IREF holds VBN until the lock counter's
+    # 256 periods have passed again (past the record)
+    clear = np.nonzero((time > args.t_resume) & (mclk < high / 2))[0]
+    if len(clear) == 0:
+        raise MeasureError("the missing-clock flag stayed up after the clock resumed")
+    emit("mclk_clear_us", (time[clear[0]] - args.t_resume) * 1e6)
     level = mean_level(*window(time, vout, args.t_locked - 1e-6, args.t_locked))
     tail = time > args.t_locked
     emit("vout_excursion_mv", float(np.max(np.abs(vout[tail] - level))) * 1e3)
