@@ -313,3 +313,47 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - low
      - VIL and VIH of PD, CODE0 and CODE1 at every locked corner.
      - ``make characterise`` (doc/characterisation.rst).
+   * - R26
+     - The ratio over the 30 mismatch samples at tt: mean - 3 sigma 1.99, set by the unit
+       reference's threshold mismatch over its resistor voltage.
+     - medium
+     - Two xg1 against 32 xg2 (K = 16), Rb 13.1 kOhm as four segments; bias's and fbamp's
+       layout scripts follow. Three recorded attempts (doc/failures.rst); 2.048 at best
+       against 2.05, so the project's row ``ratio_tail`` stays in signoff/pending.
+     - Row ``ratio_tail`` (ac bench, 30 samples, mean less three sigma), printed every run.
+   * - R27
+     - A switched-capacitor constant-gm reference would spread f0 about 12 % in TUNE = 1.
+     - high
+     - tune: a chopped replica of ota_int held at K*fclk*Cs (spice/tune.spice).
+     - Row ``f0_tune`` at every locked corner; the 30 samples of TUNE = 1 are ``make tuned``,
+       not run yet (signoff/pending).
+   * - R28
+     - A reference in another model bin would not track the pair over corners.
+     - high
+     - The replica is ota_int itself, on its own line VBNT, ITUNE copied by like devices.
+     - Rows ``f0_tune`` and ``gm_tune`` (tune's block bench, every corner).
+   * - R29
+     - The clock reaches VOUT through the VBN diode.
+     - medium
+     - A 0.48 MHz low-pass from the servo to its source; VBNT decoupled.
+     - Row ``clock_vout`` (bench clockvout, tt, every code): 18.6 uV at worst at 041c0a3; the
+       30 samples not run.
+   * - R30
+     - The +-3 % corner budget summed by root-sum-square; C1 holds about a third that is not
+       MIM.
+     - medium
+     - Cs is 83 % MIM and 17 % other (an lvt gate and the switches' junctions), its strays
+       bounded in fF (spice/tune.spice).
+     - Row ``f0_tune`` at every locked corner.
+   * - R31
+     - A mode change or a stopped clock hands VBN to a stalled loop.
+     - medium
+     - The loop runs whenever PD = 0; ctrl's lock counter (256 periods) hands over, tune's
+       missing-clock flag falls back to IREF.
+     - Rows ``vbn_modes``, ``fallback`` and ``mode_changes`` (bench modes, tt).
+   * - R32
+     - A running CLK in power-down, fclk away from 16 MHz, and the ring finder at code 0.
+     - low
+     - CLK gated by PD at ctrl's input; tuned figures from .ac with the loop held.
+     - Row ``ipd_tune`` (power_tune at ff_hot, CLK running); f0 against fclk is ``make
+       tuned``, not run yet.

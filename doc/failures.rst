@@ -900,3 +900,82 @@ Fix, three recorded attempts
   units' pfet mirrors (gm/ID 12, w 3.5 halves), which weigh unit 0 against the other seven,
   and gx's three integrator cells against g2's. The row ratio_tail (the project's own)
   stays in signoff/pending with 2.048.
+
+The tuning loop's first servo (tune)
+------------------------------------
+
+What failed
+  In the first cuts of tune (its block bench, ``signoff sim signoff/shadowband.toml tune``):
+  a pfet current source on vctl needed vctl near 0.4 V, under the servo's output range, and
+  the loop railed at 76 uS; with the source's polarity changed, the servo's inputs were
+  crossed and the loop stuck at zero current; a pfet diode in series with the bias resistor
+  starved the servo and the one-shots (0.25 uA); at ss_hot the loop was 17 % off at 16 us
+  while VBNT already read within 1 %; the five-transistor servo mirror left -5.6 to -8 mV on
+  p - n; the transmission gates' pfet halves were off at mid-rail at 1.62 V and left Cs
+  unsettled; the replica's output resistance turned the common-mode sawtooth on p and n
+  into an error current.
+
+Cause and fix
+  vctl drives a degenerated nfet whose 1:8:8 pfet mirror feeds VBNT and ITUNE (vctl near
+  0.9 V); the pair's gates swapped back; 400 kOhm straight into an nfet diode; the 1:8 mirror,
+  a 2 uA servo tail and a 200 kHz zero; a w 4 l 2 mirror (-3 to -7 mV); switches n w 4, p w 4;
+  1 pF from p and n to VSS.
+
+What remains
+  The loop locks 5.2 % above K*fclk*Cs at tt (+8.9 % at ss_hot, +2.9 % at ff_cold): Cs
+  samples the string's taps at the end of phase 1, the replica sees them averaged with Cs's
+  charging bursts (+3.5 %), the servo's p - n offset takes 2 %, and 3.7 % is not accounted
+  for. Cs is set by simulation so that tt lands on 12.4 MHz; the comment beside it says so.
+
+The lock counter in ngspice's steps (ctrl)
+------------------------------------------
+
+What failed
+  ctrl's transistor bench counted 254 ck edges in place of 256 at tt, 210 and 219 at ff_hot.
+
+Cause
+  The simulator's 0.5 ns largest step against the ripple counter's edges; with 0.2 ns or
+  less every edge counts once (benches/ctrl_tran.sp takes 0.2 ns).
+
+Fix
+  The bench's step; the counter is a ripple of six-NAND flip-flops, equal in function to the
+  RTL's synchronous counter. Power-down leakage of its 64 off pfets (0.188 uA at ff_hot at
+  L 0.18) fell to 0.051 uA with the flip-flops' pfets at L 0.25.
+
+Whole-macro transients of TUNE = 1 too slow to lock
+---------------------------------------------------
+
+What failed
+  The first tuned ac deck waited for the lock counter (21 us of transient) and ran 30
+  mismatch samples: over 5 CPU-minutes a run, hours for the row; a lock from a start of
+  0.9 V on the servo's nodes, 4.5 us long, had not settled (vctl moving 10 mV a us); a
+  second transient from an extrapolated start was thrown off again by the other states
+  (p, n, VBNT); after ``reset`` the deck's vectors were gone and every code's run failed.
+
+Cause
+  The servo settles with a time constant of about 3 us at tt and longer at ss_hot, and the
+  whole macro costs about 15 CPU-seconds a simulated us with KLU (load time, 700 devices
+  over 1,200 time points a us).
+
+Fix
+  One deck (benches/tuned.sp) per corner: a wake, 15 us of lock with the selects held at
+  the hand-over's state, a lock check (vctl's last two 1 us averages within 1 mV, and vctl
+  off its rails), then the held loop's ac, steps and, at tt, the hd3 tone; figures kept as
+  strings across ``reset``. The 30 samples of TUNE = 1 run outside CI (make tuned).
+
+The servo at its rail at ss_cold
+--------------------------------
+
+What failed
+  At ss_cold (1.62 V, -40 C) tune's vctl sat at 1.617 V and the tuned f0 at code 0 read
+  14.37 MHz; tune's bench read the integrators' gm 20.5 % over K*fclk*Cs.
+
+Cause
+  The replica's tail node sits at 0.10 V at the current the loop asks for: the tail leaves
+  saturation, the replica's gm stops following its current, and the servo runs to its rail.
+  The integrators are the same cell (the plan's headroom check at ss_cold).
+
+Fix
+  Not yet: the integrator cell's tail needs more headroom at 1.62 V (a wider, lower-VDSAT
+  tail, in the core's, summer's and ota_damp's layouts). The tuned deck now refuses a run
+  whose vctl stands at a rail; the rows stay in signoff/pending.

@@ -22,6 +22,14 @@ and every whole-macro row simulates their extracted netlists. The control logic 
 schematic of static CMOS cells, and the routes between blocks are estimated wire loads
 until the macro is drawn whole.
 
+A mode TUNE (pin TUNE = 1, a 16 MHz clock on CLK) puts the filter on its channel: a new
+cell, tune, holds a replica of the integrator cell (ota_int itself, its input chopped at
+fclk/2 with its output steered alike) at the conductance of a switched capacitor,
+g = K*fclk*Cs, and hands its tail current ITUNE to the bias block in place of IREF once
+ctrl's lock counter has seen 256 clock periods after a wake; a missing clock falls back to
+IREF. tune and the clocked ctrl are schematics until the whole macro is drawn. In TUNE = 0
+(CLK and TUNE low) the macro is as before, every row of the specification judged there.
+
 The datasheet, with the pins, the modes and every figure with its source, is
 doc/datasheet.rst.
 
@@ -40,6 +48,10 @@ doc/datasheet.rst.
   IREF --> bias: VBN (fixed tails), VCM, VCMR; constant-gm reference on Rb -> VBNU
           (unit tails), with its start-up; all open in power-down
   PD, CODE1:0 --> ctrl: EN3:0 / ENB3:0 break-before-make, PD buffers
+  CLK, TUNE  --> ctrl: CLK gated by PD (ck), the chopper's phase (chp), the lock counter,
+                 seli / selt break-before-make: IREF or ITUNE onto the VBN diode
+  ck, chp --> tune: ota_int replica on VBNT, chopped; Cs from a poly string about VCM;
+          servo -> low-pass -> source -> VBNT and ITUNE (to bias); mclk (missing clock)
 ```
 
 With g1 = g2 = g and gx = 3g, the node equations give
@@ -61,6 +73,8 @@ term only. At tt the loop factor at code 0 is L0 = 1.10 (G0 = 0.367), fb = 8.6 M
 | IREF | input | 10 uA reference current into the macro; opens in power-down |
 | PD | input | 1 powers down |
 | CODE0, CODE1 | input | static gain code k = 2*CODE1 + CODE0 |
+| CLK | input | reference clock for TUNE = 1, CMOS levels, 16 MHz (14.4 to 17.6); gated by PD at its input; low in TUNE = 0 |
+| TUNE | input | static: 1 runs the integrators' tails from the tuning loop once locked, 0 from IREF |
 
 | PD | code | units on | gain |
 |---|---|---|---|
