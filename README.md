@@ -207,21 +207,20 @@ lets the loop lock for 15 us (the lock counter hands over at 16 us, so the wake 
 on IREF), checks the lock (vctl's last two 1 us averages within 1 mV and vctl off its
 rails), then holds the servo's control and the two selects with bench sources, stops the
 clock and runs .op, .ac, the steps and, at tt, the hd3 tone as the untuned benches do.
-Figures from `signoff sim signoff/shadowband.toml tuned -j 5 --out build/i7_tuned` at
-revision 041c0a3 (ss_hot and ff_cold had not finished when it was read; the sign-off run
-of the revision that closes this work has every corner). The TUNE = 0 column is the ac
-bench at 84a5551 (`signoff sim signoff/shadowband.toml ac --corner tt --samples 30 --out
-build/r26_x1b`) and, for HD3, the sign-off run of c19678a:
+Figures from the whole sign-off run of revision b97811e (`bash .ci/run` on a clean clone;
+build/signoff/shadowband), every analog block but tune and ctrl extracted, TUNE = 0 from
+the ac bench of the same run:
 
-| figure | TUNE = 0, tt | TUNE = 1, tt | TUNE = 1, ff_hot | TUNE = 1, ss_cold |
-|---|---|---|---|---|
-| f0, code 0 | 12.13 MHz | 12.48 MHz | 12.50 MHz | no figure: the servo at its rail |
-| f0, codes 1 to 3 | 14.91, 19.22, 25.51 MHz | 15.34, 19.77, 26.26 MHz | 15.35, 19.76, 26.13 MHz | |
-| ratio, code 3 to code 0 | 2.103 | 2.104 | 2.091 | |
-| Q, codes 0 to 3 | 1.97 to 4.65 | 1.97 to 4.62 | 2.04 to 5.58 | |
-| step settling, slowest code | | 0.28 us | 0.32 us | |
-| HD3 at 50 mVpp, code 0 | -57.5 dBc | -57.8 dBc | | |
-| wake (on IREF) | | 1.21 us | 0.97 us | |
+| corner | f0 code 0, TUNE = 0 | f0 code 0, TUNE = 1 | ratio, TUNE = 1 | highest Q, TUNE = 1 | step settling, TUNE = 1 | wake on IREF, TUNE = 1 |
+|---|---|---|---|---|---|---|
+| tt | 12.14 MHz | 12.48 MHz | 2.104 | 4.62 | 0.28 us | 1.21 us |
+| ss_cold | 11.79 MHz | no figure: the servo at its rail | | | | |
+| ss_hot | 9.54 MHz | 13.02 MHz, 5.0 % over 12.4 MHz | 2.118 | 3.65 | 0.24 us | 1.05 us |
+| ff_hot | 12.59 MHz | 12.50 MHz | 2.091 | 5.58 | 0.32 us | 0.97 us |
+| ff_cold | 15.91 MHz | 12.27 MHz | 2.107 | 5.95 | 0.33 us | 1.08 us |
+
+HD3 at 50 mVpp, code 0, tt: -57.8 dBc in TUNE = 1. At ss_hot the loop locks 8.9 % above
+K*fclk*Cs (5.2 % at tt), which takes f0 past the +-3 % window; the row stays pending.
 
 Untuned, f0 at code 0 spreads 9.56 (ss_hot) to 15.88 MHz (ff_cold) over the locked
 corners. At ss_cold (1.62 V, -40 C) the replica's tail node sits at 0.10 V at the current
@@ -230,8 +229,8 @@ that the loop asks for: its gm stops following its current and the servo runs to
 signoff/pending; the integrator cell needs more tail headroom at 1.62 V
 (doc/failures.rst).
 
-tune's block bench (`signoff sim signoff/shadowband.toml tune -j 3 --out build/i7_tune`,
-revision 041c0a3, schematic): lock from a wake (VBNT within 1 %) 3.29 to 6.16 us over the
+tune's block bench (the sign-off run of b97811e and `signoff sim signoff/shadowband.toml tune
+-j 3 --out build/i7_tune` at 041c0a3 read the same; schematic): lock from a wake (VBNT within 1 %) 3.29 to 6.16 us over the
 corners (ss_hot slowest), ITUNE 10.37 uA at tt (7.12 at ff_cold to 19.38 at ss_cold), its
 ripple 0.003 to 0.008 uA peak to peak, the integrators' gm at the locked tails 5.2 % above
 K*fclk*Cs at tt (2.9 % at ff_cold to 8.9 % at ss_hot; 20.5 % at ss_cold, railed), tune's
@@ -239,14 +238,14 @@ supply 76 uA at tt (98 uA at ss_hot, over the plan's 80 uA), dead time of the tw
 0.86 ns at tt, the missing-clock flag 0.93 us after the clock stops. Its capacitors take
 3,462 um2 (the plan: 4,000).
 
-The other tuned benches at tt (same revision, before the modes bench was shortened to end
-after the clock's resumption): TUNE 1 to 0 and 0 to 1 at two clock phases and CLK stopped
+The other tuned benches at tt, same sign-off run of b97811e: TUNE 1 to 0 and 0 to 1 at two clock phases and CLK stopped
 for 5 us keep VBN, averaged over a clock period, at 0.91 of its settled level at the least;
 IREF holds VBN again 0.94 us after the clock stops; each change of TUNE selects the right
 current; the hand-over itself steps VBN by +2.4 mV (ITUNE is 3.7 % over IREF's copy at
 tt) and VOUT by -3.4 mV for about 0.1 us. The clock at VOUT, input at rest, is 18.6 uV peak
 at worst (code 1 at fclk) against 100 uV. In TUNE = 1 the supply current at code 3 is
-0.481 mA, and the power-down current with CLK running 0.0029 uA at tt.
+0.481 mA at tt, and the power-down current with CLK running 0.0029 uA at tt and 0.073 uA at
+ff_hot. The hand-over's VBN and VOUT steps are read from the modes bench's record at tt.
 
 Not run yet: the 30 mismatch samples in TUNE = 1, f0 against fclk at 14.4, 16 and 17.6 MHz
 and the model in TUNE = 1 against the transistors (`make tuned`: 30 whole-macro lock
