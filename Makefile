@@ -115,12 +115,13 @@ core-only: layout
 # once, outside CI: TUNE = 1 beyond the rows: the 30 fixed-seed mismatch samples of the tuned
 # deck at tt (30 whole-macro lock transients, about 4 CPU-minutes each), f0 against fclk at
 # 14.4, 16 and 17.6 MHz at tt, and the model against the transistors in TUNE = 1 at every
-# corner; the revision and each command beside the runs; the tables go to doc/tuned.rst
+# corner, and the output noise with the loop held at tt; the revision and each command beside
+# the runs; the tables go to doc/tuned.rst
 TUNED := build/tuned
 tuned: layout
 	rm -rf $(TUNED) && mkdir -p $(TUNED)
 	git describe --always --dirty > $(TUNED)/revision
-	for run in "mismatch tuned --corner tt --samples 30 -j 6" "fclk tuned --corner tt --samples 0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5"; do \
+	for run in "mismatch tuned --corner tt --samples 30 --at full=0 -j 6" "fclk tuned --corner tt --samples 0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
 	    set -- $$run; name=$$1; shift; \
 	    command="signoff sim $(CHARACTERISE) $$* --out $(TUNED)/$$name"; \
 	    echo "$$command"; echo "$$command" > $(TUNED)/$$name.cmd; \

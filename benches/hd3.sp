@@ -57,8 +57,10 @@ let xp = x1 + h*(y0 - y2)/(2*(y0 - 2*y1 + y2))
 let ftone = 10^xp
 echo "$&ftone" > hd3_freq.txt
 let period = 1/ftone
-let tstop = 120*period
-let tmax = period/256
+* 40 periods at a step of period/128 (the post reads the last 8): at tt -57.50 dBc against
+* -57.53 dBc from 120 periods at period/256 (runs on the sign-off deck of b97811e)
+let tstop = 40*period
+let tmax = period/128
 alter @vsig[sin] = [ $mid 0.025 $&ftone ]
 tran $&tmax $&tstop 0 $&tmax
 wrdata hd3_tone.txt v(vout)

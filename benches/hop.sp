@@ -32,7 +32,7 @@ rtun tunr tune 1k
 * TIME-STEP GUIDES
 * flat 0 V sources, each on a node of its own: their corners, every 30 ps for 4.9 ns from
 * 0.2 ns after each pin edge, make ngspice step finely where the enable pairs switch, so
-* that an EN and ENB overlap shorter than the 0.5 ns step elsewhere is resolved (the post
+* that an EN and ENB overlap shorter than the 1 ns step elsewhere is resolved (the post
 * script refuses a crossing it cannot resolve)
 vg_wake g_wake 0 pulse(0 0 1.0002u 30p 30p 30p 90p 54)
 vg_hop0 g_hop0 0 pulse(0 0 6.0002u 30p 30p 30p 90p 54)
@@ -51,7 +51,10 @@ xload vout 0 bench_load
 * xctrl's enable pairs, as the fbamp's switches see them, for their EN and ENB overlap
 save vout xdut.vbn xdut.vbnu vdd#branch vdd xdut.en0 xdut.en1 xdut.en2 xdut.en3 xdut.enb0 xdut.enb1 xdut.enb2 xdut.enb3
 * every node starts at VSS
-tran 0.2n 12u 0 0.5n uic
+* step limit 1 ns outside the guides: at tt the ring ratio read 2.0851 against 2.0875 at
+* 0.5 ns, the rings' fn within 0.15 %, the overlaps and dead times alike (at 2 ns the rings
+* read 0.7 % low: too coarse for the ring finder); runs on the sign-off deck of b97811e
+tran 0.2n 12u 0 1n uic
 wrdata hop.txt v(vout) v(xdut.vbn) v(xdut.vbnu)
 wrdata hop_en.txt v(vdd) v(xdut.en0) v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.enb0) v(xdut.enb1) v(xdut.enb2) v(xdut.enb3)
 meas tran idd_pd avg i(vdd) from=0.5u to=1u

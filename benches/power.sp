@@ -32,7 +32,11 @@ xload vout 0 bench_load
 
 .control
 save vout vdd#branch viref#branch
-tran 1n 63u 0 5n
+* step limit 20 ns: the record is static apart from PD's edge, a breakpoint; at tt the
+* power-down current read 1.60 nA against 1.87 nA at 5 ns (the two windows' slow decay,
+* three decades under the limit), the supply current alike (run on the sign-off deck of
+* b97811e), in two fifths of the time
+tran 1n 63u 0 20n
 * RUNNING, CODE 3
 meas tran idd_run avg i(vdd) from=2u to=3u
 meas tran iref_run avg i(viref) from=2u to=3u

@@ -41,7 +41,9 @@ foreach code 0 1 2 3
   let c1v = $vh*b1
   alter vc0 dc = $&c0v
   alter vc1 dc = $&c1v
-  tran 0.1n 2.3u 0 0.5n
+  * step limit 2 ns (25 points a period at 20 MHz): settling at code 0, tt, read 0.2413 us
+  * against 0.2406 us at 0.5 ns (run on the sign-off deck of b97811e), for a quarter of the time
+  tran 0.1n 2.3u 0 2n
   wrdata step_c{$code}.txt v(vout)
 end
 .endc

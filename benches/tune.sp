@@ -20,12 +20,12 @@ xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=39.2
 vss vss 0 0
 
 * CLOCK: 16 MHz, 0.5 ns edges, through 1 kOhm into two of ctrl's inverters (ck), high in
-* the first half of each period; stopped high at 16.016 us (mid high phase), so that the
+* the first half of each period; stopped high at 10.016 us (mid high phase), so that the
 * operating point after the transient, and the one-shot that must time out, are those of
 * a clock stopped high (phase 1 on: Cs's top plates on the string's taps)
 .param fclk = 16e6
 .param tck = {1/fclk}
-.param tstop = 16.015625e-6
+.param tstop = 10.015625e-6
 vclkp clkp 0 pulse({vdd} 0 {tck/2} 0.5n 0.5n {tck/2-0.5n} {tck})
 bclk clks 0 v = (time < {tstop}) ? v(clkp) : {vdd}
 xrclk clks clki 0 sky130_fd_pr__res_high_po w=2.85 l=7.5
@@ -82,13 +82,14 @@ itb 0 xdut.tb dc 0 ac 0
 .save i(vamc) i(vamd2) v(xdut.sdi) v(xdut.xrep.tail) v(vbnc) v(xdut.sst) v(xdut.sd1) v(xdut.pf) v(xdut.nf)
 
 .control
-tran 0.1n 18.5u 0 0.5n uic
+tran 0.1n 12.5u 0 0.5n uic
 * mid-rail, the logic threshold used below
 meas tran vddm avg v(vdd) from=1u to=2u
 let vh = 0.5 * vddm
-* last whole clock periods before the stop: 48 periods (3 us), ending on a period edge
-let t1 = 13e-6
-let t2 = 16e-6
+* last whole clock periods before the stop: 32 periods (2 us), ending on a period edge,
+* opening 1.8 us after the slowest lock (6.2 us at ss_hot)
+let t1 = 8e-6
+let t2 = 10e-6
 meas tran vbnt_fin avg v(xdut.vbnt) from=$&t1 to=$&t2
 let vbnt_v = vbnt_fin
 echo "vbnt_v = $&vbnt_v"
@@ -99,14 +100,14 @@ let lock_us = 1e6 * tlock
 echo "lock_us = $&lock_us"
 meas tran vctl_fin avg v(xdut.vctl) from=$&t1 to=$&t2
 echo "vctl_v = $&vctl_fin"
-* ITUNE, averaged over 3 us; its ripple over the last two chopper periods
+* ITUNE, averaged over 2 us; its ripple over the last two chopper periods
 meas tran itune_a avg i(vamt) from=$&t1 to=$&t2
 let itune_ua = 1e6 * itune_a
 echo "itune_ua = $&itune_ua"
-meas tran itune_pp pp i(vamt) from=15.75u to=$&t2
+meas tran itune_pp pp i(vamt) from=9.75u to=$&t2
 let ripple_ua = 1e6 * itune_pp
 echo "itune_ripple_pp_ua = $&ripple_ua"
-meas tran vbnt_pp pp v(xdut.vbnt) from=15.75u to=$&t2
+meas tran vbnt_pp pp v(xdut.vbnt) from=9.75u to=$&t2
 let vbnt_ripple_mv = 1e3 * vbnt_pp
 echo "vbnt_ripple_pp_mv = $&vbnt_ripple_mv"
 * the integrators' gm: two probe integrators on ITUNE's diode line, +-1 mV
@@ -148,14 +149,14 @@ echo "dv_mv = $&dv_mv"
 echo "k_loaded = $&k_loaded"
 * K as Cs is charged: the top plates at the end of phase 1 (ck's fall) in the last two
 * periods, one of each chopper phase, against dV
-meas tran vta1 find v(xdut.ta) at=15.9061u
-meas tran vta2 find v(xdut.ta) at=15.9686u
-meas tran vtb1 find v(xdut.tb) at=15.9061u
-meas tran vtb2 find v(xdut.tb) at=15.9686u
+meas tran vta1 find v(xdut.ta) at=9.9061u
+meas tran vta2 find v(xdut.ta) at=9.9686u
+meas tran vtb1 find v(xdut.tb) at=9.9061u
+meas tran vtb2 find v(xdut.tb) at=9.9686u
 let k_sampled = (vtb1 + vtb2 - vta1 - vta2) / 4 / (vdp - vdn)
 echo "k_sampled = $&k_sampled"
 echo "tap_err_mv = $&tap_err_mv"
-* supply current of tune (ITUNE included), averaged over 3 us
+* supply current of tune (ITUNE included), averaged over 2 us
 meas tran idd_a avg i(vamd) from=$&t1 to=$&t2
 let idd_ua = 1e6 * idd_a
 echo "idd_ua = $&idd_ua"
@@ -168,7 +169,7 @@ echo "dead_ns = $&dead_ns"
 meas tran mclk_run_max max v(mclk) from=2u to=$&t2
 echo "mclk_run_max_v = $&mclk_run_max"
 meas tran tmc when v(mclk)=$&vh rise=last
-let mclk_us = 1e6 * (tmc - 16.015625e-6)
+let mclk_us = 1e6 * (tmc - 10.015625e-6)
 echo "mclk_us = $&mclk_us"
 * Cs as built, its top-plate strays included: each top plate's capacitance at 5 GHz, where
 * phase 1's switch and the string behind it (1.5 kOhm and more) carry a few percent of the

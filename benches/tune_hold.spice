@@ -2,8 +2,9 @@
 * then hold it. Every value is a parameter, which the deck changes with alterparam and
 * reset once the loop has locked (a run keeps its mismatch across them):
 *   vic    the servo's integrator, its output and the low-pass start at 0.9 V, inside the
-*          locked range of every corner (0.82 to 1.04 V in tune's bench), so the loop locks
-*          in a few us rather than from a wake; once held, the locked level, so that a later
+*          locked range of every corner (0.81 to 1.01 V in tune's bench); a deck that starts
+*          in power-down has them pulled to VSS by tune's PD switches before its wake, so
+*          there the loop locks from the wake. Once held, the locked level, so that a later
 *          transient starts where the holding source stands
 *   rhold  1 TOhm while the loop locks, 1 Ohm once it is held
 *   vhold  the servo's control (tune's vctl) at its locked level

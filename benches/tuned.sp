@@ -42,6 +42,11 @@ xload vout 0 bench_load
 * the input step only in the step runs
 .param pdon = 1
 .param stepon = 0
+* full: 1 runs the steps and the hd3 tone after the ac runs; 0 (make tuned's mismatch
+* samples, --at full=0) stops after the ac runs. Read by the control block from a source
+* on a node of its own
+.param full = 1
+vfull fullflag 0 dc {full}
 
 .control
 save vout vdd xdut.xtune.vctl xdut.selt
@@ -50,11 +55,15 @@ save vout vdd xdut.xtune.vctl xdut.selt
 * the lock counter hands VBN over 256 periods (16 us) after the wake, past this record, so
 * the wake is read on IREF (the hand-over's step is the modes bench's). vctl's last two
 * 1 us averages must agree within 1 mV, or the run gives no figure: 1 mV on vctl is about
-* 0.75 % of ITUNE and 0.07 % of VBNT, against the plan's lock of VBNT within 1 %
-tran 10n 15.5u
-wrdata tuned_wake.txt v(vout) v(xdut.selt)
-meas tran vctl_a avg v(xdut.xtune.vctl) from=13.5u to=14.5u
-meas tran vctl_b avg v(xdut.xtune.vctl) from=14.5u to=15.5u
+* 0.75 % of ITUNE and 0.07 % of VBNT, against the plan's lock of VBNT within 1 %. VBNT
+* is within 1 % in under 5 us at every corner (tune's bench), but vctl keeps a tail of
+* about 2 us at ss_hot: its 1 us averages stood 2.3 mV apart at 9 to 10 us and 0.3 mV
+* apart at 12 to 14 us (a run of this deck at ss_hot to 14 us); the record ends at 13 us
+tran 10n 13u
+* vctl for the datasheet's lock plot
+wrdata tuned_wake.txt v(vout) v(xdut.selt) v(xdut.xtune.vctl)
+meas tran vctl_a avg v(xdut.xtune.vctl) from=11u to=12u
+meas tran vctl_b avg v(xdut.xtune.vctl) from=12u to=13u
 let drift = abs(vctl_b - vctl_a)*1e3
 let high = v(vdd)[0]
 echo "vctl_lock_v = $&vctl_b"
@@ -93,6 +102,10 @@ if ($lockdrift < 1) & ($vctlv < $vh - 0.15) & ($vctlv > 0.15)
       echo "operating point off at code $code"
     end
   end
+  let fullv = @vfull[dc]
+  if fullv < 0.5
+    echo "steps and hd3 tone left out: full = 0, the ac runs alone"
+  else
 * a 10 mV step at each code
   alterparam stepon = 1
   reset
@@ -103,7 +116,8 @@ if ($lockdrift < 1) & ($vctlv < $vh - 0.15) & ($vctlv > 0.15)
     let c1v = $vh*b1
     alter vc0 dc = $&c0v
     alter vc1 dc = $&c1v
-    tran 0.1n 2.3u 0 0.5n
+    * step limit 2 ns, as the step bench
+    tran 0.1n 2.3u 0 2n
     wrdata step_c{$code}.txt v(vout)
   end
 * the 50 mVpp tone at the code-0 centre, read from the ac run's peak: at the typical corner
@@ -138,13 +152,15 @@ if ($lockdrift < 1) & ($vctlv < $vh - 0.15) & ($vctlv > 0.15)
   let ftone = 10^xp
   echo "$&ftone" > hd3_freq.txt
   let period = 1/ftone
-  let tstop = 120*period
-  let tmax = period/256
+  * 40 periods at period/128, as the hd3 bench
+  let tstop = 40*period
+  let tmax = period/128
   alter @vtone[sin] = [ 0 0.025 $&ftone ]
   tran $&tmax $&tstop 0 $&tmax
   wrdata hd3_tone.txt v(vout)
   else
     echo "hd3 tone: run at the typical corner alone"
+  end
   end
 else
   echo "the loop did not lock (vctl unsettled or at a rail): no figure"

@@ -971,11 +971,38 @@ What failed
   14.37 MHz; tune's bench read the integrators' gm 20.5 % over K*fclk*Cs.
 
 Cause
-  The replica's tail node sits at 0.10 V at the current the loop asks for: the tail leaves
-  saturation, the replica's gm stops following its current, and the servo runs to its rail.
-  The integrators are the same cell (the plan's headroom check at ss_cold).
+  First read as the replica's tail headroom (its tail node at 0.10 V), which was a symptom:
+  with the servo at its rail the tail carries 19 uA. Tune's bench also read p - n at
+  -137 mV, which is -2*K*dV: the switched capacitors alone set p and n, and the replica's
+  current never reached them. Every switch in tune that passes a mid-rail level was a
+  transmission gate of 01v8 devices (L 0.15), and at 1.62 V and -40 C both its devices are
+  nearly off at mid-rail (about 0.8 V of gate drive against thresholds near 0.8 V with body
+  effect).
 
 Fix
-  Not yet: the integrator cell's tail needs more headroom at 1.62 V (a wider, lower-VDSAT
-  tail, in the core's, summer's and ota_damp's layouts). The tuned deck now refuses a run
-  whose vctl stands at a rail; the rows stay in signoff/pending.
+  Two attempts, each a tune bench run at ss_cold:
+
+  1. The replica's output steering and its input chopper of lvt devices (nfet L 0.15, pfet
+     L 0.35): the servo left its rail (vctl 0.83 V, p - n -6.6 mV), but Cs charged to only
+     two thirds of the taps (K as Cs sees it 5.39) and the locked gm read 37 % under
+     K*fclk*Cs.
+  2. Cs's switches and their dummies of lvt devices too: locked at ss_cold in 2.84 us,
+     vctl 0.98 V, gm 2.95 % over K*fclk*Cs, the replica's tail at 0.13 V. At tt gm reads
+     2.44 % over (5.2 % before: Cs is 2 % larger with the lvt devices' junctions).
+  The integrator cell's tail was left as it is.
+
+The tuned deck's lock record cut too short
+------------------------------------------
+
+What failed
+  Cut from 15.5 to 10 us to save CI time, the tuned deck refused its run at ss_hot: vctl's
+  last two 1 us averages stood 2.3 mV apart (the limit is 1 mV).
+
+Cause
+  VBNT is within 1 % in under 5 us at every corner (tune's bench), but vctl keeps a tail of
+  about 2 us at ss_hot (a run of the deck to 14 us: 8.8, 5.9, 3.7, 2.3, 1.4, 1.0, 0.6 and
+  0.3 mV from one 1 us average to the next). The deck's .ic on the servo does not shorten
+  it: the deck starts in power-down, whose switches pull vo and vctl to VSS before the wake.
+
+Fix
+  The record ends at 13 us (0.43 mV at ss_hot, 0.09 mV at tt).

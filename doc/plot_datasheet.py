@@ -142,6 +142,20 @@ def plot_hop(spec, doc, name):
     finish(fig, f"hop bench, {name}\nVOUT starts at VSS and is off the axis until the wake", doc / "datasheet_hop.png")
 
 
+def plot_lock(spec, doc, name):
+    """TUNE = 1: the servo's control vctl from the wake at each corner (the tuned deck)."""
+    fig, axes = plt.subplots(figsize=(6, 3.4), dpi=110)
+    for index, corner in enumerate(CORNERS):
+        data = measure.read_columns(spec / "tuned" / corner / "tuned_wake.txt", 6)
+        axes.plot(data[:, 0] * 1e6, data[:, 5], lw=0.8, color=f"C{index}", label=corner)
+    axes.set_xlabel("time from the start of the record (us); PD falls at 0.5 us")
+    axes.set_ylabel("tune's vctl (V)")
+    axes.set_title(f"TUNE = 1, CLK 16 MHz: the loop's lock after a wake ({DRAWN['label']})", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    finish(fig, f"tuned bench, {name}", doc / "datasheet_lock.png")
+
+
 def plot_noise(spec, doc, name):
     freq, density = measure.read_columns(spec / "noise" / "tt" / "noise_spectrum.txt", 2).T
     design = modelbench.design_from_folder(spec / "model" / "tt")
@@ -352,6 +366,7 @@ def main(argv):
         plot_f0(spec, doc, name)
         plot_hop(spec, doc, name)
         plot_noise(spec, doc, name)
+        plot_lock(spec, doc, name)
         results_table(run, doc, name)
         corner_table(spec, doc, name)
         typical_table(spec, doc, name)

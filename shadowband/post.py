@@ -236,11 +236,15 @@ def tunewake(folder, args):
 def tuned(folder, args):
     """TUNE = 1: the wake on IREF from the lock's transient, then the held loop's ac at each
     code (files ac_tune_cN.txt), step at each code and the hd3 tone, as their own benches."""
-    data = measure.read_columns(folder / "tuned_wake.txt", 4)
+    data = measure.read_columns(folder / "tuned_wake.txt", 6)
     time, vout = data[:, 0], data[:, 1]
     emit("wake_us", measure.wake_time(time, vout, args.t_wake, time[-1], 1e-3) * 1e6)
     args.prefix = "ac_tune"
     ac(folder, args)
+    # make tuned's mismatch samples run with full = 0: the deck stops after the ac runs and
+    # says so; any other record without steps fails below
+    if "steps and hd3 tone left out: full = 0" in (folder / "run.log").read_text(errors="replace"):
+        return
     args.t_step = 100e-9
     step(folder, args)
     # the deck plays the hd3 tone at the typical corner alone (the row's corner) and says so

@@ -11,8 +11,9 @@
 *   each ck period, phase 2 dumps Csa (charged to kn in phase 1) on p and Csb (charged to
 *   kp) on n; the servo holds p and n at one average level, so that over two periods
 *     2*gm*dV/fclk = 2*K*dV*(Csa + Csb),   g_rep = K*fclk*Cs
-*   Cs = Csa + Csb = 0.88 pF as built (the bench reads it): 113 uS at K = 8 and 16 MHz;
-*   the loop locks 5% above that at tt (see SWITCHED CAPACITORS)
+*   Cs = Csa + Csb = 0.89 pF as built (the bench reads it): 114 uS at K = 8 and 16 MHz;
+*   the loop locks 2.4% above that at tt, 2.4 to 5.8% over the corners (see SWITCHED
+*   CAPACITORS)
 *   the servo (a transconductor on n - p into an integrating capacitor) sets vctl through
 *   a low-pass (pole 0.48 MHz); vctl sets a degenerated nfet source whose pfet mirror feeds
 *   vbnt and, by a like output, ITUNE
@@ -22,13 +23,13 @@
 *   and the two currents cancel at the mid point. But the current flows in bursts in
 *   phase 1: the replica reads dV's average, drawn down by the bursts, while Cs reads the
 *   charge taps at phase 1's end, when the burst has died away and they stand at their
-*   unloaded level. K as Cs sees it is then 8.28 at tt (8.33 at ss_hot, 8.22 at ff_cold),
-*   3.5% over the count, a ratio of the bursts' average current to the string's
+*   unloaded level. K as Cs sees it is then 8.29 at tt (8.36 at ss_hot, 8.22 at ff_cold),
+*   3.6% over the count, a ratio of the bursts' average current to the string's
 *
 * vbnt and vctl are labelled nets (probed by name); vctl may be held by a bench source
 * the switches' gates come from the two-phase generator below (ph1 while ck is high, ph2
-* while ck is low); dead time measured in the bench: 0.86 ns at tt, 1.24 ns at ss_hot,
-* 0.57 ns at ff_cold (a phase's fall to the other's rise at mid-rail, the shorter of the two)
+* while ck is low); dead time measured in the bench: 0.85 ns at tt, 1.41 ns at ss_cold,
+* 0.58 ns at ff_cold (a phase's fall to the other's rise at mid-rail, the shorter of the two)
 
 * BIAS
 * about 3 uA at tt (1.2 V over 400 kOhm: res_high_po w 0.35, about 970 Ohm/um) into an nfet
@@ -108,20 +109,25 @@ xcm vss mid vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58
 * the integrator cell itself, tails on vbnt
 xrep ia ib out vbnt vdd vss ota_int
 * input chopper: gates only behind each switch (transmission gates, n w 0.42, p w 0.84)
-xia1n ia chp dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xia1p ia chpb dp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xib1n ib chp dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib1p ib chpb dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xia2n ia chpb dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xia2p ia chp dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xib2n ib chpb dp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xib2p ib chp dp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* every switch in this cell that passes a mid-rail level is of lvt devices (pfet at its
+* least L, 0.35): at ss_cold (1.62 V, -40 C) the 01v8 pair at mid-rail is nearly off
+* (each about 0.8 V of gate drive against thresholds near 0.8 V with body effect)
+xia1n ia chp dp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xia1p ia chpb dp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib1n ib chp dn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib1p ib chpb dn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xia2n ia chpb dn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xia2p ia chp dn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xib2n ib chpb dp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xib2p ib chp dp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * output steering: the replica's current to p while chp is high, to n while chpb is high
-* n w 1, p w 2: about 1.5 kOhm, small beside the replica's output resistance (0.8 MOhm)
-xsp1n out chp p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp1p out chpb p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsn1n out chpb n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn1p out chp n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* n w 1, p w 2: about 1.5 kOhm, small beside the replica's output resistance (0.8 MOhm);
+* of 01v8 devices these left the replica's output cut off at ss_cold: p - n stood at
+* -2*K*dV (-137 mV) and the servo at its rail
+xsp1n out chp p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp1p out chpb p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn1n out chpb n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn1p out chp n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBNT: THE REPLICA'S TAIL LINE
 * as bias's VBN diode: cascode replica of an integrator input device on vcm (lvt w 3.4
@@ -157,42 +163,47 @@ xsi4 itune sdi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 xsdpu sdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SWITCHED CAPACITORS
-* Cs = Csa + Csb, each 0.44 pF from its top plate (ta, tb) to VSS (0.882 pF as the bench
-* reads it at tt), set so that the loop locks the replica at 118 uS at tt: K*fclk*Cs is
-* 112.9 uS, and the loop locks 5.2% above it: +3.5% from K as Cs sees it (see the top of
-* this file), -2% from p - n's offset (-2.8 mV against 2*K*dV), the remaining +3.7% not
-* yet accounted for
-*   MIM 13.4 x 13.4 um: 0.369 pF at tt (83%)
+* Cs = Csa + Csb, each 0.445 pF from its top plate (ta, tb) to VSS (0.890 pF as the bench
+* reads it at tt), set so that f0 at code 0 in TUNE = 1 sits mid-way in 12.4 MHz +-3% over
+* the corners; the loop locks the replica at 116.7 uS at tt, where K*fclk*Cs is
+* 114.0 uS, and the loop locks 2.4% above it: +3.6% from K as Cs sees it (see the top of
+* this file), -2% from p - n's offset (-2.8 mV against 2*K*dV), +0.8% not accounted for.
+* With 01v8 switches (Cs 0.882 pF) it locked 5.2% above, 3.7% of it not accounted for, and
+* at ss_cold not at all (see the chopper's switches)
+*   MIM 13.3 x 13.3 um: about 0.364 pF at tt (82%); 13.4 um, with the lvt switches, put
+*   f0 at code 0 in TUNE = 1 at 12.33 to 12.75 MHz over the corners, 0.2% inside 12.4 MHz
+*   +3% at ff_hot: 13.3 um centres it
 *   nfet lvt gate w 3 l 2.3 (6.9 um2, in inversion at 0.82 and 0.98 V): about 48 fF
-*   the switches' junctions and overlaps on the plate: about 27 fF
+*   the switches' junctions and overlaps on the plate: about 33 fF (27 fF with 01v8)
 *   wiring, to come with the layout: bounded at 10 fF a plate (a 20 um metal2 run), 2%
-* the 17% that is not MIM stands for C1's: C1 is about 66% MIM and 34% other capacitance
+* the 18% that is not MIM stands for C1's: C1 is about 66% MIM and 34% other capacitance
 * (the 0.5 pF load, the next gate, edges) and C2 nearly all MIM, so sqrt(C1*C2) moves 0.83
 * of the MIM corner; a Cs moving as much keeps f0 = g/(2 pi sqrt(C1*C2)) on the MIM corner
 * (a Cs all of MIM would leave f0 0.17 of the MIM corner off, +-2%). The gate and the
 * junctions stand in for the load's and the next gate's capacitance, which do not follow
 * the MIM corner
-* phase 1: ta to kn, tb to kp; phase 2: ta to p, tb to n. Transmission gates n w 4, p w 4
-* (L 0.15): at ss_hot (1.62 V) the pfet is near off at mid-rail (vsg 0.8 V against a
-* threshold near 1 V) and the nfet has 0.25 V of overdrive, about 0.7 kOhm at w 4: phase 2
-* settles in a few ns and phase 1 in the string's 3 ns; with n w 1, p w 2 neither settled
-* in 28 ns at ss_hot (Cs then read 5% short of the taps)
-xa1n ta ph1 kn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1p ta ph1b kn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb1n tb ph1 kp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb1p tb ph1b kp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* phase 1: ta to kn, tb to kp; phase 2: ta to p, tb to n. Transmission gates n w 4 (L 0.15),
+* p w 4 (L 0.35), lvt: of 01v8 devices (L 0.15) the pfet was near off at mid-rail at ss_hot
+* (1.62 V) and the nfet had 0.25 V of overdrive, but at ss_cold both were near off and Cs
+* charged to two thirds of the taps (K as sampled 5.4, the locked gm 37% low); lvt leaves
+* phase 2 settling in a few ns and phase 1 in the string's 3 ns at every corner. With n w 1,
+* p w 2 (01v8) neither settled in 28 ns at ss_hot (Cs then read 5% short of the taps)
+xa1n ta ph1 kn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa1p ta ph1b kn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1n tb ph1 kp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb1p tb ph1b kp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummies on the top plates: half-width devices, source and drain on the plate, gates on
 * the complementary phase, take back the channel charge that phase 1's opening leaves
-xa1dn ta ph1b ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1dp ta ph1 ta vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1dn tb ph1b tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xb1dp tb ph1 tb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2n ta ph2 p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2p ta ph2b p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb2n tb ph2 n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xb2p tb ph2b n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsa ta vss sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
-xcsb tb vss sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+xa1dn ta ph1b ta vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa1dp ta ph1 ta vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1dn tb ph1b tb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xb1dp tb ph1 tb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xa2n ta ph2 p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xa2p ta ph2b p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2n tb ph2 n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xb2p tb ph2b n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsa ta vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xcsb tb vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
 xcga vss ta vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcgb vss tb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
