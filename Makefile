@@ -121,7 +121,7 @@ TUNED := build/tuned
 tuned: layout
 	rm -rf $(TUNED) && mkdir -p $(TUNED)
 	git describe --always --dirty > $(TUNED)/revision
-	for run in "mismatch tuned --corner tt --samples 30 --at full=0 -j 6" "fclk tuned --corner tt --samples 0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
+	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 -j 7" "fclk tuned_ac --corner tt --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
 	    set -- $$run; name=$$1; shift; \
 	    command="signoff sim $(CHARACTERISE) $$* --out $(TUNED)/$$name"; \
 	    echo "$$command"; echo "$$command" > $(TUNED)/$$name.cmd; \
@@ -176,14 +176,26 @@ unit: venv
 	$(PYTHON) -m pytest -q
 
 # what CI runs: unit tests, the layout from source, every configuration under signoff/
-# whole (the macro's, then each drawn block's, each listing its block alone), then what
-# is still open and how long each bench of each took
+# whole (the macro's, and each drawn block's, each listing its block alone), then what
+# is still open and how long each bench of each took. The blocks' configurations run
+# beside the macro's, at a lower priority (nice) and two cores each (a whole-macro ngspice
+# run holds about 0.7 GB), so they take the cores that the macro's fault runs leave idle;
+# each one's output is printed once it ends, and each one's exit status counts
 CONFIGS := $(CONFIG) $(CORE_CONFIG) $(filter-out $(CONFIG) $(CORE_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 test: layout
 	$(PYTHON) -m pytest -q
 	$(REVISION)
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; started=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    nice -n 10 signoff run -j 2 $$config > build/$$name.signoff.txt 2>&1 & started="$$started $$!:$$name"; \
+	done; \
+	echo "== signoff run $(CONFIG)"; signoff run $(CONFIG) || status=1; \
+	for job in $$started; do \
+	    wait $${job%%:*} || status=1; \
+	    echo "== signoff run signoff/$${job#*:}.toml"; cat build/$${job#*:}.signoff.txt; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

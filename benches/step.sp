@@ -42,8 +42,11 @@ foreach code 0 1 2 3
   alter vc0 dc = $&c0v
   alter vc1 dc = $&c1v
   * step limit 2 ns (25 points a period at 20 MHz): settling at code 0, tt, read 0.2413 us
-  * against 0.2406 us at 0.5 ns (run on the sign-off deck of b97811e), for a quarter of the time
-  tran 0.1n 2.3u 0 2n
+  * against 0.2406 us at 0.5 ns (run on the sign-off deck of b97811e), for a quarter of the time.
+  * Record 1.3 us: the slowest settling is 0.36 us after the step; every code and corner of
+  * b97811e's sign-off records and of the tuned deck's at 888cc17, cut at 1.3 us, reads the
+  * same settling to 0.1 ns as at 2.3 us
+  tran 0.1n 1.3u 0 2n
   wrdata step_c{$code}.txt v(vout)
 end
 .endc

@@ -116,8 +116,8 @@ if ($lockdrift < 1) & ($vctlv < $vh - 0.15) & ($vctlv > 0.15)
     let c1v = $vh*b1
     alter vc0 dc = $&c0v
     alter vc1 dc = $&c1v
-    * step limit 2 ns, as the step bench
-    tran 0.1n 2.3u 0 2n
+    * step limit 2 ns and a 1.3 us record, as the step bench
+    tran 0.1n 1.3u 0 2n
     wrdata step_c{$code}.txt v(vout)
   end
 * the 50 mVpp tone at the code-0 centre, read from the ac run's peak: at the typical corner

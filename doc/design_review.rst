@@ -325,8 +325,9 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - A switched-capacitor constant-gm reference would spread f0 about 12 % in TUNE = 1.
      - high
      - tune: a chopped replica of ota_int held at K*fclk*Cs (spice/tune.spice).
-     - Row ``f0_tune`` at every locked corner; the 30 samples of TUNE = 1 are ``make tuned``,
-       not run yet (signoff/pending).
+     - Row ``f0_tune`` at every locked corner (12.18 to 12.60 MHz in the sign-off run of
+       @REV@); the 30 samples of TUNE = 1: ``make tuned`` at @TREV@ (doc/tuned.rst),
+       sigma @MISSIG@ against @UNSIG@ untuned.
    * - R28
      - A reference in another model bin would not track the pair over corners.
      - high
@@ -336,13 +337,13 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - The clock reaches VOUT through the VBN diode.
      - medium
      - A 0.48 MHz low-pass from the servo to its source; VBNT decoupled.
-     - Row ``clock_vout`` (bench clockvout, tt, every code): 18.6 uV at worst at 041c0a3; the
-       30 samples not run.
+     - Row ``clock_vout`` (bench clockvout, tt, every code): @CLKV@ at worst in the sign-off
+       run of @REV@; not run over the mismatch samples.
    * - R30
      - The +-3 % corner budget summed by root-sum-square; C1 holds about a third that is not
        MIM.
      - medium
-     - Cs is 83 % MIM and 17 % other (an lvt gate and the switches' junctions), its strays
+     - Cs is 82 % MIM and 18 % other (an lvt gate and the switches' junctions), its strays
        bounded in fF (spice/tune.spice).
      - Row ``f0_tune`` at every locked corner.
    * - R31
@@ -355,5 +356,5 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - A running CLK in power-down, fclk away from 16 MHz, and the ring finder at code 0.
      - low
      - CLK gated by PD at ctrl's input; tuned figures from .ac with the loop held.
-     - Row ``ipd_tune`` (power_tune at ff_hot, CLK running); f0 against fclk is ``make
-       tuned``, not run yet.
+     - Row ``ipd_tune`` (power_tune at ff_hot, CLK running); f0 against fclk: ``make tuned``
+       at @TREV@ (doc/tuned.rst).

@@ -922,10 +922,13 @@ Cause and fix
   1 pF from p and n to VSS.
 
 What remains
-  The loop locks 5.2 % above K*fclk*Cs at tt (+8.9 % at ss_hot, +2.9 % at ff_cold): Cs
-  samples the string's taps at the end of phase 1, the replica sees them averaged with Cs's
-  charging bursts (+3.5 %), the servo's p - n offset takes 2 %, and 3.7 % is not accounted
-  for. Cs is set by simulation so that tt lands on 12.4 MHz; the comment beside it says so.
+  With 01v8 switches the loop locked 5.2 % above K*fclk*Cs at tt (+8.9 % at ss_hot, +2.9 %
+  at ff_cold), 3.7 % of it not accounted for. With every mid-rail switch of lvt devices
+  (see "The servo at its rail at ss_cold") it locks 2.4 % above at tt and 2.4 to 5.8 % over
+  the corners: Cs samples the string's taps at the end of phase 1 while the replica sees
+  them averaged with Cs's charging bursts (+3.6 %), the servo's p - n offset takes 2 %, and
+  0.8 % is not accounted for. Cs is set by simulation so that the tuned f0 at code 0 sits
+  mid-way in 12.4 MHz +-3 % over the corners; the comment beside it says so.
 
 The lock counter in ngspice's steps (ctrl)
 ------------------------------------------
@@ -1006,3 +1009,25 @@ Cause
 
 Fix
   The record ends at 13 us (0.43 mV at ss_hot, 0.09 mV at tt).
+
+
+The tuned f0's mismatch spread (tune)
+-------------------------------------
+
+What failed
+  ``make tuned`` at 888cc17: over the 30 fixed-seed samples at tt, f0 at code 0 in TUNE = 1
+  spread 10.59 to 13.94 MHz, sigma 0.85 MHz, against 0.41 MHz untuned (the ac bench's
+  samples in the sign-off run of b97811e): the loop added spread where it should take it
+  away. f0 followed the supply current (correlation 0.96) and vctl (0.83): the loop's
+  locked current moved, not the copies.
+
+Cause
+  The servo's input pair (lvt w 2 l 1) is not chopped, and its offset enters against
+  2*K*dV (148 mV at tt): about 5 mV of pair offset is 3 to 4 % of gm. Over 8 fixed-seed
+  samples of tune's bench at tt, ITUNE's sigma was 9 %.
+
+Fix
+  The pair at w 8 l 4 (16 times the area): ITUNE's sigma over the same 8 samples 5 %. What
+  is left is of the same order as the current chain's own mismatch (VBNT's diode against
+  VBN's, the 1:8:8 pfet mirror, the replica's tails against the integrators').
+  @MMRESULT@

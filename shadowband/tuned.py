@@ -38,12 +38,13 @@ def mismatch(folder):
 
 
 def fclk(folder):
-    # signoff names each run tt_fclk_VALUE, VALUE as given to --at
+    # signoff names each run tt_NAME_VALUE_..., one pair for each --at, names in order
     runs = {}
-    for path in folder.glob("tt_fclk_*"):
+    for path in folder.glob("tt_*fclk_*"):
+        parts = path.name.split("_")
         try:
-            runs[float(path.name[len("tt_fclk_"):])] = path
-        except ValueError:
+            runs[float(parts[parts.index("fclk") + 1])] = path
+        except (ValueError, IndexError):
             raise ValueError(f"{path}: no clock frequency in the run's name") from None
     rows = []
     for frequency in FCLK:
@@ -112,9 +113,9 @@ def write(run, out):
     lines += ["The 30 fixed-seed mismatch samples at tt", "-----------------------------------------", "",
               f"``{commands['mismatch']}``", ""]
     lines += table(["figure", "mean", "sigma", "least", "greatest"],
-                   [(name, f"{a:.4g}", f"{b:.3g}", f"{c:.4g}", f"{d:.4g}") for name, a, b, c, d in mismatch(run / "mismatch" / "spec" / "tuned")])
+                   [(name, f"{a:.4g}", f"{b:.3g}", f"{c:.4g}", f"{d:.4g}") for name, a, b, c, d in mismatch(run / "mismatch" / "spec" / "tuned_ac")])
     lines += ["f0 against the clock at tt", "--------------------------", "", f"``{commands['fclk']}``", ""]
-    swept = fclk(run / "fclk" / "spec" / "tuned")
+    swept = fclk(run / "fclk" / "spec" / "tuned_ac")
     lines += table(["fclk (MHz)", "f0 code 0", "code 1", "code 2", "code 3"],
                    [tuple(f"{value:.4g}" for value in row) for row in swept])
     picture = Path(out).with_name("tuned_fclk.png")

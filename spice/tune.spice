@@ -11,8 +11,8 @@
 *   each ck period, phase 2 dumps Csa (charged to kn in phase 1) on p and Csb (charged to
 *   kp) on n; the servo holds p and n at one average level, so that over two periods
 *     2*gm*dV/fclk = 2*K*dV*(Csa + Csb),   g_rep = K*fclk*Cs
-*   Cs = Csa + Csb = 0.89 pF as built (the bench reads it): 114 uS at K = 8 and 16 MHz;
-*   the loop locks 2.4% above that at tt, 2.4 to 5.8% over the corners (see SWITCHED
+*   Cs = Csa + Csb = 0.88 pF as built (the bench reads it): 113 uS at K = 8 and 16 MHz;
+*   the loop locks 3.6% above that at tt, 3.1 to 7.5% over the corners (see SWITCHED
 *   CAPACITORS)
 *   the servo (a transconductor on n - p into an integrating capacitor) sets vctl through
 *   a low-pass (pole 0.48 MHz); vctl sets a degenerated nfet source whose pfet mirror feeds
@@ -163,16 +163,18 @@ xsi4 itune sdi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 xsdpu sdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SWITCHED CAPACITORS
-* Cs = Csa + Csb, each 0.445 pF from its top plate (ta, tb) to VSS (0.890 pF as the bench
+* Cs = Csa + Csb, each 0.44 pF from its top plate (ta, tb) to VSS (0.880 pF as the bench
 * reads it at tt), set so that f0 at code 0 in TUNE = 1 sits mid-way in 12.4 MHz +-3% over
-* the corners; the loop locks the replica at 116.7 uS at tt, where K*fclk*Cs is
-* 114.0 uS, and the loop locks 2.4% above it: +3.6% from K as Cs sees it (see the top of
-* this file), -2% from p - n's offset (-2.8 mV against 2*K*dV), +0.8% not accounted for.
+* the corners; the loop locks the replica at 116.6 uS at tt, where K*fclk*Cs is
+* 112.6 uS, and the loop locks 3.6% above it: +3.6% from K as Cs sees it (see the top of
+* this file), -0.8% from p - n's offset (-1.1 mV against 2*K*dV), +0.8% not accounted for
+* (with the servo pair at w 2 l 1, p - n stood at -2.8 mV at tt and -9 mV at ss_cold).
 * With 01v8 switches (Cs 0.882 pF) it locked 5.2% above, 3.7% of it not accounted for, and
 * at ss_cold not at all (see the chopper's switches)
-*   MIM 13.3 x 13.3 um: about 0.364 pF at tt (82%); 13.4 um, with the lvt switches, put
+*   MIM 13.2 x 13.2 um: about 0.359 pF at tt (82%); 13.4 um, with the lvt switches, put
 *   f0 at code 0 in TUNE = 1 at 12.33 to 12.75 MHz over the corners, 0.2% inside 12.4 MHz
-*   +3% at ff_hot: 13.3 um centres it
+*   +3% at ff_hot, and 13.3 um centred it (12.18 to 12.60 MHz); the larger servo pair below
+*   moved the locked gm by -0.9 to +4.5% over the corners, and 13.2 um centres it again
 *   nfet lvt gate w 3 l 2.3 (6.9 um2, in inversion at 0.82 and 0.98 V): about 48 fF
 *   the switches' junctions and overlaps on the plate: about 33 fF (27 fF with 01v8)
 *   wiring, to come with the layout: bounded at 10 fF a plate (a 20 um metal2 run), 2%
@@ -202,8 +204,8 @@ xa2n ta ph2 p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xa2p ta ph2b p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2n tb ph2 n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2p tb ph2b n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsa ta vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
-xcsb tb vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3
+xcsa ta vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xcsb tb vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xcga vss ta vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcgb vss tb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -225,9 +227,13 @@ xcfp vss pf vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps
 xcfn vss nf vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * transconductor on n - p (n: non-inverting): gm too high puts p above n and lowers vo,
 * which lowers the source's current; tail 2 uA (w 2 l 2 beside xbn's w 3 l 2)
-* pair lvt w 2 l 1 at 0.5 uA/um (weak inversion, gm about 30 uS)
-xsa sd1 nf sst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsb vo pf sst vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair lvt w 8 l 4 at 0.125 uA/um (weak inversion, gm about 30 uS): its offset is not
+* chopped and enters against 2*K*dV (148 mV at tt), so its area sets most of ITUNE's
+* mismatch: at w 2 l 1, ITUNE's sigma over 8 fixed-seed samples at tt was 9 % (0.92 uA)
+* and the tuned f0 at code 0's sigma over 30 samples 0.85 MHz, twice the untuned; at
+* w 8 l 4, 5 % (0.54 uA). Its gates (about 0.27 pF) add to the input low-pass's 0.5 pF
+xsa sd1 nf sst vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsb vo pf sst vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pfet mirror w 4 l 2 (0.25 uA/um, vsg 1.1 V at tt): the diode side at 0.7 V, vo at 0.9 V,
 * both halves of the pair saturated (VDS 0.38 and 0.57 V at tt). A w 1 l 4 mirror left the
 * diode side near 0.2 V of VDS and p - n at -5.6 mV (tt) and -8 mV (ss_hot); this one

@@ -442,8 +442,9 @@ The main run is the sign-off, and the tests are the README's test command:
 Both make their own Python environment (build/venv, from requirements.txt) first, and put
 it first on PATH so that signoff's post scripts use it. `make test` builds the layout from
 source, runs pytest, runs `signoff run` whole on each of the six configurations in
-signoff/ (the macro's, and one for each drawn block), then prints signoff/pending and each
-configuration's bench times. `.ci/run` installs the system packages it
+signoff/ (the macro's, and one for each drawn block; the five blocks' runs beside the
+macro's at a lower priority, two cores each, each printed when it ends), then prints
+signoff/pending and each configuration's bench times. `.ci/run` installs the system packages it
 needs and calls `make test`.
 
 `make datasheet` writes the datasheet's plots and tables from the last `make signoff`.
