@@ -326,8 +326,8 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - high
      - tune: a chopped replica of ota_int held at K*fclk*Cs (spice/tune.spice).
      - Row ``f0_tune`` at every locked corner (12.18 to 12.60 MHz in the sign-off run of
-       @REV@); the 30 samples of TUNE = 1: ``make tuned`` at @TREV@ (doc/tuned.rst),
-       sigma @MISSIG@ against @UNSIG@ untuned.
+       c9ad3e5); the 30 samples of TUNE = 1: ``make tuned`` at c9ad3e5 (doc/tuned.rst),
+       sigma 0.61 MHz against 0.37 MHz untuned.
    * - R28
      - A reference in another model bin would not track the pair over corners.
      - high
@@ -337,8 +337,8 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - The clock reaches VOUT through the VBN diode.
      - medium
      - A 0.48 MHz low-pass from the servo to its source; VBNT decoupled.
-     - Row ``clock_vout`` (bench clockvout, tt, every code): @CLKV@ at worst in the sign-off
-       run of @REV@; not run over the mismatch samples.
+     - Row ``clock_vout`` (bench clockvout, tt, every code): 14.6 uV at worst in the sign-off
+       run of c9ad3e5; not run over the mismatch samples.
    * - R30
      - The +-3 % corner budget summed by root-sum-square; C1 holds about a third that is not
        MIM.
@@ -357,4 +357,4 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - low
      - CLK gated by PD at ctrl's input; tuned figures from .ac with the loop held.
      - Row ``ipd_tune`` (power_tune at ff_hot, CLK running); f0 against fclk: ``make tuned``
-       at @TREV@ (doc/tuned.rst).
+       at c9ad3e5 (doc/tuned.rst).

@@ -1030,4 +1030,8 @@ Fix
   The pair at w 8 l 4 (16 times the area): ITUNE's sigma over the same 8 samples 5 %. What
   is left is of the same order as the current chain's own mismatch (VBNT's diode against
   VBN's, the 1:8:8 pfet mirror, the replica's tails against the integrators').
-  @MMRESULT@
+  ``make tuned`` at c9ad3e5: over the 30 samples the tuned f0 at code 0 reads sigma
+  0.61 MHz (10.80 to 13.38 MHz), against 0.37 MHz untuned in the sign-off run of the same
+  revision: better than 0.85 MHz, still above the untuned spread. Not pursued further in
+  this build: the next steps are chopping the servo as well, and larger devices in the
+  current chain.

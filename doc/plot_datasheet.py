@@ -53,6 +53,11 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed netlist (OpenROAD, OpenSTA)",
     "startup": "transistors, bias and feedback amplifier with a test tail",
+    "tuned": "transistors, {drawn}, TUNE = 1 locked then held (tune, ctrl schematics)",
+    "power_tune": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
+    "modes": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
+    "clockvout": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
+    "tune": "transistors, tune's block bench (schematic)",
 }
 
 

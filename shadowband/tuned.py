@@ -11,7 +11,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from .spread import read_figures
+from .spread import figures_in, read_figures
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 FCLK = (14.4e6, 16e6, 17.6e6)
@@ -64,7 +64,11 @@ def model(folder):
         names = ["tune_g_us", "tune_f0_err_pct", "f0_err_pct"]
         names += [f"model_tune_f0_c{code}_mhz" for code in range(4)]
         names += [f"tune_f0_c{code}_mhz" for code in range(4)]
-        rows.append((corner, *need(read_figures(run), names, run)))
+        # a command bench: its figures are in command.log
+        log = run / "command.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{log}: no such file")
+        rows.append((corner, *need(figures_in(log.read_text(errors="replace")), names, run)))
     return rows
 
 
@@ -125,7 +129,9 @@ def write(run, out):
               f"``{commands['model']}``", "",
               "The model takes g = K*fclk*Cs from tune's bench (its strays included) for every integrator",
               "cell, gd and gin following by the same ratio; the transistors' f0 comes from the tuned deck",
-              "(the loop locked, then held). The untuned model error is the model bench's own row.", ""]
+              "(the loop locked, then held). The untuned model error is the model bench's own row. The",
+              "model leaves out the loop's own offset above K*fclk*Cs (tune's bench reads it at each",
+              "corner), which is most of its TUNE = 1 error.", ""]
     rows = []
     for corner, g, err, err0, *f0 in model(run / "model" / "spec" / "model_tune"):
         rows.append((corner, f"{g:.1f}", " / ".join(f"{v:.2f}" for v in f0[:4]),
