@@ -113,7 +113,8 @@ core-only: layout
 	grep "^row" $(CORE_ONLY)/run.txt
 
 # once, outside CI: TUNE = 1 beyond the rows: the 30 fixed-seed mismatch samples of the tuned
-# deck at tt (30 whole-macro lock transients, about 4 CPU-minutes each), f0 against fclk at
+# deck at tt (30 whole-macro lock transients with the ac runs alone, about 4 CPU-minutes each;
+# the whole of make tuned took about 90 minutes beside a CI run at c9ad3e5), f0 against fclk at
 # 14.4, 16 and 17.6 MHz at tt, and the model against the transistors in TUNE = 1 at every
 # corner, and the output noise with the loop held at tt; the revision and each command beside
 # the runs; the tables go to doc/tuned.rst
