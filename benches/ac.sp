@@ -1,59 +1,4 @@
 * shadowband ac: centre frequency, Q and gain at each code
-.include benches/fixture.spice
-
-* SUPPLIES AND REFERENCE
-vdd vdd 0 {vdd}
-vrefsup vrs 0 {vdd}
-xref iref_src vrs bench_iref
-viref iref_src iref 0
-
-* INPUT
-vsig sig 0 dc {vdd/2} ac 1
-rsig sig vin 1k
-
-* PINS
-vpd pdr 0 dc 0
-rpd pdr pd 1k
-vc0 c0r 0 dc 0
-rc0 c0r code0 1k
-vc1 c1r 0 dc 0
-rc1 c1r code1 1k
-* mode TUNE = 0, the clock held low
-vclk clkr 0 dc 0
-rclk clkr clk 1k
-vtun tunr 0 dc 0
-rtun tunr tune 1k
-
-* MACRO AND LOAD
-xdut vdd 0 vin vout iref pd code0 code1 clk tune shadowband
-xload vout 0 bench_load
-
-.control
-* pins and sources only: a drawn block is simulated as its extraction, whose devices are
-* renumbered (the units' tail currents are the fbamp bench's, through its supply pins)
-save vout vdd vdd#branch
-op
-let high = v(vdd)
-set vh = "$&high"
-foreach code 0 1 2 3
-  let b1 = floor($code/2)
-  let b0 = $code - 2*b1
-  let c0v = $vh*b0
-  let c1v = $vh*b1
-  alter vc0 dc = $&c0v
-  alter vc1 dc = $&c1v
-  op
-  let idd = -i(vdd)*1e6
-  let vo = v(vout)
-  echo "idd_c{$code}_ua = $&idd"
-  echo "vout_c{$code}_v = $&vo"
-* an operating point that failed quietly writes no data, so the finder fails
-  if abs(vo - $vh/2) < 0.15
-    ac dec 200 1meg 100meg
-    wrdata ac_c{$code}.txt v(vout)
-  else
-    echo "operating point off at code $code"
-  end
-end
-.endc
+.param codes = 15
+.include benches/ac_codes.spice
 .end

@@ -35,7 +35,10 @@ xload vout 0 bench_load
 
 .control
 save vout xdut.selt
-tran 1n 27.5u 0 2n
+* step limit 5 ns: at tt the worst tone read 15.06 uV against 14.56 uV at 2 ns (each code's
+* tones within 2 uV of the finer run's), in 581 CPU-s against 1,115 s of wall time in a CI
+* run of d18cbe0
+tran 1n 27.5u 0 5n
 wrdata clockvout.txt v(vout) v(xdut.selt)
 .endc
 .end

@@ -43,7 +43,11 @@ xload vout 0 bench_load
 
 .control
 save vout xdut.vbn xdut.seli xdut.selt xdut.mclk
-tran 1n 36u 0 2n
+* step limit 5 ns: at tt every figure as at 2 ns within 0.1 % (VBN's lowest average 0.91648
+* against 0.91655 of its settled level, the fallback 0.9367 against 0.9358 us, 4 of 4
+* changes right), in 641 CPU-s against 1,148 s of wall time in a CI run of d18cbe0; 10 ns
+* took longer than 5 (708 CPU-s)
+tran 1n 36u 0 5n
 wrdata modes.txt v(xdut.vbn) v(xdut.seli) v(xdut.selt) v(xdut.mclk) v(vout)
 .endc
 .end

@@ -1035,3 +1035,33 @@ Fix
   revision: better than 0.85 MHz, still above the untuned spread. Not pursued further in
   this build: the next steps are chopping the servo as well, and larger devices in the
   current chain.
+
+
+Mismatch samples on ngspice's transient op (ac bench)
+-----------------------------------------------------
+
+What failed
+  In a CI run of d18cbe0 (62.7 minutes of wall time, 17,104 s of user time) the ac bench's
+  35 runs took 6,439 s of wall time, 50 to 480 s each: 13 of the 30 fixed-seed samples at
+  tt failed Newton, dynamic and true gmin stepping and source stepping, and fell back to
+  ngspice's transient op, at 2 to 9 of a run's 9 operating points. One such sample
+  (sample 3) took 246 CPU-s against 57 CPU-s once it converged, and its transient op left
+  the supply current at code 3 1 % high (416.8 against 412.4 uA) and the ratio 0.2 % low
+  (2.0456 against 2.0499).
+
+Cause
+  With CLK held low, two kinds of node have no DC path but leakage: the nodes between two
+  off devices in ctrl's series stacks (NOR pull-ups, the flip-flops' NAND3 pull-downs),
+  which a run of sample 3 found at 1.76 V and at 0.81 V depending on the method, and
+  tune's switched-capacitor nodes (p, the replica's output, Cs's top plate: 0.04 V against
+  0.78 V). The Jacobian is near singular there whatever the mismatch draw, and 13 of the
+  30 draws tip it over.
+
+Fix
+  The ac deck (benches/ac_codes.spice) puts 100 GOhm from every node to ground
+  (``.option rshunt=1e11``). 1 TOhm left 2 of 30 samples on the transient op; 100 GOhm
+  left none, and the 35 runs took 30.9 CPU-minutes, 53 CPU-s a run (``signoff sim
+  signoff/shadowband.toml ac --samples 30 -j 6``). f0 and Q at tt moved by under 0.01 %.
+  The ratio's tail reads 2.028 (its row stays pending). The design itself still gives
+  these nodes no defined DC state: a DC path for tune's servo with the clock stopped and a
+  reset state for every flip-flop are later work (plan, section 15).

@@ -55,6 +55,7 @@ SOURCES = {
     "startup": "transistors, bias and feedback amplifier with a test tail",
     "tuned": "transistors, {drawn}, TUNE = 1 locked then held (tune, ctrl schematics)",
     "power_tune": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
+    "power_pd_tune": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "modes": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "clockvout": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "tune": "transistors, tune's block bench (schematic)",

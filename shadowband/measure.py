@@ -127,10 +127,19 @@ def gain_db_at(freq, response, at):
 
 
 def code_figures(results):
-    """Figures over the codes, from {code: bandpass result}, codes 0 to 3."""
+    """Figures over the codes, from {code: bandpass result}.
+
+    Codes 0 to 3 give every figure; a narrowed run gives what its codes hold: f0 at
+    code 0 alone, and the ratio once codes 0 and 3 are both there. Any other set fails.
+    """
     codes = sorted(results)
+    if codes == [0]:
+        return {"f0_c0_mhz": results[0]["f0"] / 1e6}
+    if codes == [0, 3]:
+        return {"ratio_c3_c0": results[3]["f0"] / results[0]["f0"],
+                "f0_c0_mhz": results[0]["f0"] / 1e6}
     if codes != [0, 1, 2, 3]:
-        raise MeasureError(f"codes {codes}, expected 0 to 3")
+        raise MeasureError(f"codes {codes}, expected 0 to 3, 0 and 3, or 0 alone")
     f0 = [results[code]["f0"] for code in codes]
     q = [results[code]["q"] for code in codes]
     steps = [f0[k + 1] / f0[k] for k in range(3)]

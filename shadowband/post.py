@@ -24,7 +24,7 @@ def emit(name, value, digits=5):
 
 def ac(folder, args):
     results = {}
-    for code in CODES:
+    for code in args.codes:
         freq, response = measure.read_ac(folder / f"{args.prefix}_c{code}.txt")
         results[code] = measure.bandpass(freq, response)
         emit(f"f0_c{code}_mhz", results[code]["f0"] / 1e6)
@@ -240,6 +240,7 @@ def tuned(folder, args):
     time, vout = data[:, 0], data[:, 1]
     emit("wake_us", measure.wake_time(time, vout, args.t_wake, time[-1], 1e-3) * 1e6)
     args.prefix = "ac_tune"
+    args.codes = list(CODES)
     ac(folder, args)
     # make tuned's mismatch samples run with full = 0: the deck stops after the ac runs and
     # says so; any other record without steps fails below
@@ -381,6 +382,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="bench", required=True)
     spectra = sub.add_parser("ac")
     spectra.add_argument("--prefix", default="ac", help="the deck's files PREFIX_cN.txt")
+    spectra.add_argument("--codes", type=int, nargs="+", choices=CODES, default=list(CODES),
+                         help="the codes the deck ran (a drawn block's narrowed deck)")
     sub.add_parser("noise")
     sub.add_parser("psrr")
     logic = sub.add_parser("thresholds")

@@ -207,3 +207,44 @@ def test_thresholds_fail_without_a_sweep(tmp_path, capsys):
     write_thresholds(tmp_path, CENTRES, skip=("code1", "code0hi_down"))
     status, _ = run(tmp_path, "thresholds", capsys=capsys)
     assert status == 1
+
+
+# A DRAWN BLOCK'S NARROWED AC DECK
+
+def test_ac_codes_0_and_3_known_ratio(tmp_path, capsys):
+    freq = np.logspace(6, 8, 401)
+    for code, f0 in ((0, 12.3e6), (3, 25.1e6)):
+        write_ac(tmp_path / f"ac_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+    status, figures = run(tmp_path, "ac", "--codes", "0", "3", capsys=capsys)
+    assert status == 0
+    assert figures["ratio_c3_c0"] == pytest.approx(25.1 / 12.3, rel=2e-3)
+    assert figures["f0_c0_mhz"] == pytest.approx(12.3, rel=2e-3)
+    assert "q_max" not in figures
+
+
+def test_ac_code_0_alone_fails_without_its_file(tmp_path, capsys):
+    freq = np.logspace(6, 8, 401)
+    write_ac(tmp_path / "ac_c3.txt", freq, biquad(freq, 25e6, 4.0))
+    status, figures = run(tmp_path, "ac", "--codes", "0", capsys=capsys)
+    assert status != 0
+    assert "f0_c0_mhz" not in figures
+
+
+# THE TUNED DECK'S AC PART (make tuned's samples: full = 0)
+
+def test_tuned_reads_every_code_of_the_held_loop(tmp_path, capsys):
+    time = np.linspace(0, 13e-6, 2601)
+    # the output settles from 0.5 V to 0.9 V with a 0.3 us time constant after the wake
+    vout = 0.9 - 0.4 * np.exp(-np.maximum(time - 0.5e-6, 0) / 0.3e-6)
+    zeros = np.zeros_like(time)
+    np.savetxt(tmp_path / "tuned_wake.txt", np.column_stack([time, vout, time, zeros, time, zeros]))
+    freq = np.logspace(6, 8, 401)
+    for code, f0 in enumerate(F0):
+        write_ac(tmp_path / f"ac_tune_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+    (tmp_path / "run.log").write_text("steps and hd3 tone left out: full = 0, the ac runs alone\n")
+    status, figures = run(tmp_path, "tuned", "--t-wake", "0.5e-6", capsys=capsys)
+    assert status == 0
+    assert figures["ratio_c3_c0"] == pytest.approx(F0[3] / F0[0], rel=2e-3)
+    assert figures["q_max"] == pytest.approx(5.0, rel=1e-2)
+    # within 1 mV of 0.9 V: ln(400) time constants after the wake
+    assert figures["wake_us"] == pytest.approx(0.3 * math.log(400), rel=2e-2)

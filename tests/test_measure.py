@@ -94,6 +94,22 @@ def test_code_figures_needs_every_code():
         measure.code_figures({0: {"f0": 1, "q": 1}, 1: {"f0": 2, "q": 1}, 3: {"f0": 3, "q": 1}})
 
 
+def test_code_figures_of_a_narrowed_run():
+    alone = measure.code_figures({0: {"f0": 12.3e6, "q": 2.0}})
+    assert alone == {"f0_c0_mhz": pytest.approx(12.3)}
+    for low, high in ((12.3e6, 25.6e6), (25.6e6, 12.3e6)):
+        pair = measure.code_figures({0: {"f0": low, "q": 2.0}, 3: {"f0": high, "q": 4.0}})
+        assert pair["ratio_c3_c0"] == pytest.approx(high / low)
+        assert pair["f0_c0_mhz"] == pytest.approx(low / 1e6)
+        assert "q_max" not in pair and "f0_step_min" not in pair
+
+
+def test_code_figures_refuses_a_ratio_without_code_0():
+    for codes in ([3], [1, 3], [0, 1]):
+        with pytest.raises(MeasureError):
+            measure.code_figures({code: {"f0": 12e6 + code, "q": 2.0} for code in codes})
+
+
 def test_code_figures_sees_a_falling_step():
     results = {k: {"f0": f0, "q": 2.0} for k, f0 in enumerate([12e6, 14e6, 13e6, 18e6])}
     assert measure.code_figures(results)["f0_step_min"] < 1.0
