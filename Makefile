@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: tuned all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: tune-lock tuned all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -129,6 +129,20 @@ tuned: layout
 	    $$command > $(TUNED)/$$name.txt 2>&1 || { cat $(TUNED)/$$name.txt; exit 1; }; \
 	done
 	$(PYTHON) -m shadowband.tuned $(TUNED) doc/tuned.rst
+
+# tune's locked servo control at each locked corner, from tune's block bench: the table that
+# the tuned deck starts its lock from (benches/tune_lock.spice, generated, committed with its
+# generator); rerun after a change to tune, bias or the corners. The run and its command
+# stay in build/tune_lock
+TUNE_LOCK := build/tune_lock
+tune-lock: layout
+	rm -rf $(TUNE_LOCK) && mkdir -p $(TUNE_LOCK)
+	git describe --always --dirty > $(TUNE_LOCK)/revision
+	command="signoff sim $(CONFIG) tune --samples 0 -j 5 --out $(TUNE_LOCK)/run"; \
+	echo "$$command"; echo "$$command" > $(TUNE_LOCK)/command; \
+	$$command > $(TUNE_LOCK)/run.txt 2>&1 || { cat $(TUNE_LOCK)/run.txt; exit 1; }
+	$(PYTHON) -m shadowband.tunelock $(TUNE_LOCK) signoff/shadowband.limits.toml benches/tune_lock.spice
+	cat benches/tune_lock.spice
 
 # the datasheet's plots and tables, generated from the last whole sign-off run
 datasheet: venv

@@ -43,6 +43,10 @@ vg_hop3 g_hop3 0 pulse(0 0 10.5002u 30p 30p 30p 90p 54)
 vg_hop4a g_hop4a 0 pulse(0 0 11.0002u 30p 30p 30p 90p 54)
 vg_hop4b g_hop4b 0 pulse(0 0 11.0202u 30p 30p 30p 90p 54)
 
+* KLU: at tt 128 s of user time against 148 s with the default solver, every figure the
+* same to the printed digits (runs of both on the deck of 0d93b2a)
+.option klu
+
 * MACRO AND LOAD
 xdut vdd 0 vin vout iref pd code0 code1 clk tune shadowband
 xload vout 0 bench_load

@@ -25,6 +25,10 @@ rclk clkr clk 1k
 vtun tunr 0 dc 0
 rtun tunr tune 1k
 
+* KLU: at tt 49 s of user time against 53 s with the default solver, every settling the
+* same to the printed digits (runs of both on the deck of 0d93b2a)
+.option klu
+
 * MACRO AND LOAD
 xdut vdd 0 vin vout iref pd code0 code1 clk tune shadowband
 xload vout 0 bench_load

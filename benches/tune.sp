@@ -83,6 +83,8 @@ itb 0 xdut.tb dc 0 ac 0
 
 .control
 tran 0.1n 12.5u 0 0.5n uic
+* vctl and VBNT for the datasheet's lock plot
+wrdata tune_lock.txt v(xdut.vctl) v(xdut.vbnt)
 * mid-rail, the logic threshold used below
 meas tran vddm avg v(vdd) from=1u to=2u
 let vh = 0.5 * vddm
@@ -144,6 +146,9 @@ meas tran vpa avg v(xdut.p) from=$&t1 to=$&t2
 meas tran vna avg v(xdut.n) from=$&t1 to=$&t2
 let pn_mv = 1e3 * (vpa - vna)
 echo "pn_mv = $&pn_mv"
+* their levels, from which the tuned deck starts its lock (make tune-lock)
+echo "p_v = $&vpa"
+echo "n_v = $&vna"
 let tap_err_mv = 1e3 * (vmid - vvcm)
 echo "dv_mv = $&dv_mv"
 echo "k_loaded = $&k_loaded"

@@ -4,8 +4,14 @@
 *   vic    the servo's integrator, its output and the low-pass start at 0.9 V, inside the
 *          locked range of every corner (0.81 to 1.01 V in tune's bench); a deck that starts
 *          in power-down has them pulled to VSS by tune's PD switches before its wake, so
-*          there the loop locks from the wake. Once held, the locked level, so that a later
-*          transient starts where the holding source stands
+*          there the loop locks from the wake. A lock's record may start from tune's
+*          locked control at the corner instead (the tuned deck). Once held, the locked
+*          level, so that a later transient starts where the holding source stands
+*   vicp, vicn  the servo's inputs p and n, which have no path at DC but the replica's
+*          output and the switched capacitors: 0.9 V, or their locked levels (the tuned
+*          deck's start from tune's locked control; without them the servo reads the
+*          operating point's p - n at the start, and vctl left the locked level by 0.46 V
+*          before it came back, at tt)
 *   rhold  1 TOhm while the loop locks, 1 Ohm once it is held
 *   vhold  the servo's control (tune's vctl) at its locked level
 *   ckamp  the clock's amplitude: the supply while the loop locks, 0 once it is held
@@ -16,7 +22,10 @@
 .param rhold = 1e12
 .param vhold = 0.9
 .param ckamp = {vdd}
+.param vicp = 0.9
+.param vicn = 0.9
 .ic v(xdut.xtune.vo)={vic} v(xdut.xtune.vz)={vic} v(xdut.xtune.vctl)={vic}
+.ic v(xdut.xtune.p)={vicp} v(xdut.xtune.n)={vicn}
 rhv xdut.xtune.vctl hv {rhold}
 vhv hv 0 dc {vhold}
 rhst xdut.selt hst {rhold}

@@ -1,4 +1,4 @@
-* shadowband in TUNE = 1 with CLK at 16 MHz: a wake, the loop's lock, then the loop held for the ac, step and hd3 runs
+* shadowband in TUNE = 1 with CLK at 16 MHz: a wake, the loop's lock from tune's locked control, then the loop held for the ac, step and hd3 runs
 .include benches/fixture.spice
 .param fclk = 16e6
 
@@ -38,7 +38,13 @@ xload vout 0 bench_load
 
 * HOLDING SOURCES
 .include benches/tune_hold.spice
-* pdon: PD high until the wake in the lock's transient, low once the loop is held; stepon:
+* the locked control that tune's bench finds at this corner (a control block run first)
+.include benches/tune_lock_find.spice
+* the clock's frequency, read there from a source on a node of its own: the table holds the
+* lock at 16 MHz alone
+vfclk fclkflag 0 dc {fclk}
+* pdon: PD high until the wake in the wake's record (and in a lock from a wake), low in
+* the lock's record from the table and once the loop is held; stepon:
 * the input step only in the step runs
 .param pdon = 1
 .param stepon = 0
@@ -50,32 +56,62 @@ vfull fullflag 0 dc {full}
 
 .control
 save vout vdd xdut.xtune.vctl xdut.selt
-* THE WAKE AND THE LOCK
-* from the wake at 0.5 us the output settles on IREF, and the loop locks on its own line;
-* the lock counter hands VBN over 256 periods (16 us) after the wake, past this record, so
-* the wake is read on IREF (the hand-over's step is the modes bench's). vctl's last two
-* 1 us averages must agree within 1 mV, or the run gives no figure: 1 mV on vctl is about
-* 0.75 % of ITUNE and 0.07 % of VBNT, against the plan's lock of VBNT within 1 %. VBNT
-* is within 1 % in under 5 us at every corner (tune's bench), but vctl keeps a tail of
-* about 2 us at ss_hot: its 1 us averages stood 2.3 mV apart at 9 to 10 us and 0.3 mV
-* apart at 12 to 14 us (a run of this deck at ss_hot to 14 us); the record ends at 13 us
-tran 10n 13u
-* vctl for the datasheet's lock plot
+* THE WAKE
+* PD falls at 0.5 us; the output settles on IREF (the lock counter hands VBN over 256
+* periods, 16 us, after the wake: past every record here). The record ends at 3 us, 1.3 us
+* after the slowest wake (1.23 us after PD, tt and ss_cold, sign-off run of c9ad3e5)
+tran 10n 3u
 wrdata tuned_wake.txt v(vout) v(xdut.selt) v(xdut.xtune.vctl)
-meas tran vctl_a avg v(xdut.xtune.vctl) from=11u to=12u
-meas tran vctl_b avg v(xdut.xtune.vctl) from=12u to=13u
-let drift = abs(vctl_b - vctl_a)*1e3
 let high = v(vdd)[0]
-echo "vctl_lock_v = $&vctl_b"
-echo "vctl_drift_mv = $&drift"
-* kept as strings: the reset below leaves the transient's vectors behind
+* kept as a string: the resets below leave the transient's vectors behind
 set vh = "$&high"
-set lockdrift = "$&drift"
-set vctlv = "$&vctl_b"
+* THE LOCK
+* from the locked control that tune's bench finds at this corner (benches/tune_lock_find.spice,
+* run before this block): a record with PD low, the servo's integrator, its output and the
+* low-pass at that level (vic), and its inputs p and n at theirs (vicp, vicn). At tt vctl
+* came to within 0.05 mV of the level that a lock from a wake reaches at 13 us (3 mV from
+* the table's). Locked: vctl's 1 us averages at 2 to 3 us and 3 to 4 us within 1 mV, and
+* vctl inside its range (a servo at its rail has stopped, not locked). 1 mV on vctl is
+* about 0.75 % of ITUNE and 0.07 % of VBNT, against the plan's lock of VBNT within 1 %
+set lockdrift = "99"
+if $lock_tabled = 1
+  alterparam vic = $lock_vctl
+  alterparam vicp = $lock_p
+  alterparam vicn = $lock_n
+  alterparam pdon = 0
+  reset
+  tran 10n 4u
+  meas tran vctl_a avg v(xdut.xtune.vctl) from=2u to=3u
+  meas tran vctl_b avg v(xdut.xtune.vctl) from=3u to=4u
+  let drift = abs(vctl_b - vctl_a)*1e3
+  let moved = (vctl_b - $lock_vctl)*1e3
+  echo "vctl_moved_mv = $&moved"
+  set lockdrift = "$&drift"
+  set vctlv = "$&vctl_b"
+end
+* not in the table, or unsettled: the loop locks from a wake, as at 13 us it does at every
+* corner (vctl keeps a tail of about 2 us at ss_hot: its 1 us averages stood 2.3 mV apart
+* at 9 to 10 us and 0.3 mV apart at 12 to 14 us, a run of this deck at ss_hot to 14 us)
+if $lockdrift >= 1
+  echo "no settled lock from the table: the loop locks from a wake"
+  alterparam vic = 0.9
+  alterparam vicp = 0.9
+  alterparam vicn = 0.9
+  alterparam pdon = 1
+  reset
+  tran 10n 13u
+  meas tran vctl_c avg v(xdut.xtune.vctl) from=11u to=12u
+  meas tran vctl_d avg v(xdut.xtune.vctl) from=12u to=13u
+  let drift = abs(vctl_d - vctl_c)*1e3
+  set lockdrift = "$&drift"
+  set vctlv = "$&vctl_d"
+end
+echo "vctl_lock_v = $vctlv"
+echo "vctl_drift_mv = $lockdrift"
 * HELD: the loop at its locked control, the selects at the hand-over's state, the clock
 * stopped, PD low, so each run below starts from the locked operating point
-alterparam vic = $&vctl_b
-alterparam vhold = $&vctl_b
+alterparam vic = $vctlv
+alterparam vhold = $vctlv
 alterparam rhold = 1
 alterparam ckamp = 0
 alterparam pdon = 0

@@ -356,5 +356,5 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - A running CLK in power-down, fclk away from 16 MHz, and the ring finder at code 0.
      - low
      - CLK gated by PD at ctrl's input; tuned figures from .ac with the loop held.
-     - Row ``ipd_tune`` (power_tune at ff_hot, CLK running); f0 against fclk: ``make tuned``
+     - Row ``ipd_tune`` (power_pd_tune at ff_hot, CLK running); f0 against fclk: ``make tuned``
        at c9ad3e5 (doc/tuned.rst).

@@ -1065,3 +1065,32 @@ Fix
   The ratio's tail reads 2.028 (its row stays pending). The design itself still gives
   these nodes no defined DC state: a DC path for tune's servo with the clock stopped and a
   reset state for every flip-flop are later work (plan, section 15).
+
+
+The tuned deck's lock from tune's locked control: the servo's inputs at the operating point
+-------------------------------------------------------------------------------------------
+
+What failed
+  To shorten the tuned deck (its 13 us lock took 238 of its 264 CPU-s at tt), its lock's
+  record was started with PD low and the servo's integrator, its output and the low-pass
+  (vo, vz, vctl) set by ``.ic`` to the locked vctl that tune's bench finds at the corner.
+  At tt vctl did not stay: it fell from 0.878 to 0.413 V in the first microsecond and stood
+  at 0.932 V at 3 to 4 us (1 us averages 116 mV apart), and the deck fell back to its lock
+  from a wake.
+
+Cause
+  The servo's inputs p and n have no path at DC but the replica's steered output current
+  and the switched capacitors: the operating point put them where that current pushed them,
+  far from their locked levels (0.888 and 0.889 V at tt), and from t = 0 the servo
+  integrated the difference.
+
+Fix
+  tune's bench prints p and n's locked levels, make tune-lock writes them into the table
+  beside vctl, and the deck sets them by ``.ic`` too. At tt vctl then moved 3.0 mV (the
+  table's level is tune's bench's, 3 mV from the whole macro's) and settled to 0.88054 V,
+  within 0.05 mV of the 0.88058 V that the lock from a wake reaches at 13 us; its 1 us
+  averages at 2 to 3 and 3 to 4 us stood 0.43 mV apart, and the run took 150 CPU-s against
+  264 (``signoff sim signoff/shadowband.toml tuned --corner tt``, both). f0 at each code
+  moved by at most 0.02 %, Q by at most 0.0002, the supply currents by 0.04 uA, the
+  settling by 0.04 ns and HD3 by 0.001 dB, the ratio not in its printed digits; the wake reads 1.217 against 1.231 us, its reference
+  level now read at 3 us rather than 13 us.

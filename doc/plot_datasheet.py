@@ -54,7 +54,6 @@ SOURCES = {
     "flow": "routed netlist (OpenROAD, OpenSTA)",
     "startup": "transistors, bias and feedback amplifier with a test tail",
     "tuned": "transistors, {drawn}, TUNE = 1 locked then held (tune, ctrl schematics)",
-    "power_tune": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "power_pd_tune": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "modes": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "clockvout": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
@@ -149,17 +148,17 @@ def plot_hop(spec, doc, name):
 
 
 def plot_lock(spec, doc, name):
-    """TUNE = 1: the servo's control vctl from the wake at each corner (the tuned deck)."""
+    """TUNE = 1: the servo's control vctl from a wake at each corner (tune's block bench)."""
     fig, axes = plt.subplots(figsize=(6, 3.4), dpi=110)
     for index, corner in enumerate(CORNERS):
-        data = measure.read_columns(spec / "tuned" / corner / "tuned_wake.txt", 6)
-        axes.plot(data[:, 0] * 1e6, data[:, 5], lw=0.8, color=f"C{index}", label=corner)
-    axes.set_xlabel("time from the start of the record (us); PD falls at 0.5 us")
+        data = measure.read_columns(spec / "tune" / corner / "tune_lock.txt", 4)
+        axes.plot(data[:, 0] * 1e6, data[:, 1], lw=0.8, color=f"C{index}", label=corner)
+    axes.set_xlabel("time from PD's fall (us); the clock stops at 10 us")
     axes.set_ylabel("tune's vctl (V)")
-    axes.set_title(f"TUNE = 1, CLK 16 MHz: the loop's lock after a wake ({DRAWN['label']})", fontsize=9)
+    axes.set_title("TUNE = 1, CLK 16 MHz: the loop's lock after a wake (tune's block bench, schematic)", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")
-    finish(fig, f"tuned bench, {name}", doc / "datasheet_lock.png")
+    finish(fig, f"tune bench, {name}", doc / "datasheet_lock.png")
 
 
 def plot_noise(spec, doc, name):
