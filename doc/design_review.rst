@@ -325,8 +325,8 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - A switched-capacitor constant-gm reference would spread f0 about 12 % in TUNE = 1.
      - high
      - tune: a chopped replica of ota_int held at K*fclk*Cs (spice/tune.spice).
-     - Row ``f0_tune`` at every locked corner (12.18 to 12.60 MHz in the sign-off run of
-       c9ad3e5); the 30 samples of TUNE = 1: ``make tuned`` at c9ad3e5 (doc/tuned.rst),
+     - Row ``f0_tune`` at every locked corner (12.27 to 12.57 MHz in the sign-off run of
+       55c6e2e); the 30 samples of TUNE = 1: ``make tuned`` at c9ad3e5 (doc/tuned.rst),
        sigma 0.61 MHz against 0.37 MHz untuned.
    * - R28
      - A reference in another model bin would not track the pair over corners.
@@ -337,8 +337,8 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - The clock reaches VOUT through the VBN diode.
      - medium
      - A 0.48 MHz low-pass from the servo to its source; VBNT decoupled.
-     - Row ``clock_vout`` (bench clockvout, tt, every code): 14.6 uV at worst in the sign-off
-       run of c9ad3e5; not run over the mismatch samples.
+     - Row ``clock_vout`` (bench clockvout, tt, every code): 15.1 uV at worst in the sign-off
+       run of 55c6e2e; not run over the mismatch samples.
    * - R30
      - The +-3 % corner budget summed by root-sum-square; C1 holds about a third that is not
        MIM.
