@@ -1094,3 +1094,30 @@ Fix
   moved by at most 0.02 %, Q by at most 0.0002, the supply currents by 0.04 uA, the
   settling by 0.04 ns and HD3 by 0.001 dB, the ratio not in its printed digits; the wake reads 1.217 against 1.231 us, its reference
   level now read at 3 us rather than 13 us.
+
+
+CI over its time
+----------------
+
+What failed
+  CI on a clean clone of d18cbe0 took 62.7 minutes of wall time and 17,104 s of user time,
+  against the plan's 30 minutes. The macro's rows ended at 3,225 s and its faults 490 s
+  later; modes, the longest single run (36 us of the whole macro with CLK running), began
+  2,077 s in, since signoff starts runs in the order of the rows and the locked rows come
+  first.
+
+Cause
+  Three things: 13 of the ac bench's 30 mismatch samples fell back to ngspice's transient
+  operating point (the entry above); each drawn block's configuration ran the macro's whole
+  ac bench (four codes) at every corner, beside the macro's runs; and every bench of TUNE = 1
+  simulated the whole macro from a wake through the loop's lock (the tuned deck 13 us at each
+  corner, power_tune 21.5 us, modes 36 us, clockvout 27.5 us).
+
+Fix
+  The ac deck's 100 GOhm shunts; the blocks' configurations on decks of the codes their rows
+  read (0d93b2a); the tuned deck's lock from the locked control that tune's bench finds at
+  the corner (the entry above); modes from the locked, handed-over state, 20 us; the supply
+  current on ITUNE from clockvout's record and power_tune dropped; the power-down current on
+  a 3 us record; KLU on hop and step. CI on a clean clone of 55c6e2e took 23 minutes 16 s,
+  6,969 s of user and 154 s of system time, with the same rows met; clockvout (27.5 us from
+  a wake, 612 s) is now the longest run.
