@@ -100,16 +100,24 @@ breakdown: venv
 	$$command > $(BREAKDOWN)/run.txt 2>&1 || { cat $(BREAKDOWN)/run.txt; exit 1; }
 	$(PYTHON) -m shadowband.breakdown $(BREAKDOWN) doc/power_breakdown.rst
 
+# a recorded run outside CI: the target's RUN folder emptied, the revision, then its
+# RUN_COMMAND echoed, kept beside the run as RUN/command and run, its output to RUN/run.txt
+# (printed if it fails)
+define recorded_run
+rm -rf $(RUN) && mkdir -p $(RUN)
+git describe --always --dirty > $(RUN)/revision
+echo "$(RUN_COMMAND)"; echo "$(RUN_COMMAND)" > $(RUN)/command
+$(RUN_COMMAND) > $(RUN)/run.txt 2>&1 || { cat $(RUN)/run.txt; exit 1; }
+endef
+
 # once, outside CI: the rows that the specification holds on extracted blocks, with the
 # core alone drawn, for the README's comparison with the sign-off run (all five drawn);
 # the revision and the command beside the runs
 CORE_ONLY := build/core_only
+core-only: RUN = $(CORE_ONLY)
+core-only: RUN_COMMAND = signoff sim characterise/core_only.toml ac noise -j 4 --out $(CORE_ONLY)/run
 core-only: layout
-	rm -rf $(CORE_ONLY) && mkdir -p $(CORE_ONLY)
-	git describe --always --dirty > $(CORE_ONLY)/revision
-	command="signoff sim characterise/core_only.toml ac noise -j 4 --out $(CORE_ONLY)/run"; \
-	echo "$$command"; echo "$$command" > $(CORE_ONLY)/command; \
-	$$command > $(CORE_ONLY)/run.txt 2>&1 || { cat $(CORE_ONLY)/run.txt; exit 1; }
+	$(recorded_run)
 	grep "^row" $(CORE_ONLY)/run.txt
 
 # once, outside CI: TUNE = 1 beyond the rows: the 30 fixed-seed mismatch samples of the tuned
@@ -135,13 +143,11 @@ tuned: layout
 # generator); rerun after a change to tune, bias or the corners. The run and its command
 # stay in build/tune_lock
 TUNE_LOCK := build/tune_lock
+tune-lock: RUN = $(TUNE_LOCK)
+tune-lock: RUN_COMMAND = signoff sim $(CONFIG) tune --samples 0 -j 5 --out $(TUNE_LOCK)/run
 tune-lock: layout
-	rm -rf $(TUNE_LOCK) && mkdir -p $(TUNE_LOCK)
-	git describe --always --dirty > $(TUNE_LOCK)/revision
-	command="signoff sim $(CONFIG) tune --samples 0 -j 5 --out $(TUNE_LOCK)/run"; \
-	echo "$$command"; echo "$$command" > $(TUNE_LOCK)/command; \
-	$$command > $(TUNE_LOCK)/run.txt 2>&1 || { cat $(TUNE_LOCK)/run.txt; exit 1; }
-	$(PYTHON) -m shadowband.tunelock $(TUNE_LOCK) signoff/shadowband.limits.toml benches/tune_lock.spice
+	$(recorded_run)
+	$(PYTHON) -m shadowband.tunelock $(TUNE_LOCK) $(CONFIG) benches/tune_lock.spice
 	cat benches/tune_lock.spice
 
 # the datasheet's plots and tables, generated from the last whole sign-off run
@@ -179,12 +185,10 @@ flow-corners:
 # ff_hot (its power-down current with CLK running): the record that the transistor view
 # does what the RTL's bench checks; the revision and the command beside the run
 CTRL_TRAN := build/ctrl_tran
+ctrl-tran: RUN = $(CTRL_TRAN)
+ctrl-tran: RUN_COMMAND = signoff sim characterise/ctrl.toml ctrl_tran --corner tt,ff_hot -j 2 --out $(CTRL_TRAN)/run
 ctrl-tran: venv
-	rm -rf $(CTRL_TRAN) && mkdir -p $(CTRL_TRAN)
-	git describe --always --dirty > $(CTRL_TRAN)/revision
-	command="signoff sim characterise/ctrl.toml ctrl_tran --corner tt,ff_hot -j 2 --out $(CTRL_TRAN)/run"; \
-	echo "$$command"; echo "$$command" > $(CTRL_TRAN)/command; \
-	$$command > $(CTRL_TRAN)/run.txt 2>&1 || { cat $(CTRL_TRAN)/run.txt; exit 1; }
+	$(recorded_run)
 	cat $(CTRL_TRAN)/run.txt
 
 unit: venv

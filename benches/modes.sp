@@ -52,14 +52,12 @@ xload vout 0 bench_load
 * set, and a clear empties it. The chopper's flip-flop (chq) starts high, so that the clock
 * stops in the phase that sags VBN more: with chq high VBN's lowest average read 0.889 of
 * its settled level and VOUT moved 7.0 mV, with chq low 0.917 and 5.9 mV, which a wake at
-* 0.5 us and a 36 us record also read (0.916, 6.0 mV); runs of all three at tt
+* 0.5 us and a 36 us record also read (0.916, 6.0 mV); signoff sim at tt, analog blocks
+* extracted, tune and ctrl schematics: both phases on the deck of c31db12, the wake on that
+* of 0d93b2a
 .include benches/tune_lock_find.spice
 vfclk fclkflag 0 dc {fclk}
-.param vic = 0.9
-.param vicp = 0.9
-.param vicn = 0.9
-.ic v(xdut.xtune.vo)={vic} v(xdut.xtune.vz)={vic} v(xdut.xtune.vctl)={vic}
-.ic v(xdut.xtune.p)={vicp} v(xdut.xtune.n)={vicn}
+.include benches/tune_start.spice
 .ic v(xdut.xctrl.lock)={vdd} v(xdut.xctrl.lockb)=0
 .ic v(xdut.xtune.c1)={vdd} v(xdut.xtune.c2)={vdd}
 .ic v(xdut.xctrl.chq)={vdd} v(xdut.xctrl.chq_b)=0

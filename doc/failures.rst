@@ -1090,7 +1090,8 @@ Fix
   table's level is tune's bench's, 3 mV from the whole macro's) and settled to 0.88054 V,
   within 0.05 mV of the 0.88058 V that the lock from a wake reaches at 13 us; its 1 us
   averages at 2 to 3 and 3 to 4 us stood 0.43 mV apart, and the run took 150 CPU-s against
-  264 (``signoff sim signoff/shadowband.toml tuned --corner tt``, both). f0 at each code
+  264 (``signoff sim signoff/shadowband.toml tuned --corner tt``, analog blocks extracted,
+  tune and ctrl schematics: the deck of 0d93b2a and the one c31db12 committed). f0 at each code
   moved by at most 0.02 %, Q by at most 0.0002, the supply currents by 0.04 uA, the
   settling by 0.04 ns and HD3 by 0.001 dB, the ratio not in its printed digits; the wake reads 1.217 against 1.231 us, its reference
   level now read at 3 us rather than 13 us.

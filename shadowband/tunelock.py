@@ -1,11 +1,12 @@
 """benches/tune_lock.spice from a `make tune-lock` run: tune's locked control at each corner.
 
-Usage: python -m shadowband.tunelock build/tune_lock signoff/shadowband.limits.toml benches/tune_lock.spice
-Reads the run's revision, its command, and tune's bench at every corner of the limits file
-(vctl_v, p_v, n_v and lock_us in each run's log), and writes one group of five sources per
-corner: the locked vctl, the servo's inputs p and n at lock, and the corner's supply and
-temperature, by which the tuned deck finds them.
-A corner without a run, a figure or a lock fails; nothing is left out silently.
+Usage: python -m shadowband.tunelock build/tune_lock signoff/shadowband.toml benches/tune_lock.spice
+Reads the run's revision, its command, and tune's bench at every corner of the configuration
+(its own and its included files' [[corner]] tables; vctl_v, p_v, n_v and lock_us in each
+run's log), and writes one group of five sources per corner: the locked vctl, the servo's
+inputs p and n at lock, and the corner's supply and temperature, by which the benches find
+them. A corner without a run or a figure, or a lock outside the configuration's row
+lock_tune, fails; nothing is left out silently.
 """
 
 import sys
@@ -14,38 +15,56 @@ from pathlib import Path
 
 from .spread import read_figures
 
-# the tuned deck looks for this many groups; a limits file with more corners needs the deck's
-# loop widened with it
+# benches/tune_lock_find.spice looks for this many groups; a configuration with more corners
+# needs its loop widened with it
 GROUPS = 5
-# tune's lock_tune row: a run that did not lock within it gives no table entry
-LOCK_MAX_US = 15.0
 
 
-def corners(limits):
-    data = tomllib.loads(Path(limits).read_text())
-    found = [(corner["name"], float(corner["vdd"]), float(corner["temp"])) for corner in data.get("corner", [])]
-    if not found:
-        raise ValueError(f"{limits}: no [[corner]]")
-    if len(found) != GROUPS:
-        raise ValueError(f"{limits}: {len(found)} corners, the tuned deck reads {GROUPS}")
-    keys = [(vdd, temp) for _, vdd, temp in found]
-    if len(set(keys)) != len(keys):
-        raise ValueError(f"{limits}: two corners share a supply and a temperature; the deck could not tell them apart")
+def tables(config):
+    """The configuration's TOML and that of each file it includes (paths from the project's
+    root, the folder above the configuration's)."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    found = [data]
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        found.append(tomllib.loads((config.resolve().parent.parent / name).read_text()))
     return found
 
 
-def locked(run, corner):
+def corners(config):
+    found = [(corner["name"], float(corner["vdd"]), float(corner["temp"]))
+             for table in tables(config) for corner in table.get("corner", [])]
+    if not found:
+        raise ValueError(f"{config}: no [[corner]]")
+    if len(found) != GROUPS:
+        raise ValueError(f"{config}: {len(found)} corners, the benches read {GROUPS}")
+    keys = [(vdd, temp) for _, vdd, temp in found]
+    if len(set(keys)) != len(keys):
+        raise ValueError(f"{config}: two corners share a supply and a temperature; the benches could not tell them apart")
+    return found
+
+
+def lock_limit(config):
+    """The row lock_tune's bound on tune's lock time, in us."""
+    rows = [row for table in tables(config) for row in table.get("spec", []) if row.get("name") == "lock_tune"]
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise ValueError(f"{config}: no single row lock_tune with a max")
+    return float(rows[0]["max"])
+
+
+def locked(run, corner, limit):
     folder = Path(run) / "run" / "spec" / "tune" / corner
     figures = read_figures(folder)
     missing = [name for name in ("vctl_v", "p_v", "n_v", "lock_us") if name not in figures]
     if missing:
         raise KeyError(f"{folder}: no {', '.join(missing)}")
-    if not 0 < figures["lock_us"] <= LOCK_MAX_US:
-        raise ValueError(f"{folder}: lock {figures['lock_us']:g} us, not within {LOCK_MAX_US:g} us")
+    if not 0 < figures["lock_us"] <= limit:
+        raise ValueError(f"{folder}: lock {figures['lock_us']:g} us, not within {limit:g} us (row lock_tune)")
     return figures["vctl_v"], figures["p_v"], figures["n_v"], figures["lock_us"]
 
 
-def write(run, limits, out):
+def write(run, config, out):
     run = Path(run)
     revision = (run / "revision").read_text().strip()
     command = (run / "command").read_text().strip()
@@ -57,8 +76,9 @@ def write(run, limits, out):
              "* do not edit; rerun make tune-lock after a change to tune, bias or the corners",
              "* each group: vlkNv the locked vctl, vlkNp and vlkNn the servo's inputs p and n at lock (V),",
              "* vlkNs the corner's supply (V), vlkNt its temperature (C)"]
-    for index, (name, vdd, temp) in enumerate(corners(limits), start=1):
-        vctl, p, n, lock = locked(run, name)
+    limit = lock_limit(config)
+    for index, (name, vdd, temp) in enumerate(corners(config), start=1):
+        vctl, p, n, lock = locked(run, name, limit)
         lines += [f"* {name}: locked in {lock:.3g} us",
                   f"vlk{index}v lk{index}v 0 dc {vctl:.6g}",
                   f"vlk{index}p lk{index}p 0 dc {p:.6g}",

@@ -7,13 +7,17 @@ from shadowband import tunelock
 CORNERS = (("tt", 1.8, 27), ("ss_cold", 1.62, -40), ("ss_hot", 1.62, 85), ("ff_hot", 1.98, 85), ("ff_cold", 1.98, -40))
 
 
-def limits(tmp_path, corners=CORNERS):
+def limits(tmp_path, corners=CORNERS, lock_max=15):
+    """A configuration as the project's: corners in an included file, the row lock_tune its own."""
+    (tmp_path / "signoff").mkdir(exist_ok=True)
     text = 'kind = "analog"\n'
     for name, vdd, temp in corners:
         text += f'[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = {vdd}\ntemp = {temp}\n'
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    return path
+    (tmp_path / "signoff" / "macro.limits.toml").write_text(text)
+    config = tmp_path / "signoff" / "macro.toml"
+    row = f'[[spec]]\nname = "lock_tune"\nfigure = "tune.lock_us"\nmax = {lock_max}\n' if lock_max is not None else ""
+    config.write_text('include = "signoff/macro.limits.toml"\n' + row)
+    return config
 
 
 def run(tmp_path, figures=None, skip=()):
@@ -60,7 +64,20 @@ def test_a_run_without_p_or_n_fails(tmp_path, capsys):
 def test_a_run_that_did_not_lock_fails(tmp_path, capsys):
     folder = run(tmp_path, figures={"tt": {"lock_us": 16.2}})
     assert tunelock.main([str(folder), str(limits(tmp_path)), str(tmp_path / "out.spice")]) == 1
-    assert "lock 16.2 us" in capsys.readouterr().err
+    assert "lock 16.2 us, not within 15 us" in capsys.readouterr().err
+
+
+def test_the_lock_bound_is_the_row_lock_tune(tmp_path, capsys):
+    folder = run(tmp_path, figures={"tt": {"lock_us": 9.5}})
+    out = tmp_path / "out.spice"
+    assert tunelock.main([str(folder), str(limits(tmp_path, lock_max=9)), str(out)]) == 1
+    assert "not within 9 us (row lock_tune)" in capsys.readouterr().err
+    assert tunelock.main([str(folder), str(limits(tmp_path, lock_max=10)), str(out)]) == 0
+
+
+def test_a_configuration_without_the_row_lock_tune_fails(tmp_path, capsys):
+    assert tunelock.main([str(run(tmp_path)), str(limits(tmp_path, lock_max=None)), str(tmp_path / "out.spice")]) == 1
+    assert "no single row lock_tune" in capsys.readouterr().err
 
 
 def test_two_corners_the_deck_cannot_tell_apart_fail(tmp_path, capsys):
@@ -74,7 +91,7 @@ def test_a_corner_count_the_deck_does_not_read_fails(tmp_path, capsys, count):
     extra = (("sf_hot", 1.7, 100),)
     corners = (CORNERS + extra)[:count]
     assert tunelock.main([str(run(tmp_path)), str(limits(tmp_path, corners)), str(tmp_path / "out.spice")]) == 1
-    assert "the tuned deck reads 5" in capsys.readouterr().err
+    assert "the benches read 5" in capsys.readouterr().err
 
 
 def test_the_committed_table_holds_every_locked_corner():
@@ -89,7 +106,7 @@ def test_the_committed_table_holds_every_locked_corner():
         if line.startswith("vlk"):
             name, _, _, _, value = line.split()
             values[name] = float(value)
-    for index, (_, vdd, temp) in enumerate(tunelock.corners(root / "signoff" / "shadowband.limits.toml"), start=1):
+    for index, (_, vdd, temp) in enumerate(tunelock.corners(root / "signoff" / "shadowband.toml"), start=1):
         assert values[f"vlk{index}s"] == pytest.approx(vdd)
         assert values[f"vlk{index}t"] == pytest.approx(temp)
         assert 0.15 < values[f"vlk{index}v"] < vdd - 0.15
