@@ -51,6 +51,7 @@ set vctlv = "$&vctl_b"
 alterparam vic = $&vctl_b
 alterparam vhold = $&vctl_b
 alterparam rhold = 1
+alterparam rsel = 1
 alterparam ckamp = 0
 alterparam pdon = 0
 reset

@@ -1,4 +1,4 @@
-tune bench: lock from a wake, locked gm against K*fclk*Cs, ripple, dead time, missing clock
+tune bench: lock from a wake, locked gm against K*fclk*Cs, ripple, dead time, missing clock, at fclk
 * SUPPLY
 vdd vdd 0 {vdd}
 * BIAS: the macro's own bias cell for VCM, fed as in the macro by the test set's 10 uA
@@ -19,13 +19,18 @@ xbias iref itb pdb 0 pd pdb vbn vbnu vcm vcmr rbt rbb vdd 0 bias
 xrb rbt rbb 0 sky130_fd_pr__res_high_po w=1 l=39.2
 vss vss 0 0
 
-* CLOCK: 16 MHz, 0.5 ns edges, through 1 kOhm into two of ctrl's inverters (ck), high in
-* the first half of each period; stopped high at 10.016 us (mid high phase), so that the
-* operating point after the transient, and the one-shot that must time out, are those of
-* a clock stopped high (phase 1 on: Cs's top plates on the string's taps)
+* CLOCK: fclk (16 MHz; the range 14.4 to 17.6 MHz), 0.5 ns edges, through 1 kOhm into two
+* of ctrl's inverters (ck), high in the first half of each period; it runs for the whole
+* periods in 16 us (256 at 16 MHz) and stops high a quarter period later (mid high phase),
+* so that the operating point after the transient, and the one-shot that must time out,
+* are those of a clock stopped high (phase 1 on: Cs's top plates on the string's taps)
 .param fclk = 16e6
 .param tck = {1/fclk}
-.param tstop = 10.015625e-6
+.param trun = {floor(16e-6*fclk)/fclk}
+.param tstop = {trun + 0.25/fclk}
+* the clock's frequency and the end of its run, read by the control block
+vfk fk 0 dc {fclk}
+vtr tr 0 dc {trun}
 vclkp clkp 0 pulse({vdd} 0 {tck/2} 0.5n 0.5n {tck/2-0.5n} {tck})
 bclk clks 0 v = (time < {tstop}) ? v(clkp) : {vdd}
 xrclk clks clki 0 sky130_fd_pr__res_high_po w=2.85 l=7.5
@@ -41,16 +46,25 @@ xcp2 chpn chp vdd vss ctrl_inv
 xcp3 chpn chpx vdd vss ctrl_inv
 xcp4 chpx chpb vdd vss ctrl_inv
 
+* SELECTS: the hand-over's state (selt high, seli low) from the wake, as ctrl's gates drive
+* them through 10 kOhm: ITUNE on the VBN copy below and the replica's tails on that line, so
+* the loop closes through VBN's diode as in TUNE = 1. Before the hand-over the macro's loop
+* runs in the same way on the replica's own line vbnt (1 pF and a like diode)
+vselt seltr 0 dc {vdd}
+vseli selir 0 dc 0
+xrselt seltr selt 0 sky130_fd_pr__res_high_po w=1 l=29
+xrseli selir seli 0 sky130_fd_pr__res_high_po w=1 l=29
+
 * DUT
 vamd vdd vddt 0
-xdut ck chp chpb pd pdb vcm itune mclk vddt vss tune
+xdut ck chp chpb pd pdb vcm vbnc seli selt itune mclk vddt vss tune
 * mclk's load: a logic gate's input
 xml mclk mclkn vdd vss ctrl_inv
 
 * ITUNE'S LOAD: a copy of bias's VBN diode (cascode lvt w 3.4 l 0.5 on vcm over nfet w 10
 * l 1), its 2 pF, and two integrators on that line as the next stage, read as a probe of
 * the gm the integrators see: inputs +-0.5 mV about VCM (+1 mV and -1 mV differential),
-* outputs held at mid-rail
+* outputs held at mid-rail. The replica's tails sit on this line too (selt)
 vamt itune vbnc 0
 xvc vbnc vcm vxc vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xvd vxc vbnc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -62,12 +76,6 @@ xpb pn pp ob vbnc vdd vss ota_int
 vmo mo 0 dc {vdd/2}
 vama oa mo 0
 vamb ob mo 0
-* the same probe on the replica's own line vbnt (gates only): the replica's gm at its
-* locked tail current, without ITUNE's copy
-xpc pp pn oc xdut.vbnt vdd vss ota_int
-xpd pn pp od xdut.vbnt vdd vss ota_int
-vamc oc mo 0
-vamd2 od mo 0
 * Cs METER: a 1 A ac current into each top plate, read by .ac at the operating point of a
 * clock stopped high (dc 0: no effect on the transient)
 ita 0 xdut.ta dc 0 ac 1
@@ -79,50 +87,69 @@ itb 0 xdut.tb dc 0 ac 0
 .save v(xdut.vbnt) v(xdut.vctl) v(xdut.vo) v(xdut.p) v(xdut.n) v(xdut.ta) v(xdut.tb)
 .save v(xdut.mid) v(xdut.kp) v(xdut.kn) v(xdut.dp) v(xdut.dn) v(vcm) v(ck) v(mclk)
 .save v(xdut.c1) v(xdut.c2) v(xdut.vz) v(vdd) v(xdut.ph1) v(xdut.ph2) i(vamd) i(vamt) i(vama) i(vamb)
-.save i(vamc) i(vamd2) v(xdut.sdi) v(xdut.xrep.tail) v(vbnc) v(xdut.sst) v(xdut.sd1) v(xdut.pf) v(xdut.nf)
+.save v(xdut.sdi) v(xdut.xrep.tail) v(vbnc) v(xdut.sst) v(xdut.sd1) v(xdut.pf) v(xdut.nf)
+* headroom of the slaves' stand-ins on ITUNE's line (the probe xpa, a bench instance of the
+* integrator cell): its tails' and its pair's VDS against their VDSAT
+.save v(xpa.tail) v(xpa.d1) @m.xpa.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xpa.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
 .control
-tran 0.1n 12.5u 0 0.5n uic
+let fclk_hz = @vfk[dc]
+let trun_s = @vtr[dc]
+let tck_s = 1/fclk_hz
+let tend = trun_s + 2.5e-6
+tran 0.1n $&tend 0 0.5n uic
 * vctl and VBNT for the datasheet's lock plot
 wrdata tune_lock.txt v(xdut.vctl) v(xdut.vbnt)
 * mid-rail, the logic threshold used below
 meas tran vddm avg v(vdd) from=1u to=2u
 let vh = 0.5 * vddm
-* last whole clock periods before the stop: 32 periods (2 us), ending on a period edge,
-* opening 1.8 us after the slowest lock (6.2 us at ss_hot)
-let t1 = 8e-6
-let t2 = 10e-6
-meas tran vbnt_fin avg v(xdut.vbnt) from=$&t1 to=$&t2
-let vbnt_v = vbnt_fin
-echo "vbnt_v = $&vbnt_v"
-* lock: the last time VBNT leaves a band of 1% of its final value
-let lerr = (abs(v(xdut.vbnt) - vbnt_fin) - 0.01 * vbnt_fin) * (time lt t2) - 1e-3 * (time ge t2)
-meas tran tlock when lerr=0 cross=last
-let lock_us = 1e6 * tlock
-echo "lock_us = $&lock_us"
-meas tran vctl_fin avg v(xdut.vctl) from=$&t1 to=$&t2
-echo "vctl_v = $&vctl_fin"
-* ITUNE, averaged over 2 us; its ripple over the last two chopper periods
+* the final values: the last 32 whole clock periods before the stop (2 us at 16 MHz)
+let t2 = trun_s
+let t1 = t2 - 32*tck_s
+* ITUNE, averaged over those periods; its ripple over the last two chopper periods
 meas tran itune_a avg i(vamt) from=$&t1 to=$&t2
 let itune_ua = 1e6 * itune_a
 echo "itune_ua = $&itune_ua"
-meas tran itune_pp pp i(vamt) from=9.75u to=$&t2
+let tr0 = t2 - 4*tck_s
+meas tran itune_pp pp i(vamt) from=$&tr0 to=$&t2
 let ripple_ua = 1e6 * itune_pp
 echo "itune_ripple_pp_ua = $&ripple_ua"
-meas tran vbnt_pp pp v(xdut.vbnt) from=9.75u to=$&t2
+* lock: the last time ITUNE leaves a band of 1% of its final value (1% of ITUNE is 1% of
+* the tails' current; VBN within 1% was about 10% of it). The loop's time constant from the
+* same record: the last time it leaves 10%, then 1%, 2.3 time constants apart for an
+* exponential settling; the final value's window should open at least five of them after
+* the lock (printed as final_after_tau)
+let iabs = abs(i(vamt))
+let ifin = abs(itune_a)
+let lerr = (abs(iabs - ifin) - 0.01 * ifin) * (time lt t2) - 1e-9 * (time ge t2)
+meas tran tlock when lerr=0 cross=last
+let lerr10 = (abs(iabs - ifin) - 0.1 * ifin) * (time lt t2) - 1e-9 * (time ge t2)
+meas tran tlock10 when lerr10=0 cross=last
+let lock_us = 1e6 * tlock
+echo "lock_us = $&lock_us"
+let tau_us = 1e6 * (tlock - tlock10) / 2.303
+echo "tau_us = $&tau_us"
+let final_after_tau = (t1 - tlock) / (tau_us * 1e-6)
+echo "final_after_tau = $&final_after_tau"
+meas tran vbnt_fin avg v(xdut.vbnt) from=$&t1 to=$&t2
+echo "vbnt_v = $&vbnt_fin"
+meas tran vctl_fin avg v(xdut.vctl) from=$&t1 to=$&t2
+echo "vctl_v = $&vctl_fin"
+meas tran vbnt_pp pp v(xdut.vbnt) from=$&tr0 to=$&t2
 let vbnt_ripple_mv = 1e3 * vbnt_pp
 echo "vbnt_ripple_pp_mv = $&vbnt_ripple_mv"
+meas tran vbnc_pp pp v(vbnc) from=$&tr0 to=$&t2
+let vbn_ripple_mv = 1e3 * vbnc_pp
+echo "vbn_ripple_pp_mv = $&vbn_ripple_mv"
 * the integrators' gm: two probe integrators on ITUNE's diode line, +-1 mV
 meas tran ia avg i(vama) from=$&t1 to=$&t2
 meas tran ib avg i(vamb) from=$&t1 to=$&t2
 let gm_us = 1e6 * (ia - ib) / 2e-3
 echo "gm_us = $&gm_us"
-meas tran ic avg i(vamc) from=$&t1 to=$&t2
-meas tran id avg i(vamd2) from=$&t1 to=$&t2
-let gm_rep_us = 1e6 * (ic - id) / 2e-3
-echo "gm_rep_us = $&gm_rep_us"
-* headroom at the locked current: the replica's tail node (its tails' VDS), the source
-* mirror's output VSD (VDD - vbnt) against its diode's VSG, ITUNE's diode line
+* headroom at the locked current: the replica's tail node, the source mirror's output VSD
+* (VDD - vbnt) against its diode's VSG, ITUNE's diode line; the probe integrator's tails
+* and pair, VDS less VDSAT (its pair's drain d1 is a diode's, at VDD less a VSG)
 meas tran vtail avg v(xdut.xrep.tail) from=$&t1 to=$&t2
 meas tran vsdi avg v(xdut.sdi) from=$&t1 to=$&t2
 meas tran vbnc_v avg v(vbnc) from=$&t1 to=$&t2
@@ -132,6 +159,14 @@ echo "rep_tail_v = $&vtail"
 echo "vsg_src_v = $&vsg_src_v"
 echo "vsd_src_v = $&vsd_src_v"
 echo "vbn_copy_v = $&vbnc_v"
+meas tran ptail avg v(xpa.tail) from=$&t1 to=$&t2
+meas tran pd1 avg v(xpa.d1) from=$&t1 to=$&t2
+meas tran tvdsat avg @m.xpa.xmt1.msky130_fd_pr__nfet_01v8[vdsat] from=$&t1 to=$&t2
+meas tran pvdsat avg @m.xpa.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=$&t1 to=$&t2
+let tail_margin_mv = 1e3 * (ptail - tvdsat)
+let pair_margin_mv = 1e3 * (pd1 - ptail - pvdsat)
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "pair_margin_mv = $&pair_margin_mv"
 * K from the string as loaded: charge taps about the mid point against dV
 meas tran vkp avg v(xdut.kp) from=$&t1 to=$&t2
 meas tran vkn avg v(xdut.kn) from=$&t1 to=$&t2
@@ -154,10 +189,12 @@ echo "dv_mv = $&dv_mv"
 echo "k_loaded = $&k_loaded"
 * K as Cs is charged: the top plates at the end of phase 1 (ck's fall) in the last two
 * periods, one of each chopper phase, against dV
-meas tran vta1 find v(xdut.ta) at=9.9061u
-meas tran vta2 find v(xdut.ta) at=9.9686u
-meas tran vtb1 find v(xdut.tb) at=9.9061u
-meas tran vtb2 find v(xdut.tb) at=9.9686u
+let ts1 = t2 - 1.5*tck_s - 0.15n
+let ts2 = t2 - 0.5*tck_s - 0.15n
+meas tran vta1 find v(xdut.ta) at=$&ts1
+meas tran vta2 find v(xdut.ta) at=$&ts2
+meas tran vtb1 find v(xdut.tb) at=$&ts1
+meas tran vtb2 find v(xdut.tb) at=$&ts2
 let k_sampled = (vtb1 + vtb2 - vta1 - vta2) / 4 / (vdp - vdn)
 echo "k_sampled = $&k_sampled"
 echo "tap_err_mv = $&tap_err_mv"
@@ -174,7 +211,7 @@ echo "dead_ns = $&dead_ns"
 meas tran mclk_run_max max v(mclk) from=2u to=$&t2
 echo "mclk_run_max_v = $&mclk_run_max"
 meas tran tmc when v(mclk)=$&vh rise=last
-let mclk_us = 1e6 * (tmc - 10.015625e-6)
+let mclk_us = 1e6 * (tmc - t2 - 0.25*tck_s)
 echo "mclk_us = $&mclk_us"
 * Cs as built, its top-plate strays included: each top plate's capacitance at 5 GHz, where
 * phase 1's switch and the string behind it (1.5 kOhm and more) carry a few percent of the
@@ -192,8 +229,9 @@ let cs_pf = csa2 + csb_pf
 echo "csa_pf = $&csa2"
 echo "csb_pf = $&csb_pf"
 echo "cs_pf = $&cs_pf"
-let g_target_us = 1e6 * tran1.k_loaded * 16e6 * cs_pf * 1e-12
-let g_target_count_us = 1e6 * 8 * 16e6 * cs_pf * 1e-12
+* the target at the bench's clock
+let g_target_us = 1e6 * tran1.k_loaded * tran1.fclk_hz * cs_pf * 1e-12
+let g_target_count_us = 1e6 * 8 * tran1.fclk_hz * cs_pf * 1e-12
 echo "g_target_us = $&g_target_us"
 echo "g_target_count_us = $&g_target_count_us"
 let gm_err_pct = 100 * (tran1.gm_us - g_target_us) / g_target_us

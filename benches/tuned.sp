@@ -1,4 +1,4 @@
-* shadowband in TUNE = 1 with CLK at 16 MHz: a wake, the loop's lock from tune's locked control, then the loop held for the ac, step and hd3 runs
+* shadowband in TUNE = 1 with CLK at fclk (16 MHz): a wake, the loop's lock from tune's locked control, then the loop held for the ac, step and hd3 runs, and f0 at code 0 on IREF on the same draws
 .include benches/fixture.spice
 .param fclk = 16e6
 
@@ -66,6 +66,8 @@ let high = v(vdd)[0]
 * kept as a string: the resets below leave the transient's vectors behind
 set vh = "$&high"
 * THE LOCK
+* the selects held at the hand-over's state from here on (rsel), so the loop locks as it
+* runs in TUNE = 1: through VBN's diode, the replica's tails on VBN
 * from the locked control that tune's bench finds at this corner (benches/tune_lock_find.spice,
 * run before this block): a record with PD low, the servo's integrator, its output and the
 * low-pass at that level (vic), and its inputs p and n at theirs (vicp, vicn). At tt vctl
@@ -74,6 +76,7 @@ set vh = "$&high"
 * vctl inside its range (a servo at its rail has stopped, not locked). 1 mV on vctl is
 * about 0.75 % of ITUNE and 0.07 % of VBNT, against the plan's lock of VBNT within 1 %
 set lockdrift = "99"
+alterparam rsel = 1
 if $lock_tabled = 1
   alterparam vic = $lock_vctl
   alterparam vicp = $lock_p
@@ -138,6 +141,22 @@ if ($lockdrift < 1) & ($vctlv < $vh - 0.15) & ($vctlv > 0.15)
       echo "operating point off at code $code"
     end
   end
+* f0 at code 0 untuned on the same draws: the selects moved to IREF, vctl still held (the
+* loop's share of f0's mismatch is the spread of the two f0's ratio over the samples)
+  alterparam seltune = 0
+  reset
+  alter vc0 dc = 0
+  alter vc1 dc = 0
+  op
+  let vo = v(vout)
+  echo "vout_iref_c0_v = $&vo"
+  if abs(vo - $vh/2) < 0.15
+    ac dec 200 1meg 100meg
+    wrdata ac_iref_c0.txt v(vout)
+  else
+    echo "operating point off on IREF at code 0"
+  end
+  alterparam seltune = 1
   let fullv = @vfull[dc]
   if fullv < 0.5
     echo "steps and hd3 tone left out: full = 0, the ac runs alone"

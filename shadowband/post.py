@@ -242,6 +242,13 @@ def tuned(folder, args):
     args.prefix = "ac_tune"
     args.codes = list(CODES)
     ac(folder, args)
+    # f0 at code 0 with the selects moved to IREF in the same run (the same draws): the
+    # loop's share of f0's spread is that of the ratio over the samples
+    freq, response = measure.read_ac(folder / "ac_iref_c0.txt")
+    untuned = measure.bandpass(freq, response)["f0"]
+    tuned_f0 = measure.bandpass(*measure.read_ac(folder / "ac_tune_c0.txt"))["f0"]
+    emit("f0_c0_iref_mhz", untuned / 1e6)
+    emit("f0_c0_over_iref", tuned_f0 / untuned)
     # make tuned's mismatch samples run with full = 0: the deck stops after the ac runs and
     # says so; any other record without steps fails below
     if "steps and hd3 tone left out: full = 0" in (folder / "run.log").read_text(errors="replace"):

@@ -12,8 +12,9 @@ xbias IREF itune seli selt pdo pdbo vbn vbnu vcm vcmr rbt rbb VDD VSS bias
 
 * GM TUNING
 * a chopped replica of the integrator cell held at K*fclk*Cs; it runs whenever PD = 0, in both
-* modes, and hands ITUNE to the bias block; mclk flags a missing clock
-xtune ck chp chpb pdo pdbo vcm itune mclk VDD VSS tune
+* modes, and hands ITUNE to the bias block; once handed over (selt), the replica's tails
+* move to VBN, so the loop closes through VBN's diode; mclk flags a missing clock
+xtune ck chp chpb pdo pdbo vcm vbn seli selt itune mclk VDD VSS tune
 
 * BIQUAD
 xcore VOUT v2 vcm vbn VDD VSS shadow_core

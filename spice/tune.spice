@@ -1,4 +1,4 @@
-.subckt tune ck chp chpb pd pdb vcm itune mclk vdd vss
+.subckt tune ck chp chpb pd pdb vcm vbn seli selt itune mclk vdd vss
 * gm tuning cell: a chopped replica of the integrator cell (ota_int itself, on its own tail
 * line vbnt) whose transconductance a servo holds equal to a switched-capacitor conductance
 *
@@ -106,8 +106,25 @@ xft ft nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xcm vss mid vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * REPLICA AND ITS CHOPPER
-* the integrator cell itself, tails on vbnt
-xrep ia ib out vbnt vdd vss ota_int
+* the integrator cell itself, its tails on vbr: the replica's own line vbnt while seli is
+* high (TUNE = 0, or the loop not yet handed over), the slaves' line VBN while selt is high
+xrep ia ib out vbr vdd vss ota_int
+* THE REPLICA'S TAIL LINE
+* once handed over, the loop closes on the slaves' own line: ITUNE feeds VBN's diode and
+* the replica's tails sit on VBN, so that diode and the ITUNE copy are inside the loop and
+* their mismatch drops out of f0 (before, the replica on vbnt held its own line's gm, and
+* VBN's diode and the copy added about 1.8% of f0 in sigma); vbnt keeps the loop locked
+* while TUNE = 0, so that the hand-over meets a locked current
+* gates only behind each switch (lvt w 0.42 l 0.5: a 0.65 V level with the gate at VDD);
+* ctrl's selects break before make and vbr holds on the tails' gates and its capacitor
+xrsi vbr seli vbnt vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrst vbr selt vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 0.2 pF (MIM 10 x 10 um) beside the tails' gates (about 0.13 pF): holds vbr through the
+* break, and with the switch's few kOhm keeps the chopper's kicks on the tails' drains
+* off VBN above about 100 MHz
+xcvr vbr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* pull-down in power-down (nfet tt L 0.5): both selects are low there
+xrpd vbr pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * input chopper: gates only behind each switch (transmission gates, n w 0.42, p w 0.84)
 * every switch in this cell that passes a mid-rail level is of lvt devices (pfet at its
 * least L, 0.35): at ss_cold (1.62 V, -40 C) the 01v8 pair at mid-rail is nearly off

@@ -241,10 +241,27 @@ def test_tuned_reads_every_code_of_the_held_loop(tmp_path, capsys):
     freq = np.logspace(6, 8, 401)
     for code, f0 in enumerate(F0):
         write_ac(tmp_path / f"ac_tune_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+    # code 0 on IREF, the same draws: 3% under the tuned f0
+    write_ac(tmp_path / "ac_iref_c0.txt", freq, biquad(freq, F0[0] / 1.03, 2.0))
     (tmp_path / "run.log").write_text("steps and hd3 tone left out: full = 0, the ac runs alone\n")
     status, figures = run(tmp_path, "tuned", "--t-wake", "0.5e-6", capsys=capsys)
     assert status == 0
     assert figures["ratio_c3_c0"] == pytest.approx(F0[3] / F0[0], rel=2e-3)
+    assert figures["f0_c0_over_iref"] == pytest.approx(1.03, rel=2e-3)
     assert figures["q_max"] == pytest.approx(5.0, rel=1e-2)
     # within 1 mV of 0.9 V: ln(400) time constants after the wake
     assert figures["wake_us"] == pytest.approx(0.3 * math.log(400), rel=2e-2)
+
+
+def test_tuned_fails_without_code_0_on_iref(tmp_path, capsys):
+    time = np.linspace(0, 13e-6, 2601)
+    vout = 0.9 - 0.4 * np.exp(-np.maximum(time - 0.5e-6, 0) / 0.3e-6)
+    zeros = np.zeros_like(time)
+    np.savetxt(tmp_path / "tuned_wake.txt", np.column_stack([time, vout, time, zeros, time, zeros]))
+    freq = np.logspace(6, 8, 401)
+    for code, f0 in enumerate(F0):
+        write_ac(tmp_path / f"ac_tune_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+    (tmp_path / "run.log").write_text("steps and hd3 tone left out: full = 0, the ac runs alone\n")
+    status, figures = run(tmp_path, "tuned", "--t-wake", "0.5e-6", capsys=capsys)
+    assert status != 0
+    assert "f0_c0_over_iref" not in figures
