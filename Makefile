@@ -122,15 +122,16 @@ core-only: layout
 
 # once, outside CI: TUNE = 1 beyond the rows: the 30 fixed-seed mismatch samples of the tuned
 # deck at tt (30 whole-macro lock transients with the ac runs alone, about 4 CPU-minutes each;
-# the whole of make tuned took about 90 minutes beside a CI run at c9ad3e5), f0 against fclk at
-# 14.4, 16 and 17.6 MHz at tt, and the model against the transistors in TUNE = 1 at every
+# the whole of make tuned took about 90 minutes beside a CI run at c9ad3e5; each sample reads
+# f0 at code 0 on ITUNE and on IREF), f0 against fclk at 14.4, 16 and 17.6 MHz at every locked
+# corner, and the model against the transistors in TUNE = 1 at every
 # corner, and the output noise with the loop held at tt; the revision and each command beside
 # the runs; the tables go to doc/tuned.rst
 TUNED := build/tuned
 tuned: layout
 	rm -rf $(TUNED) && mkdir -p $(TUNED)
 	git describe --always --dirty > $(TUNED)/revision
-	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 -j 7" "fclk tuned_ac --corner tt --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
+	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 -j 7" "fclk tuned_ac --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 7" "model model_tune --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
 	    set -- $$run; name=$$1; shift; \
 	    command="signoff sim $(CHARACTERISE) $$* --out $(TUNED)/$$name"; \
 	    echo "$$command"; echo "$$command" > $(TUNED)/$$name.cmd; \
@@ -138,13 +139,13 @@ tuned: layout
 	done
 	$(PYTHON) -m shadowband.tuned $(TUNED) doc/tuned.rst
 
-# tune's locked servo control at each locked corner, from tune's block bench: the table that
-# the tuned deck starts its lock from (benches/tune_lock.spice, generated, committed with its
-# generator); rerun after a change to tune, bias or the corners. The run and its command
-# stay in build/tune_lock
+# tune's locked servo control at each locked corner and at 14.4, 16 and 17.6 MHz, from tune's
+# block bench: the table that the benches of TUNE = 1 start their lock from
+# (benches/tune_lock.spice, generated, committed with its generator); rerun after a change to
+# tune, bias or the corners. The run and its command stay in build/tune_lock
 TUNE_LOCK := build/tune_lock
 tune-lock: RUN = $(TUNE_LOCK)
-tune-lock: RUN_COMMAND = signoff sim $(CONFIG) tune --samples 0 -j 5 --out $(TUNE_LOCK)/run
+tune-lock: RUN_COMMAND = signoff sim $(CONFIG) tune --samples 0 --at fclk=14.4e6,16e6,17.6e6 -j 5 --out $(TUNE_LOCK)/run
 tune-lock: layout
 	$(recorded_run)
 	$(PYTHON) -m shadowband.tunelock $(TUNE_LOCK) $(CONFIG) benches/tune_lock.spice

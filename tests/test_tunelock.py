@@ -20,7 +20,10 @@ def limits(tmp_path, corners=CORNERS, lock_max=15):
     return config
 
 
-def run(tmp_path, figures=None, skip=()):
+CLOCKS = (14400000.0, 16000000.0, 17600000.0)
+
+
+def run(tmp_path, figures=None, skip=(), clocks=CLOCKS):
     folder = tmp_path / "lock"
     (folder / "run").mkdir(parents=True)
     (folder / "revision").write_text("abc1234\n")
@@ -28,11 +31,13 @@ def run(tmp_path, figures=None, skip=()):
     for index, (name, _, _) in enumerate(CORNERS):
         if name in skip:
             continue
-        corner = folder / "run" / "spec" / "tune" / name
-        corner.mkdir(parents=True)
-        found = {"vctl_v": 0.8 + 0.01 * index, "p_v": 0.88, "n_v": 0.89, "lock_us": 3.5}
-        found.update((figures or {}).get(name, {}))
-        corner.joinpath("run.log").write_text("".join(f"{key} = {value}\n" for key, value in found.items() if value is not None))
+        # signoff's name for a run under --at fclk=...
+        for clock in clocks:
+            corner = folder / "run" / "spec" / "tune" / f"{name}_fclk_{clock}"
+            corner.mkdir(parents=True)
+            found = {"vctl_v": 0.8 + 0.01 * index + 1e-9 * (clock - 16e6), "p_v": 0.88, "n_v": 0.89, "lock_us": 3.5}
+            found.update((figures or {}).get(name, {}))
+            corner.joinpath("run.log").write_text("".join(f"{key} = {value}\n" for key, value in found.items() if value is not None))
     return folder
 
 
@@ -41,11 +46,22 @@ def test_one_group_a_corner_with_its_supply_and_temperature(tmp_path):
     assert tunelock.main([str(run(tmp_path)), str(limits(tmp_path)), str(out)]) == 0
     text = out.read_text()
     assert "abc1234" in text and "generated" in text
-    assert "vlk1v lk1v 0 dc 0.8\n" in text
-    assert "vlk3s lk3s 0 dc 1.62\nvlk3t lk3t 0 dc 85\n" in text
-    assert "vlk5t lk5t 0 dc -40\n" in text
-    assert "vlk2p lk2p 0 dc 0.88\nvlk2n lk2n 0 dc 0.89\n" in text
-    assert text.count(" dc ") == 25
+    # three groups a corner, at 14.4, 16 and 17.6 MHz in that order
+    assert "vlk2v lk2v 0 dc 0.8\n" in text
+    assert "vlk1v lk1v 0 dc 0.7984\n" in text
+    assert "vlk1f lk1f 0 dc 1.44e+07\n" in text
+    assert "vlk9s lk9s 0 dc 1.62\nvlk9t lk9t 0 dc 85\nvlk9f lk9f 0 dc 1.76e+07\n" in text
+    assert "vlk15t lk15t 0 dc -40\n" in text
+    assert "vlk5p lk5p 0 dc 0.88\nvlk5n lk5n 0 dc 0.89\n" in text
+    assert text.count(" dc ") == 90
+
+
+def test_a_clock_without_a_run_fails(tmp_path, capsys):
+    out = tmp_path / "tune_lock.spice"
+    folder = run(tmp_path, clocks=(14400000.0, 16000000.0))
+    assert tunelock.main([str(folder), str(limits(tmp_path)), str(out)]) == 1
+    assert "1.76e+07" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_a_corner_without_a_run_fails(tmp_path, capsys):
