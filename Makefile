@@ -123,14 +123,14 @@ core-only: layout
 # once, outside CI: TUNE = 1 beyond the rows: the 30 fixed-seed mismatch samples of the tuned
 # deck at tt (30 whole-macro lock transients with the ac runs alone, about 4 CPU-minutes each;
 # the whole of make tuned took about 90 minutes beside a CI run at c9ad3e5), f0 against fclk at
-# 14.4, 16 and 17.6 MHz at tt, and the model against the transistors in TUNE = 1 at every
-# corner, and the output noise with the loop held at tt; the revision and each command beside
-# the runs; the tables go to doc/tuned.rst
+# 14.4, 16 and 17.6 MHz at tt, the model bench (the model against the transistors in TUNE = 1
+# as CI runs it) at every corner, and the output noise with the loop held at tt; the revision
+# and each command beside the runs; the tables go to doc/tuned.rst
 TUNED := build/tuned
 tuned: layout
 	rm -rf $(TUNED) && mkdir -p $(TUNED)
 	git describe --always --dirty > $(TUNED)/revision
-	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 -j 7" "fclk tuned_ac --corner tt --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model_tune --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
+	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 -j 7" "fclk tuned_ac --corner tt --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 3" "model model --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
 	    set -- $$run; name=$$1; shift; \
 	    command="signoff sim $(CHARACTERISE) $$* --out $(TUNED)/$$name"; \
 	    echo "$$command"; echo "$$command" > $(TUNED)/$$name.cmd; \

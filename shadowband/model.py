@@ -181,16 +181,22 @@ def ideal():
                   c2_mim=c2_mim)
 
 
-def tuned(design, g_rep):
-    """The design in TUNE = 1: the servo holds the integrator cell's gm at
+def tuned(design, g_locked):
+    """The design in TUNE = 1, from the gm that the loop locks the integrator cell to.
 
-        g_rep = K*fclk*Cs          (Cs with its strays, K a ratio of like resistors)
+    The servo holds the replica's gm at K*fclk*Cs (Cs with its strays, K a ratio of like
+    resistors) but for the loop's own terms: K as the sampled Cs sees it and the servo's
+    offset p - n against 2*K*dV put the locked gm 3 to 7 % above K*fclk*Cs over the
+    corners. So the model takes the locked gm itself, g_locked, as tune's bench reads it at
+    the same corner on integrator cells whose tails sit on ITUNE's line:
 
-    and g1 = g2 = gx/count = g_rep, since the integrators are the replica's own cell with
-    tails copied from one line. gd and gin ride on the same VBN and follow by the same
-    ratio; each output conductance scales with its tail alike. G and the capacitors keep
-    their values."""
-    ratio = g_rep / design.g1.gm
+        g1 = g2 = gx/count = g_locked
+
+    since the integrators are the replica's own cell and, once the loop is handed over,
+    share its tail line VBN. gd and gin ride on the same VBN and are taken to follow by
+    the same ratio, and each output conductance to scale with its gm; G, the capacitors,
+    the pin capacitances and the delays keep their values."""
+    ratio = g_locked / design.g1.gm
 
     def scaled(ota):
         return replace(ota, gm=ota.gm * ratio, go=ota.go * ratio)

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK_DECKS = ("ota_int", "ota_gd", "fbamp")
 CELLS_LISTED = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=", re.IGNORECASE)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # The plan's budget for G at code 0 over the corners: G0 = L0/k = 1.1/3, within 10%
@@ -55,20 +56,43 @@ def _drop_cells(lines, names):
     return kept
 
 
-def assemble(deck, header, netlist):
-    """A deck of the project under the corner's header, with the netlist's cells."""
+def set_params(lines, params, deck="deck"):
+    """The deck's lines with its own `.param NAME = value` lines set to `params`' values.
+
+    Each name must be set by exactly one such line of the deck (its includes written in
+    place), so a renamed or doubled parameter fails rather than leaving the deck's value.
+    """
+    wanted = {name.lower(): value for name, value in params.items()}
+    found = dict.fromkeys(wanted, 0)
+    kept = []
+    for line in lines:
+        match = PARAM.match(line)
+        name = match.group(1).lower() if match else None
+        if name in wanted:
+            found[name] += 1
+            line = f".param {name} = {wanted[name]}"
+        kept.append(line)
+    wrong = [f"{name} ({count} lines)" for name, count in found.items() if count != 1]
+    if wrong:
+        raise BenchError(f"{deck}: no single .param line for {', '.join(wrong)}")
+    return kept
+
+
+def assemble(deck, header, netlist, params=None):
+    """A deck of the project under the corner's header, with the netlist's cells and, for
+    each of `params`, the deck's own .param line set to that value."""
     text = Path(netlist).read_text()
     names = {match.group(1).lower() for match in map(CELLS_LISTED.match, text.splitlines()) if match}
     lines = _expand(ROOT / deck)
-    body = _drop_cells(lines[1:], names)
+    body = set_params(_drop_cells(lines[1:], names), params or {}, deck)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def run_deck(name, deck, env):
+def run_deck(name, deck, env, params=None):
     """Run one deck in the run folder; its figures, or BenchError."""
     folder = Path(env["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
-    path.write_text(assemble(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+    path.write_text(assemble(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params))
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
@@ -338,6 +362,55 @@ def design_from(blocks, caps, parts, temp):
     )
 
 
+# TUNE = 1: the loop's lock, read before any figure is taken from it
+
+# the tuned deck's own test: vctl's 1 us averages within 1 mV, vctl 0.15 V inside the rails
+LOCK_DRIFT_MV = 1.0
+RAIL_MARGIN_V = 0.15
+
+
+def locked_gm(figures, supply):
+    """The locked gm and K*fclk*Cs (S) from tune's bench, if its loop locked.
+
+    gm_us is the gm of two integrator cells on ITUNE's line (the slaves' gm at the locked
+    tails), averaged over the bench's final window of 32 clock periods; g_target_us is
+    K*fclk*Cs with Cs's strays. Locked: ITUNE within 1 % of its final value through the
+    whole window, that is the lock that the bench reads (lock_us, the last time ITUNE
+    leaves that band) before the window opens (final_after_tau, the window's start less
+    the lock in the loop's time constants, above 0); and the servo's control vctl inside
+    the rails of `supply` (V): a servo at a rail has stopped. The lock row's own reading
+    wants five time constants there (architecture, section 13, "Revision 6"); gm_us needs
+    only the band, 1 % of ITUNE being at most 1 % of gm.
+    """
+    gm_us, target_us, lock_us, tau_us, after, vctl = need(
+        figures, ["gm_us", "g_target_us", "lock_us", "tau_us", "final_after_tau", "vctl_v"], "tune")
+    if not (lock_us > 0 and tau_us > 0 and after > 0):
+        raise BenchError(f"tune: not locked: ITUNE last left 1 % of its final value at "
+                         f"{lock_us:.3g} us, {after:.3g} time constants of {tau_us:.3g} us "
+                         f"before the final window opens")
+    if not RAIL_MARGIN_V < vctl < supply - RAIL_MARGIN_V:
+        raise BenchError(f"tune: not locked: vctl at {vctl:.4g} V, within {RAIL_MARGIN_V} V "
+                         f"of a rail ({supply:.4g} V)")
+    if not gm_us > 0 or not target_us > 0:
+        raise BenchError(f"tune: gm_us = {gm_us:.4g}, g_target_us = {target_us:.4g}")
+    return gm_us * 1e-6, target_us * 1e-6
+
+
+def tuned_lock(figures, supply):
+    """The tuned deck's locked vctl (V), if its loop locked and was held there: vctl's
+    drift between its last two 1 us averages under LOCK_DRIFT_MV, vctl inside the rails of
+    `supply` (V). The deck itself writes no ac data from an unlocked loop; this reads the
+    test it printed."""
+    vctl, drift = need(figures, ["vctl_lock_v", "vctl_drift_mv"], "tuned")
+    if not drift < LOCK_DRIFT_MV:
+        raise BenchError(f"tuned: not locked: vctl drifted {drift:.3g} mV in 1 us "
+                         f"(at most {LOCK_DRIFT_MV})")
+    if not RAIL_MARGIN_V < vctl < supply - RAIL_MARGIN_V:
+        raise BenchError(f"tuned: not locked: vctl at {vctl:.4g} V, within {RAIL_MARGIN_V} V "
+                         f"of a rail ({supply:.4g} V)")
+    return vctl
+
+
 def transistors(folder, prefix="ac"):
     """The macro's f0 and Q at each code from the ac deck's data (prefix ac_tune: TUNE = 1)."""
     result = {}
@@ -393,19 +466,28 @@ def report(design, measured):
     return worst
 
 
-def report_tuned(design, g_rep, measured):
-    """TUNE = 1: the model's f0 at g = K*fclk*Cs against the transistors' tuned f0."""
-    tuned = model.tuned(design, g_rep)
-    predicted = model.predict(tuned)
-    worst = 0.0
-    emit("tune_g_us", g_rep * 1e6)
+def report_tuned(design, g_locked, g_target, measured):
+    """TUNE = 1: the model's f0 at the locked gm against the transistors' tuned f0.
+
+    Beside it, the model's worst error had it taken g = K*fclk*Cs instead (what the
+    loop's own terms above K*fclk*Cs are worth in f0). Returns the worst error (%)."""
+    predicted = model.predict(model.tuned(design, g_locked))
+    at_target = model.predict(model.tuned(design, g_target))
+    worst = worst_target = 0.0
+    emit("tune_gm_us", g_locked * 1e6)
+    emit("tune_g_target_us", g_target * 1e6)
+    emit("tune_gm_over_target_pct", 100 * (g_locked / g_target - 1))
     for code in model.CODES:
         mine, theirs = predicted[code], measured[code]
         error = 100 * (mine["f0"] / theirs["f0"] - 1)
         worst = max(worst, abs(error))
+        worst_target = max(worst_target, abs(100 * (at_target[code]["f0"] / theirs["f0"] - 1)))
         emit(f"model_tune_f0_c{code}_mhz", mine["f0"] / 1e6)
         emit(f"tune_f0_c{code}_mhz", theirs["f0"] / 1e6)
         emit(f"tune_f0_err_c{code}_pct", error)
+        emit(f"model_tune_q_c{code}", mine["q"])
+        emit(f"tune_q_c{code}", theirs["q"])
+    emit("tune_target_f0_err_pct", worst_target)
     emit("tune_f0_err_pct", worst)
     return worst
 
@@ -452,8 +534,9 @@ def header_temp(path):
 
 def main_bench(tune=False):
     """One corner: block decks, the caps deck, the model, the macro's ac deck, the report;
-    with tune, then TUNE = 1: the tune cell's bench, the tuned ac deck and the tuned report
-    (make model-tune: the tuned macro locks by a long transient, too long for every run).
+    with tune, then TUNE = 1: tune's block bench (the locked gm), the tuned deck with
+    full = 0 (the loop locked in the whole macro, held, and .ac at the four codes) and the
+    tuned report. No TUNE = 1 figure comes from a run whose loop did not lock.
 
     Run by signoff from the project's root with $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the
     extracted core among the listed cells) and $SIGNOFF_DIR. Each deck runs in its own
@@ -461,7 +544,7 @@ def main_bench(tune=False):
     from the netlist that the ac deck simulates. Any failed run or missing figure raises.
     """
     env = dict(os.environ)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
         if not env.get(key):
             raise BenchError(f"${key} is not set: run this as signoff's command bench")
     for name in BLOCK_DECKS:
@@ -472,11 +555,17 @@ def main_bench(tune=False):
     measured = transistors(env["SIGNOFF_DIR"])
     report(design, measured)
     if tune:
-        # TUNE = 1: the tune cell's bench gives K*fclk*Cs with Cs's strays; the tuned ac
-        # deck the transistors' f0 with the loop locked and held
-        g_rep = need(run_deck("tune", "benches/tune.sp", env), ["g_target_us"], "tune")[0] * 1e-6
-        run_deck("tuned", "benches/tuned.sp", env)
-        report_tuned(design, g_rep, transistors(env["SIGNOFF_DIR"], "ac_tune"))
+        # TUNE = 1: tune's bench gives the locked gm and K*fclk*Cs; the tuned deck the
+        # transistors' f0 with the loop locked in the whole macro, then held. Its full = 0
+        # leaves out the steps and the hd3 tone. A shorter deck that holds tune's vctl at
+        # tune's bench's locked level, with no lock of its own, was tried at tt and is not
+        # used: the macro locks vctl 3 mV from tune's bench, and held at the bench's level
+        # the macro's f0 read 0.8 % under the tuned deck's at every code (held at the
+        # macro's own locked level, equal to it)
+        supply = float(env["SIGNOFF_VDD"])
+        g_locked, g_target = locked_gm(run_deck("tune", "benches/tune.sp", env), supply)
+        tuned_lock(run_deck("tuned", "benches/tuned.sp", env, {"full": 0}), supply)
+        report_tuned(design, g_locked, g_target, transistors(env["SIGNOFF_DIR"], "ac_tune"))
 
 
 def locked_corners(path=None):

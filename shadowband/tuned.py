@@ -61,7 +61,8 @@ def model(folder):
     rows = []
     for corner in CORNERS:
         run = folder / corner
-        names = ["tune_g_us", "tune_f0_err_pct", "f0_err_pct"]
+        names = ["tune_g_target_us", "tune_gm_us", "tune_f0_err_pct", "tune_target_f0_err_pct",
+                 "f0_err_pct"]
         names += [f"model_tune_f0_c{code}_mhz" for code in range(4)]
         names += [f"tune_f0_c{code}_mhz" for code in range(4)]
         # a command bench: its figures are in command.log
@@ -127,17 +128,20 @@ def write(run, out):
     lines += [f".. image:: {picture.name}", ""]
     lines += ["The model in TUNE = 1 against the transistors", "----------------------------------------------", "",
               f"``{commands['model']}``", "",
-              "The model takes g = K*fclk*Cs from tune's bench (its strays included) for every integrator",
-              "cell, gd and gin following by the same ratio; the transistors' f0 comes from the tuned deck",
-              "(the loop locked, then held). The untuned model error is the model bench's own row. The",
-              "model leaves out the loop's own offset above K*fclk*Cs (tune's bench reads it at each",
-              "corner), which is most of its TUNE = 1 error.", ""]
+              "The model takes the gm that tune's bench reads at the locked tails (two integrator cells",
+              "on ITUNE's line) for every integrator cell, gd and gin following by the same ratio; the",
+              "transistors' f0 comes from the tuned deck (the loop locked in the whole macro, then held).",
+              "Beside it, the model's worst error had it taken g = K*fclk*Cs (tune's target, Cs's strays",
+              "included), which leaves out the loop's own terms above it. The untuned model error is the",
+              "model bench's own row.", ""]
     rows = []
-    for corner, g, err, err0, *f0 in model(run / "model" / "spec" / "model_tune"):
-        rows.append((corner, f"{g:.1f}", " / ".join(f"{v:.2f}" for v in f0[:4]),
-                     " / ".join(f"{v:.2f}" for v in f0[4:]), f"{err:.2f}", f"{err0:.2f}"))
-    lines += table(["corner", "K*fclk*Cs (uS)", "model f0, codes 0 to 3 (MHz)", "transistors f0 (MHz)",
-                    "worst error TUNE = 1 (%)", "worst error TUNE = 0 (%)"], rows)
+    for corner, target, gm, err, err_target, err0, *f0 in model(run / "model" / "spec" / "model"):
+        rows.append((corner, f"{target:.1f}", f"{gm:.1f}", " / ".join(f"{v:.2f}" for v in f0[:4]),
+                     " / ".join(f"{v:.2f}" for v in f0[4:]), f"{err:.2f}", f"{err_target:.2f}",
+                     f"{err0:.2f}"))
+    lines += table(["corner", "K*fclk*Cs (uS)", "locked gm (uS)", "model f0, codes 0 to 3 (MHz)",
+                    "transistors f0 (MHz)", "worst error TUNE = 1 (%)", "at K*fclk*Cs (%)",
+                    "worst error TUNE = 0 (%)"], rows)
     tuned, iref, drift = noise(run / "noise" / "spec" / "noise_tune")
     lines += ["Output noise with the loop held", "-------------------------------", "",
               f"``{commands['noise']}``", "",

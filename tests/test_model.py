@@ -6,7 +6,7 @@ from math import pi, sqrt
 import pytest
 
 from shadowband import model, modelbench
-from shadowband.measure import MeasureError, block_noise
+from shadowband.measure import MeasureError, block_noise, figures_in
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -398,3 +398,163 @@ def test_a_subcell_written_twice_differently_fails(tmp_path):
                         (CASES / "run_deck.sp").read_text())
     with pytest.raises(modelbench.BenchError, match="defined twice, differently"):
         modelbench.run_cells(folder)
+
+
+# TUNE = 1: THE MODEL AT THE LOCKED GM
+
+def test_tuned_takes_the_locked_gm_for_every_integrator_cell():
+    design = corner_design()
+    locked = model.tuned(design, 120e-6)
+    ratio = 120.0 / 139.0
+    assert (locked.g1.gm, locked.g2.gm, locked.gx.gm) == pytest.approx((120e-6, 120e-6, 360e-6))
+    # gd and gin on the same VBN follow by the same ratio, each go with its gm
+    assert (locked.gd.gm, locked.gin.gm) == pytest.approx((81e-6 * ratio, 81e-6 * ratio))
+    assert locked.g1.go == pytest.approx(design.g1.go * ratio)
+    assert locked.gd.go == pytest.approx(design.gd.go * ratio)
+    # G, the capacitors, the pins and the delays keep their values
+    assert locked.gain == design.gain
+    assert (locked.c1(), locked.c2(), locked.cp2()) == pytest.approx((design.c1(), design.c2(), design.cp2()))
+    assert (locked.g1.tau, locked.g1.cin, locked.gx.cout) == (design.g1.tau, design.g1.cin, design.gx.cout)
+
+
+@pytest.mark.parametrize("factor", [0.93, 1.036, 1.074])
+@pytest.mark.parametrize("code", model.CODES)
+def test_ideal_f0_follows_the_locked_gm(factor, code):
+    # with no loss, no parasitic and no delay, every gm scaled alike scales f0 alike
+    design = model.ideal()
+    locked = model.tuned(design, design.g1.gm * factor)
+    assert f0(locked, code) / f0(design, code) == pytest.approx(factor, rel=1e-3)
+
+
+def report_figures(capsys, design, g_locked, g_target, measured):
+    worst = modelbench.report_tuned(design, g_locked, g_target, measured)
+    return worst, figures_in(capsys.readouterr().out)
+
+
+def test_report_tuned_at_the_locked_gm(capsys):
+    design = corner_design()
+    g_target = 112.6e-6
+    g_locked = g_target * 1.036           # the loop locks 3.6 % over K*fclk*Cs (tt)
+    measured = model.predict(model.tuned(design, g_locked))
+    worst, figures = report_figures(capsys, design, g_locked, g_target, measured)
+    assert worst == pytest.approx(0.0, abs=1e-9)
+    assert figures["tune_f0_err_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["tune_gm_us"] == pytest.approx(116.65, rel=1e-4)
+    assert figures["tune_g_target_us"] == pytest.approx(112.6)
+    assert figures["tune_gm_over_target_pct"] == pytest.approx(3.6, rel=1e-3)
+    # at K*fclk*Cs the model reads low by about the locked gm's offset
+    assert figures["tune_target_f0_err_pct"] == pytest.approx(100 * (1 - 1 / 1.036), rel=0.1)
+    for code in model.CODES:
+        assert figures[f"model_tune_f0_c{code}_mhz"] == pytest.approx(figures[f"tune_f0_c{code}_mhz"])
+
+
+def test_report_tuned_gives_the_worst_code(capsys):
+    design = corner_design()
+    measured = model.predict(model.tuned(design, 115e-6))
+    measured[2] = dict(measured[2], f0=measured[2]["f0"] * 1.06)
+    worst, figures = report_figures(capsys, design, 115e-6, 111e-6, measured)
+    assert worst == pytest.approx(100 * (1 - 1 / 1.06), rel=1e-6)
+    assert figures["tune_f0_err_c2_pct"] == pytest.approx(-worst, rel=1e-4)
+    assert figures["tune_f0_err_pct"] == pytest.approx(worst, rel=1e-4)
+    assert figures["tune_f0_err_c0_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# TUNE = 1: NO FIGURE FROM A LOOP THAT DID NOT LOCK
+
+def tune_figures(**changed):
+    """tune's bench's printed figures at tt (tests/cases/tune_locked.log), some changed."""
+    figures = modelbench.read_figures((CASES / "tune_locked.log").read_text(), "tune")
+    figures.update(changed)
+    return figures
+
+
+def test_locked_gm_reads_tunes_bench():
+    g_locked, g_target = modelbench.locked_gm(tune_figures(), 1.8)
+    assert g_locked == pytest.approx(116.677e-6)
+    assert g_target == pytest.approx(112.615e-6)
+
+
+def test_a_lock_under_five_time_constants_before_the_window_gives_the_gm():
+    # ss_hot: the lock at 9.39 us, 1.85 time constants of 2.5 us before the window opens
+    figures = tune_figures(lock_us=9.38704, tau_us=2.49573, final_after_tau=1.84834)
+    assert modelbench.locked_gm(figures, 1.62)[0] == pytest.approx(116.677e-6)
+
+
+@pytest.mark.parametrize("changed", [
+    dict(final_after_tau=-1.5),         # ITUNE outside 1 % of its final value in the window
+    dict(final_after_tau=0.0),
+    dict(lock_us=0.0),
+    dict(tau_us=-0.3),                  # ITUNE left 10 % after it left 1 %: no settling read
+    dict(vctl_v=1.72),                  # the servo at the upper rail
+    dict(vctl_v=0.05),                  # at the lower rail
+])
+def test_an_unlocked_tune_bench_gives_no_gm(changed):
+    with pytest.raises(modelbench.BenchError, match="not locked"):
+        modelbench.locked_gm(tune_figures(**changed), 1.8)
+
+
+def test_the_rail_test_follows_the_corners_supply():
+    # 1.55 V sits inside 1.98 V's rails, not inside 1.62 V's
+    assert modelbench.locked_gm(tune_figures(vctl_v=1.55), 1.98)[0] == pytest.approx(116.677e-6)
+    with pytest.raises(modelbench.BenchError, match="not locked"):
+        modelbench.locked_gm(tune_figures(vctl_v=1.55), 1.62)
+
+
+@pytest.mark.parametrize("name", ["gm_us", "g_target_us", "lock_us", "tau_us", "final_after_tau", "vctl_v"])
+def test_a_missing_tune_figure_fails(name):
+    figures = tune_figures()
+    del figures[name]
+    with pytest.raises(modelbench.BenchError, match=name):
+        modelbench.locked_gm(figures, 1.8)
+
+
+def test_a_tune_figure_not_a_number_fails():
+    with pytest.raises(modelbench.BenchError, match="not a number"):
+        modelbench.locked_gm(tune_figures(gm_us=float("nan")), 1.8)
+
+
+def tuned_figures(**changed):
+    figures = modelbench.read_figures((CASES / "tuned_locked.log").read_text(), "tuned")
+    figures.update(changed)
+    return figures
+
+
+def test_tuned_lock_reads_the_held_control():
+    assert modelbench.tuned_lock(tuned_figures(), 1.8) == pytest.approx(0.880584)
+
+
+@pytest.mark.parametrize("changed", [dict(vctl_drift_mv=1.5), dict(vctl_lock_v=1.7),
+                                     dict(vctl_lock_v=0.1)])
+def test_an_unlocked_tuned_deck_gives_no_figure(changed):
+    with pytest.raises(modelbench.BenchError, match="not locked"):
+        modelbench.tuned_lock(tuned_figures(**changed), 1.8)
+
+
+def test_a_tuned_deck_without_its_lock_test_fails():
+    figures = tuned_figures()
+    del figures["vctl_drift_mv"]
+    with pytest.raises(modelbench.BenchError, match="vctl_drift_mv"):
+        modelbench.tuned_lock(figures, 1.8)
+
+
+# A DECK'S PARAMETER SET BY THE MODEL BENCH
+
+def test_the_tuned_deck_runs_with_full_0(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text("* no cells\n")
+    text = modelbench.assemble("benches/tuned.sp", header, netlist, {"full": 0})
+    assert ".param full = 0" in text.splitlines()
+    assert not any(line.replace(" ", "").lower() == ".paramfull=1" for line in text.splitlines())
+
+
+def test_set_params_keeps_other_lines():
+    lines = [".param fullness = 1", ".param full = 1", "vfull fullflag 0 dc {full}"]
+    assert modelbench.set_params(lines, {"full": 0}) == [
+        ".param fullness = 1", ".param full = 0", "vfull fullflag 0 dc {full}"]
+
+
+@pytest.mark.parametrize("lines", [[".param fullness = 1"], [".param full = 1", ".PARAM full=2"]])
+def test_a_parameter_not_set_once_fails(lines):
+    with pytest.raises(modelbench.BenchError, match="no single .param line for full"):
+        modelbench.set_params(lines, {"full": 0}, "tuned.sp")
