@@ -1122,3 +1122,37 @@ Fix
   a 3 us record; KLU on hop and step. CI on a clean clone of 55c6e2e took 23 minutes 16 s,
   6,969 s of user and 154 s of system time, with the same rows met; clockvout (27.5 us from
   a wake, 612 s) is now the longest run.
+
+The model in TUNE = 1 at K*fclk*Cs
+----------------------------------
+
+What failed
+  The model in TUNE = 1 read f0 2.3 % (ff_cold) to 8.1 % (ss_cold) under the transistors'
+  tuned f0 (``make tuned`` at c9ad3e5, doc/tuned.rst), against the 5 % that the model is
+  held to untuned.
+
+Cause
+  It set every integrator cell to g = K*fclk*Cs, tune's target with Cs's strays. The loop
+  locks the gm 3.0 to 7.4 % above that over the corners (tune's bench, gm_err_pct): K as
+  the sampled Cs sees it and the servo's p - n offset ("The tuning loop's first servo",
+  above).
+
+Fix
+  The model takes the gm that tune's bench reads at the locked tails (gm_us, two integrator
+  cells on ITUNE's line), from a run whose ITUNE stays within 1 % of its final value through
+  the window the gm is read over, and the model bench runs with tune in CI, against the
+  tuned deck with full = 0; row model_tune holds the worst error over the codes at 5 %.
+  Worst error over the four codes, and in brackets the same bench's at K*fclk*Cs: 0.85 %
+  (4.33 %) at tt, 1.24 % (8.13 %) at ss_cold, 1.23 % (6.20 %) at ss_hot, 1.31 % (4.16 %) at
+  ff_hot, 1.22 % (2.55 %) at ff_cold (``signoff sim signoff/shadowband.toml model --corner
+  CORNER`` at d46fcf9, analog blocks extracted, tune and ctrl schematics).
+
+What remains
+  The error left is of the size of the untuned model's own (row model, 0.53 to 1.45 % in
+  the same runs); how it splits between that error, the scaling of gd, gin and the output
+  conductances by the integrator's ratio, and the whole macro's lock against tune's bench's
+  was not measured. tune's bench reads its lock at 9.39 us with a time constant of 2.5 us
+  at ss_hot, and at 8.55 us with 1.39 us at ff_cold, so its final window opens 1.85 and 3.92
+  time constants after the lock, not the five that the lock's reading asks for (section
+  13 of the architecture); through that window ITUNE stays within 1 % of its final value,
+  which is what the model's gm needs.

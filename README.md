@@ -294,6 +294,27 @@ four codes, same sign-off run:
 |---|---|---|---|---|---|
 | model f0 error, worst code | 0.98 % | 0.56 % | 0.59 % | 1.18 % | 1.49 % |
 
+CI runs the bench with `tune`, which puts the model in TUNE = 1 as well: tune's block bench
+gives the gm at the locked tails (two integrator cells on ITUNE's line), every integrator
+cell of the model takes it (gd and gin by the same ratio), and the tuned deck with full = 0
+(the loop locked in the whole macro, then held; .ac at the four codes) gives the
+transistors' f0. Row `model_tune` (the project's own, 5 %) holds the worst error over the
+codes. No figure comes from a loop that did not lock: tune's ITUNE must stay within 1 % of
+its final value through the window its gm is read over, with vctl inside the rails, and
+the tuned deck's vctl must settle within 1 mV. At g = K*fclk*Cs alone the model read up to
+8.1 % low (doc/failures.rst). `signoff sim signoff/shadowband.toml model --corner CORNER -j 1`
+at d46fcf9 (analog blocks extracted, tune and ctrl schematics), one corner at a time:
+
+| corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| model f0 error in TUNE = 1, worst code | 0.85 % | 1.24 % | 1.23 % | 1.31 % | 1.22 % |
+| the same at g = K*fclk*Cs | 4.33 % | 8.13 % | 6.20 % | 4.16 % | 2.55 % |
+| locked gm over K*fclk*Cs (tune's bench) | 3.61 % | 7.42 % | 6.93 % | 4.78 % | 2.93 % |
+| CPU time of the bench (user + sys) | 272 s | 291 s | 307 s | 304 s | 437 s |
+
+TUNE = 1 adds about 1,400 CPU-s to CI over the five corners (tune's bench and the tuned
+deck's lock, wake and ac runs, at every corner).
+
 At tt the model's noise from 1 to 50 MHz is 261.5 uVrms against the transistors'
 281.5 uVrms; it leaves out the bias block's noise. The error shares per code are in the
 datasheet. `make model-check` is the model's own budget test: the model's G at code 0 must
