@@ -131,7 +131,7 @@ TUNED := build/tuned
 tuned: layout
 	rm -rf $(TUNED) && mkdir -p $(TUNED)
 	git describe --always --dirty > $(TUNED)/revision
-	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 -j 7" "fclk tuned_ac --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 7" "model model --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
+	for run in "mismatch tuned_ac --corner tt --samples 30 --at full=0 --at wake=0 -j 7" "fclk tuned_ac --samples 0 --at full=0 --at fclk=14.4e6,16e6,17.6e6 -j 7" "model model --samples 0 -j 5" "noise noise_tune --corner tt --samples 0 -j 1"; do \
 	    set -- $$run; name=$$1; shift; \
 	    command="signoff sim $(CHARACTERISE) $$* --out $(TUNED)/$$name"; \
 	    echo "$$command"; echo "$$command" > $(TUNED)/$$name.cmd; \

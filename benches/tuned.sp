@@ -53,6 +53,10 @@ vfclk fclkflag 0 dc {fclk}
 * on a node of its own
 .param full = 1
 vfull fullflag 0 dc {full}
+* wake: 1 reads the wake on IREF first; 0 (the model bench, make tuned's mismatch samples)
+* leaves it out, as only the row wake_tune reads it
+.param wake = 1
+vwake wakeflag 0 dc {wake}
 
 .control
 save vout vdd xdut.xtune.vctl xdut.selt
@@ -60,9 +64,14 @@ save vout vdd xdut.xtune.vctl xdut.selt
 * PD falls at 0.5 us; the output settles on IREF (the lock counter hands VBN over 256
 * periods, 16 us, after the wake: past every record here). The record ends at 3 us, 1.3 us
 * after the slowest wake (1.23 us after PD, tt and ss_cold, sign-off run of c9ad3e5)
-tran 10n 3u
-wrdata tuned_wake.txt v(vout) v(xdut.selt) v(xdut.xtune.vctl)
-let high = v(vdd)[0]
+let wakev = @vwake[dc]
+if wakev > 0.5
+  tran 10n 3u
+  wrdata tuned_wake.txt v(vout) v(xdut.selt) v(xdut.xtune.vctl)
+else
+  echo "wake left out: wake = 0, the lock from the table alone"
+end
+let high = @vdd[dc]
 * kept as a string: the resets below leave the transient's vectors behind
 set vh = "$&high"
 * THE LOCK

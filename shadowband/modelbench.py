@@ -557,14 +557,14 @@ def main_bench(tune=False):
     if tune:
         # TUNE = 1: tune's bench gives the locked gm and K*fclk*Cs; the tuned deck the
         # transistors' f0 with the loop locked in the whole macro, then held. Its full = 0
-        # leaves out the steps and the hd3 tone. A shorter deck that holds tune's vctl at
+        # leaves out the steps and the hd3 tone, wake = 0 the wake's record (58 CPU-s at tt). A shorter deck that holds tune's vctl at
         # tune's bench's locked level, with no lock of its own, was tried at tt and is not
         # used: the macro locks vctl 3 mV from tune's bench, and held at the bench's level
         # the macro's f0 read 0.8 % under the tuned deck's at every code (held at the
         # macro's own locked level, equal to it)
         supply = float(env["SIGNOFF_VDD"])
         g_locked, g_target = locked_gm(run_deck("tune", "benches/tune.sp", env), supply)
-        tuned_lock(run_deck("tuned", "benches/tuned.sp", env, {"full": 0}), supply)
+        tuned_lock(run_deck("tuned", "benches/tuned.sp", env, {"full": 0, "wake": 0}), supply)
         report_tuned(design, g_locked, g_target, transistors(env["SIGNOFF_DIR"], "ac_tune"))
 
 

@@ -236,9 +236,11 @@ def tunewake(folder, args):
 def tuned(folder, args):
     """TUNE = 1: the wake on IREF from the lock's transient, then the held loop's ac at each
     code (files ac_tune_cN.txt), step at each code and the hd3 tone, as their own benches."""
-    data = measure.read_columns(folder / "tuned_wake.txt", 6)
-    time, vout = data[:, 0], data[:, 1]
-    emit("wake_us", measure.wake_time(time, vout, args.t_wake, time[-1], 1e-3) * 1e6)
+    # the deck leaves the wake out under wake = 0 and says so; any other record without it fails
+    if "wake left out: wake = 0" not in (folder / "run.log").read_text(errors="replace"):
+        data = measure.read_columns(folder / "tuned_wake.txt", 6)
+        time, vout = data[:, 0], data[:, 1]
+        emit("wake_us", measure.wake_time(time, vout, args.t_wake, time[-1], 1e-3) * 1e6)
     args.prefix = "ac_tune"
     args.codes = list(CODES)
     ac(folder, args)

@@ -265,3 +265,26 @@ def test_tuned_fails_without_code_0_on_iref(tmp_path, capsys):
     status, figures = run(tmp_path, "tuned", "--t-wake", "0.5e-6", capsys=capsys)
     assert status != 0
     assert "f0_c0_over_iref" not in figures
+
+
+def test_tuned_without_the_wake_under_wake_0(tmp_path, capsys):
+    freq = np.logspace(6, 8, 401)
+    for code, f0 in enumerate(F0):
+        write_ac(tmp_path / f"ac_tune_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+    write_ac(tmp_path / "ac_iref_c0.txt", freq, biquad(freq, F0[0], 2.0))
+    (tmp_path / "run.log").write_text("wake left out: wake = 0, the lock from the table alone\n"
+                                      "steps and hd3 tone left out: full = 0, the ac runs alone\n")
+    status, figures = run(tmp_path, "tuned", "--t-wake", "0.5e-6", capsys=capsys)
+    assert status == 0
+    assert "wake_us" not in figures
+    assert "f0_c0_mhz" in figures
+
+
+def test_tuned_fails_without_the_wake_unless_the_deck_says_so(tmp_path, capsys):
+    freq = np.logspace(6, 8, 401)
+    for code, f0 in enumerate(F0):
+        write_ac(tmp_path / f"ac_tune_c{code}.txt", freq, biquad(freq, f0, 2.0 + code))
+    write_ac(tmp_path / "ac_iref_c0.txt", freq, biquad(freq, F0[0], 2.0))
+    (tmp_path / "run.log").write_text("steps and hd3 tone left out: full = 0, the ac runs alone\n")
+    status, figures = run(tmp_path, "tuned", "--t-wake", "0.5e-6", capsys=capsys)
+    assert status != 0
