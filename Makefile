@@ -15,7 +15,7 @@ CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: tune-lock tuned all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
+.PHONY: tune-lock loop-share tuned all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
 
 all: test
 
@@ -149,6 +149,19 @@ tune-lock: layout
 	$(recorded_run)
 	$(PYTHON) -m shadowband.tunelock $(TUNE_LOCK) $(CONFIG) benches/tune_lock.spice
 	cat benches/tune_lock.spice
+
+# once, outside CI: the tuning loop's mismatch contributions at tt: tune's bench once as it
+# is and once for each group of the loop's devices with its threshold raised by one sigma
+# of the kit's mismatch (eleven runs of about 80 CPU-s, one at a time; the groups are
+# shadowband/loopshare.py's table); the revision and the command beside the run; the table
+# goes to doc/loop_share.rst
+LOOP_SHARE := build/loop_share
+loop-share: RUN = $(LOOP_SHARE)
+loop-share: RUN_COMMAND = signoff sim $(CHARACTERISE) loop_share --corner tt --samples 0 -j 1 --out $(LOOP_SHARE)/run
+loop-share: layout
+	$(recorded_run)
+	$(PYTHON) -m shadowband.loopshare table $(LOOP_SHARE) doc/loop_share.rst
+	cat doc/loop_share.rst
 
 # the datasheet's plots and tables, generated from the last whole sign-off run
 datasheet: venv
