@@ -1122,3 +1122,34 @@ Fix
   a 3 us record; KLU on hop and step. CI on a clean clone of 55c6e2e took 23 minutes 16 s,
   6,969 s of user and 154 s of system time, with the same rows met; clockvout (27.5 us from
   a wake, 612 s) is now the longest run.
+
+
+The tuning loop's share of f0's sigma (tune)
+--------------------------------------------
+
+What failed
+  ``make loop-share`` at 31c3afa (doc/loop_share.rst): tune's block bench at tt, the loop
+  handed over, with one group of the loop's devices at a time raised by one sigma of the
+  kit's threshold mismatch. The groups' shifts of the gm that the slaves see add to 5.44% in
+  root sum of squares, and f0 follows that gm one for one, against the budget's 1.5% for
+  the loop's share (architecture, section 13, "Revision 6").
+
+Cause
+  The replica's own gain errors, which the chopper does not remove and which the loop
+  passes to every slave at full weight: its nfet output mirror (lvt w 0.45 l 0.5, sigma 16.3 mV
+  between copy and diode) 3.5%, its pfet mirrors (w 1.6 l 0.5, 9.3 mV) 2.8 and 2.0%, its
+  tails 1.1% and its pair 0.8%; 5.1% together. The servo's offset against 2*K*dV: its
+  mirror 1.5% and its pair 1.4%; 2.0% together. VBN's diode and the ITUNE copy are inside
+  the loop since the hand-over (0.02% and -0.03%), and VBNT's diode is out of it (under
+  0.001%).
+
+Fix
+  Not made yet: this table is the first step the plan asks for. By its figures, averaging
+  four replicas (each replica term halved) leaves 2.5% from the replica and 3.2% in all;
+  1.5% with 1.0% left to the servo needs the replica's terms cut from 5.1% to about 1.1%
+  (about 21 times the area of its mirrors, tails and pair) and the servo's from 2.0% to
+  1.0% (four times the area of its pair and mirror, or its offset chopped). Not reconciled
+  yet: the architecture's trial over the 30 samples (section 13, "Revision 6": tuned 4.15%
+  with the tails on VBN, untuned 3.1%) gives a loop share of about 3% by that section's
+  sigma_tuned^2 = sigma_untuned^2 - sigma_IREF^2 + sigma_loop^2, below this table's 5.4%
+  (one-sigma threshold terms one at a time here, every mismatch term drawn at once there).

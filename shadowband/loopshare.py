@@ -264,29 +264,26 @@ def _number(word):
 def resolve(path, top, cells):
     """The kit device at an instance path (xdut.xrep.xmt1), or BenchError."""
     names = path.lower().split(".")
-    words = top.get(names[0])
-    trail = names[0]
-    for name in names[1:] + [None]:
+    scope, trail = top, ""
+    for depth, name in enumerate(names):
+        trail = f"{trail}.{name}" if trail else name
+        words = scope.get(name)
         if words is None:
             raise BenchError(f"{path}: no instance {trail} in the simulated netlist")
-        args = [word for word in words[1:] if "=" not in word]
-        model = args[-1].lower()
-        if name is None:
-            if model not in KIT_MODELS:
-                raise BenchError(f"{path}: a {model}, not one of the kit's devices {', '.join(KIT_MODELS)}")
-            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if "w" not in params or "l" not in params:
-                raise BenchError(f"{path}: no w or l")
-            for extra in ("m", "mult", "nf"):
-                if extra in params and _number(params[extra]) != 1:
-                    raise BenchError(f"{path}: {extra}={params[extra]}; this table takes single devices")
-            return Device(path.lower(), model, _number(params["w"]), _number(params["l"]))
-        if model not in cells:
-            raise BenchError(f"{path}: {trail} is a {model}, not a subcircuit of the netlist")
-        body = {item[0].lower(): item for item in cells[model][1]}
-        words = body.get(name)
-        trail += "." + name
-    raise AssertionError("not reached")
+        model = [word for word in words[1:] if "=" not in word][-1].lower()
+        if depth < len(names) - 1:
+            if model not in cells:
+                raise BenchError(f"{path}: {trail} is a {model}, not a subcircuit of the netlist")
+            scope = {item[0].lower(): item for item in cells[model][1]}
+    if model not in KIT_MODELS:
+        raise BenchError(f"{path}: a {model}, not one of the kit's devices {', '.join(KIT_MODELS)}")
+    params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if "w" not in params or "l" not in params:
+        raise BenchError(f"{path}: no w or l")
+    for extra in ("m", "mult", "nf"):
+        if extra in params and _number(params[extra]) != 1:
+            raise BenchError(f"{path}: {extra}={params[extra]}; this table takes single devices")
+    return Device(path.lower(), model, _number(params["w"]), _number(params["l"]))
 
 
 def check_groups(groups=GROUPS):
@@ -532,7 +529,7 @@ def read_log(text):
                 raise Missing(f"line {number}: group {name} twice")
             groups.append(dict(name=name, label=match.group(2).strip(), moved=match.group(3).split(),
                                against=[] if match.group(4).strip() == "-" else match.group(4).split(),
-                               kit=match.group(5).strip()))
+                               kit=kit_entry(match.group(5).strip())))
             continue
         if line.startswith("kit "):
             continue
@@ -584,18 +581,32 @@ def text_of(path, what):
     return path.read_text().strip()
 
 
-def short(path):
-    """An instance path without the bench's xdut. and the replica's xdut.xrep. prefixes."""
-    return path.replace("xdut.xrep.", "xrep/").replace("xdut.", "")
+KIT_ENTRY = re.compile(r"^(\S+) w (\S+) l (\S+): (\S+) (\S+) mV$")
+
+
+def kit_entry(text):
+    """A group's kit column (model w W l L: PARAMETER SIGMA mV; ...) as readable lines."""
+    lines = []
+    for part in text.split(";"):
+        match = KIT_ENTRY.match(part.strip())
+        if not match:
+            raise Missing(f"unreadable kit entry: {part.strip()[:80]}")
+        model, w, l, slope, sigma = match.groups()
+        try:
+            w, l, sigma = float(w), float(l), float(sigma)
+        except ValueError:
+            raise Missing(f"unreadable kit entry: {part.strip()[:80]}") from None
+        lines.append(f"{model} W {w:g} L {l:g} um, {slope}: {sigma:.3g} mV a device")
+    return lines
 
 
 def table(groups, figures):
     from .characterise import list_table
     rows = []
     for group in groups:
-        devices = " ".join(short(path) for path in group["moved"])
+        devices = " ".join(group["moved"])
         if group["against"]:
-            devices += " against " + " ".join(short(path) for path in group["against"])
+            devices += " against " + " ".join(group["against"])
         rows.append([group["label"], devices, f"{group['sigma_mv']:.3g}", f"{group['gm_pct']:+.3f}",
                      f"{group['itune_pct']:+.3f}", f"{group['dpn_mv']:+.3f}"])
     rows.append(["root sum of squares", "", "", f"{figures['gm_rss_pct']:.3f}", f"{figures['itune_rss_pct']:.3f}", ""])
@@ -604,52 +615,60 @@ def table(groups, figures):
     return list_table("The loop's contributions, one sigma each, at tt", header, rows)
 
 
+def drawn(folder):
+    """The listed cells that the run simulated as their extraction (cells.spice's stamps)."""
+    path = run_log(folder).with_name("cells.spice")
+    if not path.is_file():
+        raise Missing(f"{path}: no such file")
+    return re.findall(r"^\* (\w+), extracted by Magic$", path.read_text(errors="replace"), re.M)
+
+
 def write(folder, target):
     folder = Path(folder)
     revision = text_of(folder / "revision", "revision")
     command = text_of(folder / "command", "command")
-    log = run_log(folder)
-    groups, figures = read_log(log.read_text(errors="replace"))
+    groups, figures = read_log(run_log(folder).read_text(errors="replace"))
+    extracted = drawn(folder)
+    netlist = (f"{', '.join(extracted)} as {'its' if len(extracted) == 1 else 'their'} extraction, "
+               "the rest schematics" if extracted else "every cell a schematic")
     share = figures["f0_share_pct"]
     verdict = "within" if share <= BUDGET_PCT else "over"
     title = "The tuning loop's mismatch contributions"
     text = [title, "=" * len(title), "",
-            "Generated by ``python -m shadowband.loopshare table`` (``make loop-share``) from the",
-            f"run at revision {revision}, a schematic run of tune's block bench (tune is a",
-            "schematic; the bias cell that sets VCM is its extraction), at tt:", "",
+            "Generated by ``python -m shadowband.loopshare table`` (``make loop-share``) from the run",
+            f"at revision {revision} of tune's block bench at tt ({netlist};",
+            "tune is a schematic):", "",
             f"``{command}``", "",
             "Tune's bench runs in the handed-over state: the replica's tails and ITUNE sit on the",
-            "bench's copy of VBN's diode, and two probe integrators on that line read the gm that",
-            "the slaves see. It runs once as it is, then once for each group below with the",
-            "threshold of the group's first devices raised by one sigma (BSIM4 delvto through",
-            "ngspice's alter, checked in the same run against a gate source of the same size: the",
-            f"change of drain current agrees within {figures['delvto_check_worst_pct']:.2g}%). A",
-            "group's sigma is that of the difference between its two sides, from the kit's",
-            "threshold mismatch, P/sqrt(W*L) with P each device's bin's vth0_slope parameter of",
-            "sky130A's MODEL__mismatch.corner.spice (3.356 mV*um for nfet_01v8, 5.456 for",
-            "nfet_01v8_lvt, 7.456 for nfet_01v8_lvt at L 4 to 8 um and W of 7 um or more, 5.856",
-            "for pfet_01v8); a group without a counterpart here has its own sigma alone. The probe",
-            "integrators' devices are the slaves' own, carried by TUNE = 0 as well, and are not",
-            "moved.", "",
+            "bench's copy of VBN's diode, and two probe integrators on that line read the gm that the",
+            "slaves see. It runs once as it is, then once for each group below with the threshold of",
+            "the group's first devices raised by one sigma: BSIM4's delvto through ngspice's alter,",
+            "checked in the same run against a gate source of the same size in series with the gate",
+            f"(the change of drain current agrees within {figures['delvto_check_worst_pct']:.2g}%). A group's sigma is that of",
+            "the difference between its two sides; a group with no counterpart here has its own",
+            "sigma alone. One device's sigma(VT) is the kit's P/sqrt(W*L), P the mismatch parameter in",
+            "the vth0 of the device's bin (sky130A's MODEL__PROCESS.pm3.spice, its value in",
+            "MODEL__mismatch.corner.spice; each group's is listed at the end). The probe integrators'",
+            "devices are the slaves' own, carried by TUNE = 0 as well: no group moves them. The bench",
+            "prints six significant digits, so a shift under about 0.001% reads 0.", "",
             f"Unshifted: gm {figures['gm_us']:.4g} uS against K*fclk*Cs {figures['g_target_us']:.4g} uS "
             f"({figures['gm_err_pct']:+.2f}%), ITUNE {figures['itune_ua']:.4g} uA,",
             f"p - n {figures['pn_mv']:+.3g} mV, lock {figures['lock_us']:.3g} us.", ""]
     text += table(groups, figures)
-    text += ["f0 follows the slaves' gm one for one (f0 = g/(2*pi*sqrt(C1*C2))*sqrt(1 + L), L a",
-             "count of cells times a resistor ratio), so the root sum of squares of the gm column",
-             f"is the loop's share of f0's sigma from these groups: {share:.2f}%, {verdict} the",
-             f"budget of {BUDGET_PCT:g}% (architecture, section 13, \"Revision 6\"). That budget is read",
-             "over the 30 samples as tuned over untuned f0 on the same draws, which also carries",
-             "the test set's reference mirror (about 1% of f0); this table does not.", "",
-             "Not in this table: the kit's mismatch of toxe, voff and nfactor (the same files'",
-             "toxe_slope, voff_slope and nfactor_slope), the cascodes over VBNT's and VBN's",
-             "diodes (they move only the diodes' drain voltage), the loop's source and its mirror's",
-             "diode (inside the loop), the string's resistors and Cs, and the mid-point follower.",
-             "A sigma shift on one group at a time is a linear estimate: it is exact only while",
-             "each group's effect is linear over one sigma.", "",
-             "The kit's parameters each group's sigma came from:", ""]
+    text += ["f0 follows the slaves' gm one for one (f0 = g/(2*pi*sqrt(C1*C2))*sqrt(1 + L), L a count",
+             "of cells times a resistor ratio), so the root sum of squares of the gm column is the",
+             f"loop's share of f0's sigma from these groups: {share:.2f}%, {verdict} the budget of {BUDGET_PCT:g}%",
+             "(architecture, section 13, \"Revision 6\"). That budget is read over the 30 samples as",
+             "tuned over untuned f0 on the same draws, which also carries the test set's reference",
+             "mirror (about 1% of f0); this table does not.", "",
+             "Not run here: the kit's mismatch of toxe, voff and nfactor (the same files' toxe_slope,",
+             "voff_slope and nfactor_slope); the cascodes over VBNT's and VBN's diodes; the loop's",
+             "source and its mirror's diode (inside the loop, as the ITUNE copy); the string's",
+             "resistors and Cs; the mid-point follower. One group at a time at one sigma is a linear",
+             "estimate, which holds while each group's effect is linear over one sigma.", "",
+             "Each group's devices, the kit's parameter in their bin and one device's sigma(VT):", ""]
     for group in groups:
-        text.append(f"- {group['label']}: {group['kit']}")
+        text.append(f"- {group['label']}: " + "; ".join(group["kit"]))
     Path(target).write_text("\n".join(text) + "\n")
 
 

@@ -118,6 +118,8 @@ def write(run, out):
               f"``{commands['mismatch']}``", ""]
     lines += table(["figure", "mean", "sigma", "least", "greatest"],
                    [(name, f"{a:.4g}", f"{b:.3g}", f"{c:.4g}", f"{d:.4g}") for name, a, b, c, d in mismatch(run / "mismatch" / "spec" / "tuned_ac")])
+    lines += ["The tuning loop's mismatch contributions, one group of its devices at a time:",
+              "doc/loop_share.rst (``make loop-share``, tune's block bench at tt).", ""]
     lines += ["f0 against the clock at tt", "--------------------------", "", f"``{commands['fclk']}``", ""]
     swept = fclk(run / "fclk" / "spec" / "tuned_ac")
     lines += table(["fclk (MHz)", "f0 code 0", "code 1", "code 2", "code 3"],

@@ -271,6 +271,13 @@ current chain from VBNT to VBN) adds to the samples' (doc/failures.rst, "The tun
 mismatch spread"). The same run gives f0 against fclk at 14.4, 16 and 17.6 MHz, the model in
 TUNE = 1 against the transistors at every corner, and the output noise with the loop held
 (281.4 uVrms at code 0, tt, against 281.5 with IREF on VBN at the same operating point).
+The loop's own contributions, one group of its devices at a time with its threshold raised
+by one sigma of the kit's mismatch (`make loop-share` at 31c3afa, tune's block bench at tt,
+doc/loop_share.rst), add to 5.4% of f0 in root sum of squares against the budget's 1.5%: the
+replica's nfet output mirror 3.5%, its pfet mirrors 2.8 and 2.0%, its tails 1.1% and its pair
+0.8%; the servo's mirror 1.5% and pair 1.4%. VBN's diode and the ITUNE copy, inside the loop
+since the hand-over moves the replica's tails to VBN, move the slaves' gm by 0.02 and -0.03%
+(doc/failures.rst, "The tuning loop's share of f0's sigma").
 
 ### Model
 
@@ -473,6 +480,10 @@ needs, calls `make test`, and prints its wall time and the user and system time 
 tune-lock` runs tune's block bench at every locked corner and writes benches/tune_lock.spice
 (generated: the locked control from which the tuned deck starts its lock); rerun it after a
 change to tune or bias, and commit the table with the change.
+`make loop-share` (outside CI) runs tune's block bench at tt once as it is and once for each
+group of the loop's devices (shadowband/loopshare.py's table) with the group's threshold
+raised by one sigma of the kit's mismatch, eleven runs one at a time (16 minutes here), and writes
+doc/loop_share.rst.
 `make layout` runs every block's script under layout/ into build/gds/, `make sim BENCH=ac CORNER=tt`
 runs one bench at one corner, `make gmid` builds the gm/ID tables in build/gmid, `make
 crossings` runs the crossings (outside CI), `make breakdown` the power-down current by
