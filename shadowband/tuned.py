@@ -154,7 +154,9 @@ def write(run, out):
     lines += [f"Tuned sigma {tuned_pct:.2f} % against untuned {untuned_pct:.2f} % on the same draws "
               f"({'no larger' if tuned_pct <= untuned_pct else 'larger'}); the loop's share {share_pct:.2f} % "
               f"against a budget of {SHARE_BUDGET_PCT:g} % ({'met' if share_pct <= SHARE_BUDGET_PCT else 'not met'}); "
-              f"the two f0 correlate {correlation:.2f}.", ""]
+              f"the two f0 correlate {correlation:.2f}.", "",
+              "The tuning loop's mismatch contributions, one group of its devices at a time:",
+              "doc/loop_share.rst (``make loop-share``, tune's block bench at tt).", ""]
     lines += ["f0 against the clock at every locked corner", "--------------------------------------------", "",
               f"``{commands['fclk']}``", "",
               f"Code 0's error is against {F0_NOMINAL_MHZ:g} MHz * fclk/16 MHz; the budget is +-{F0_BUDGET_PCT:g} %.", ""]
