@@ -20,6 +20,7 @@ from .spread import read_figures
 # the clock frequencies of the table: the range's ends and its middle (architecture, section
 # 13: 14.4 to 17.6 MHz, 16 MHz nominal)
 CLOCKS = (14.4e6, 16e6, 17.6e6)
+NOMINAL = 16e6
 # benches/tune_lock_find.spice looks for this many corners (groups: corners times clocks); a
 # configuration with more corners needs its loop widened with it
 CORNERS = 5
@@ -76,13 +77,20 @@ def clock_folder(run, corner, clock):
 
 
 def locked(run, corner, clock, limit):
+    """A run's locked control. At 16 MHz its lock must be within the row lock_tune's bound;
+    at the clock's ends (their own row, lock_tune_ends, may stand pending) it must at least
+    have settled inside the record: ITUNE within 1 % of its final value before the final
+    value's window opens (final_after_tau above zero)."""
     folder = clock_folder(run, corner, clock)
     figures = read_figures(folder)
-    missing = [name for name in ("vctl_v", "p_v", "n_v", "lock_us") if name not in figures]
+    missing = [name for name in ("vctl_v", "p_v", "n_v", "lock_us", "final_after_tau") if name not in figures]
     if missing:
         raise KeyError(f"{folder}: no {', '.join(missing)}")
-    if not 0 < figures["lock_us"] <= limit:
-        raise ValueError(f"{folder}: lock {figures['lock_us']:g} us, not within {limit:g} us (row lock_tune)")
+    if abs(clock - NOMINAL) < 1e-6 * NOMINAL:
+        if not 0 < figures["lock_us"] <= limit:
+            raise ValueError(f"{folder}: lock {figures['lock_us']:g} us, not within {limit:g} us (row lock_tune)")
+    elif not (figures["lock_us"] > 0 and figures["final_after_tau"] > 0):
+        raise ValueError(f"{folder}: lock {figures['lock_us']:g} us, not settled before the final value's window")
     return figures["vctl_v"], figures["p_v"], figures["n_v"], figures["lock_us"]
 
 

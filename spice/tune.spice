@@ -235,28 +235,28 @@ xcgb vss tb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.5
 xcd p n sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 xcp p vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcn n vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* its inputs through a low-pass each (200 kOhm, 0.5 pF of nfet gate w 6 l 10: 1.6 MHz), so
-* that the pair sees p and n's averages, not their clock-rate sawtooth, which its weak-
-* inversion tanh would rectify into an offset
-xrfp p pf vss sky130_fd_pr__res_high_po w=0.35 l=220
-xrfn n nf vss sky130_fd_pr__res_high_po w=0.35 l=220
-xcfp vss pf vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcfn vss nf vss vss sky130_fd_pr__nfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* its inputs through a low-pass each (120 kOhm and the pair's own gates, about 1 pF: 1.3 MHz),
+* so that the pair sees p and n's averages, not their clock-rate sawtooth, which its weak-
+* inversion tanh would rectify into an offset (with the pair at w 8 l 4 this was 200 kOhm and
+* 0.5 pF of nfet gate beside the pair's 0.27 pF)
+xrfp p pf vss sky130_fd_pr__res_high_po w=0.35 l=132
+xrfn n nf vss sky130_fd_pr__res_high_po w=0.35 l=132
 * transconductor on n - p (n: non-inverting): gm too high puts p above n and lowers vo,
 * which lowers the source's current; tail 2 uA (w 2 l 2 beside xbn's w 3 l 2)
-* pair lvt w 8 l 4 at 0.125 uA/um (weak inversion, gm about 30 uS): its offset is not
-* chopped and enters against 2*K*dV (148 mV at tt), so its area sets most of ITUNE's
-* mismatch: at w 2 l 1, ITUNE's sigma over 8 fixed-seed samples at tt was 9 % (0.92 uA)
-* and the tuned f0 at code 0's sigma over 30 samples 0.85 MHz, twice the untuned; at
-* w 8 l 4, 5 % (0.54 uA). Its gates (about 0.27 pF) add to the input low-pass's 0.5 pF
-xsa sd1 nf sst vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsb vo pf sst vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pfet mirror w 4 l 2 (0.25 uA/um, vsg 1.1 V at tt): the diode side at 0.7 V, vo at 0.9 V,
-* both halves of the pair saturated (VDS 0.38 and 0.57 V at tt). A w 1 l 4 mirror left the
-* diode side near 0.2 V of VDS and p - n at -5.6 mV (tt) and -8 mV (ss_hot); this one
-* leaves -3 and -5 mV, which Cs's charge reads as -2% and -4% on the locked gm
-xsc sd1 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd vo sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pair lvt w 16 l 8 at 0.06 uA/um (weak inversion, gm about 30 uS): its offset is not
+* chopped and enters against 2*K*dV (148 mV at tt), so its area sets the servo's share of
+* the loop's mismatch: at w 2 l 1, ITUNE's sigma over 8 fixed-seed samples at tt was 9 %
+* (0.92 uA); at w 8 l 4 one sigma of the pair (1.86 mV between the halves) moved the locked
+* gm 1.4 % and one of the mirror below 1.5 % (make loop-share at 31c3afa); four times the
+* area of each halves both. Its gates (about 1 pF) are the input low-pass's capacitor
+xsa sd1 nf sst vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsb vo pf sst vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* pfet mirror w 8 l 4 (0.125 uA/um; w 4 l 2 before, the same density, a quarter of the
+* area): the diode side at 0.7 V, vo at 0.9 V, both halves of the pair saturated. A w 1 l 4
+* mirror left the diode side near 0.2 V of VDS and p - n at -5.6 mV (tt) and -8 mV (ss_hot);
+* w 4 l 2 left -3 and -5 mV, which Cs's charge reads as -2% and -4% on the locked gm
+xsc sd1 sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsd vo sd1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xst sst nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * integrating capacitor on vo: 4 pF (two nfet gates w 20 l 12, in inversion over vo's range)
 * through 200 kOhm: the zero at 200 kHz takes back the phase of p and n's own pole
