@@ -110,6 +110,16 @@ echo "$(RUN_COMMAND)"; echo "$(RUN_COMMAND)" > $(RUN)/command
 $(RUN_COMMAND) > $(RUN)/run.txt 2>&1 || { cat $(RUN)/run.txt; exit 1; }
 endef
 
+# the same, for a run whose rows may miss (signoff sim then exits 1): its exit status is
+# recorded and its missed rows printed, and what the run is for checks every figure it takes
+define recorded_run_rows_may_miss
+rm -rf $(RUN) && mkdir -p $(RUN)
+git describe --always --dirty > $(RUN)/revision
+echo "$(RUN_COMMAND)"; echo "$(RUN_COMMAND)" > $(RUN)/command
+$(RUN_COMMAND) > $(RUN)/run.txt 2>&1; echo $$? > $(RUN)/status
+grep "missed\|not measured" $(RUN)/run.txt || true
+endef
+
 # once, outside CI: the rows that the specification holds on extracted blocks, with the
 # core alone drawn, for the README's comparison with the sign-off run (all five drawn);
 # the revision and the command beside the runs
@@ -142,12 +152,14 @@ tuned: layout
 # tune's locked servo control at each locked corner and at 14.4, 16 and 17.6 MHz, from tune's
 # block bench: the table that the benches of TUNE = 1 start their lock from
 # (benches/tune_lock.spice, generated, committed with its generator); rerun after a change to
-# tune, bias or the corners. The run and its command stay in build/tune_lock
+# tune, bias or the corners. The run and its command stay in build/tune_lock. Rows of tune's
+# bench that stand pending (lock_tune_ends at ss_hot, 17.6 MHz) miss in this run; the
+# generator takes a corner and clock only from a run that settled in its record
 TUNE_LOCK := build/tune_lock
 tune-lock: RUN = $(TUNE_LOCK)
 tune-lock: RUN_COMMAND = signoff sim $(CONFIG) tune --samples 0 --at fclk=14.4e6,16e6,17.6e6 -j 5 --out $(TUNE_LOCK)/run
 tune-lock: layout
-	$(recorded_run)
+	$(recorded_run_rows_may_miss)
 	$(PYTHON) -m shadowband.tunelock $(TUNE_LOCK) $(CONFIG) benches/tune_lock.spice
 	cat benches/tune_lock.spice
 
