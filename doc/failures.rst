@@ -1186,3 +1186,76 @@ Fix
   with the tails on VBN, untuned 3.1%) gives a loop share of about 3% by that section's
   sigma_tuned^2 = sigma_untuned^2 - sigma_IREF^2 + sigma_loop^2, below this table's 5.4%
   (one-sigma threshold terms one at a time here, every mismatch term drawn at once there).
+
+Attempts on the loop's share (tune)
+-----------------------------------
+
+What failed
+  With the loop closed on VBN (the replica's tails on VBN once handed over), f0 at code 0 in
+  TUNE = 1 spread more than untuned over the 30 fixed-seed samples at tt, each sample read on
+  ITUNE and on IREF in the same run (the tuned deck, ``signoff sim
+  characterise/characterise.toml tuned_ac --corner tt --samples 30 --at full=0``, analog
+  blocks extracted, tune and ctrl schematics):
+
+  1. one replica, the servo's pair w 8 l 4 and mirror w 4 l 2 (at 44891c3): tuned 5.73 %,
+     untuned 4.44 %, the ratio (the loop's share) 5.16 %;
+  2. three replicas in parallel on the same inputs and output, the string's dV a third
+     (K = 24.5, three like units in parallel each side of mid), the input chopper five times
+     wider, the dV taps decoupled, and the servo's pair and mirror at four times their area
+     (a scratch copy of 0c69ebe's tune): tuned 4.14 %, untuned 3.11 %, the ratio 3.78 %;
+  3. one replica, the servo's pair and mirror at four times their area (as built; the same
+     command on a scratch copy of 0c69ebe's tune with that change, and ``make tuned`` on the
+     commit that carries it, sample for sample alike): tuned 4.03 %, untuned 4.08 %, the ratio
+     4.68 %.
+
+  The budget is tuned no larger than untuned, met by the third within 1 %, and the ratio at
+  most 1.5 %, met by none. The untuned sigma moves with the draws (4.44, 3.11 and 4.08 %
+  for one untuned circuit: each change of the device list draws anew), hence both from one
+  run.
+
+Cause
+  The replica's own gain errors, which chopping does not remove and which the loop hands to
+  every slave at full weight: by the contributions table (doc/loop_share.rst) its nfet output
+  mirror (lvt w 0.45 l 0.5, 16.3 mV between copy and diode), its pfet mirrors (w 1.6 l 0.5,
+  9.3 mV) and its tails, 5.1 % of gm together, against 2.0 % from the servo. The ratio also
+  carries what the IREF path alone sees, the test set's reference mirror and VBN's diode
+  (1.7 % of the tails for one sigma of the diode): about 2.2 % together, so the ratio cannot
+  come under about 2 % whatever the loop, and the 1.5 % budget for it is out of reach by
+  construction. Three replicas cut the ratio from 5.2 to 3.8 % but not the tuned sigma against
+  the untuned (1.33 against 1.29 times), and they cost 60 uA (tune at 134 uA at tt, 188 uA at
+  ss_hot) and a locked gm further over K*fclk*Cs at the slow corners (tune's bench: 9.3 % at
+  ss_hot and 13.4 % at ss_cold with 17.6 MHz, against 6.9 and 8.7 % with one replica), which
+  would spread f0 in TUNE = 1 over the corners; they were not kept.
+
+What remains
+  The plan's other cut, the mismatch-critical devices of the integrator cell enlarged in
+  every copy (its mirrors at 0.8 and 0.23 um2), changes the drawn core and summer, their
+  excess phase and Q; it was not tried. The rows stay in signoff/pending (tuned_spread).
+
+Lock at the top of the clock's range at ss_hot (tune)
+-----------------------------------------------------
+
+What failed
+  With the lock read as ITUNE within 1 % of its final value, tune's bench at ss_hot with CLK
+  at 17.6 MHz locked in 12.7 us, the record of 16 us ending before the final value
+  (``signoff sim signoff/shadowband.toml tune --corner ss_hot --at fclk=17.6e6`` at 44891c3),
+  against 10 us. Attempts, each that command on a scratch copy of tune: the servo's tail at
+  3 uA (1.5 times its gain) 10.4 us, its time constant 3.3 us; with the source's degeneration
+  also cut to 70 kOhm, 4.1 us there, but at ff_cold with 14.4 MHz the loop rang and never
+  settled in the record, and at ss_cold with 17.6 MHz vctl ran to its rail and locked the
+  replica's gm 39 % low; the servo's zero and the low-pass to vctl moved (330 and 165 kOhm)
+  with the 3 uA tail: ss_hot at 16 MHz no faster (9.7 us) and ff_cold at 14.4 MHz ringing.
+  As built, 16.3 us in make tune-lock's 24 us record (its final value only 1.4 time
+  constants after the lock).
+
+Cause
+  At 1.62 V and 85 C the tails carry 1.8 times their nominal current at 17.6 MHz, and their
+  VDS margin is 6.7 mV (tune's bench's probe integrator): the replica's gm flattens against
+  its current, and the loop's gain with it, so ITUNE creeps. A larger loop gain that speeds
+  this corner makes the cold, fast corners ring: the loop's gain spreads about five times
+  over the corners (time constants 0.45 us at ss_cold to 2.5 us at ss_hot at 16 MHz).
+
+What remains
+  Rows lock_tune_ends and lock_final_tune_ends stay in signoff/pending with 16.3 us. The
+  headroom is the integrator cell's and VCM's (drawn blocks): more of it at 1.62 V would
+  serve the slaves at that corner as well.

@@ -180,27 +180,44 @@ xsi4 itune sdi vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 xsdpu sdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SWITCHED CAPACITORS
-* Cs = Csa + Csb, each 0.44 pF from its top plate (ta, tb) to VSS (0.880 pF as the bench
-* reads it at tt), set so that f0 at code 0 in TUNE = 1 sits mid-way in 12.4 MHz +-3% over
-* the corners; the loop locks the replica at 116.6 uS at tt, where K*fclk*Cs is
+* Cs = Csa + Csb, each about 0.44 pF from its top plate (ta, tb) to VSS, set so that f0 at
+* code 0 in TUNE = 1 sits mid-way in 12.4 MHz +-3% over the corners and the crossings; the loop locks the replica at 116.6 uS at tt, where K*fclk*Cs is
 * 112.6 uS, and the loop locks 3.6% above it: +3.6% from K as Cs sees it (see the top of
 * this file), -0.8% from p - n's offset (-1.1 mV against 2*K*dV), +0.8% not accounted for
 * (with the servo pair at w 2 l 1, p - n stood at -2.8 mV at tt and -9 mV at ss_cold).
 * With 01v8 switches (Cs 0.882 pF) it locked 5.2% above, 3.7% of it not accounted for, and
 * at ss_cold not at all (see the chopper's switches)
-*   MIM 13.2 x 13.2 um: about 0.359 pF at tt (82%); 13.4 um, with the lvt switches, put
-*   f0 at code 0 in TUNE = 1 at 12.33 to 12.75 MHz over the corners, 0.2% inside 12.4 MHz
-*   +3% at ff_hot, and 13.3 um centred it (12.18 to 12.60 MHz); the larger servo pair below
-*   moved the locked gm by -0.9 to +4.5% over the corners, and 13.2 um centres it again
-*   nfet lvt gate w 3 l 2.3 (6.9 um2, in inversion at 0.82 and 0.98 V): about 48 fF
-*   the switches' junctions and overlaps on the plate: about 33 fF (27 fF with 01v8)
+*   MIM 11.76 x 11.76 um: about 0.29 pF at tt (two thirds of Cs)
+*   nfet lvt gate w 4.22 l 4 (16.9 um2): about 0.12 pF at tt, less at ss, where the plates
+*   (0.74 to 0.9 V) leave the lvt channel less inverted, more at ff
+*   the switches' junctions and overlaps on the plate: about 33 fF
 *   wiring, to come with the layout: bounded at 10 fF a plate (a 20 um metal2 run), 2%
-* the 18% that is not MIM stands for C1's: C1 is about 66% MIM and 34% other capacitance
-* (the 0.5 pF load, the next gate, edges) and C2 nearly all MIM, so sqrt(C1*C2) moves 0.83
-* of the MIM corner; a Cs moving as much keeps f0 = g/(2 pi sqrt(C1*C2)) on the MIM corner
-* (a Cs all of MIM would leave f0 0.17 of the MIM corner off, +-2%). The gate and the
-* junctions stand in for the load's and the next gate's capacitance, which do not follow
-* the MIM corner
+* THE BUDGET OF f0 AT CODE 0 IN TUNE = 1, each term with its sign (f0 follows Cs over
+* sqrt(C1*C2), times sqrt(1 + L0), times the locked gm over K*fclk*Cs):
+*   MIM: C1 is about 66% MIM and 34% other capacitance (the 0.5 pF load, the next gate,
+*   edges), C2 nearly all MIM, so sqrt(C1*C2) moves 0.83 of the cap corner (+-15% on MIM:
+*   Cs read 0.768 and 0.990 pF at low and high C against 0.880 with 82% MIM); Cs's MIM share
+*   sets how much of it stays in f0
+*   R with it: the specification's crossings take R and C low or high together; at low R,
+*   L0 falls (G0 0.338 against 0.391 at high R: about -1.9% in f0, the constant-gm
+*   reference's, see signoff/pending loop_spread_crossings) and K as Cs sees it falls
+*   (k_sampled 8.21 against 8.38: -1%), so f0 falls about 3% at low R and C with a Cs
+*   that follows the MIM corner as sqrt(C1*C2) does: with 82% MIM, 11.83 MHz (-4.6%) at
+*   ss with low R and C, 85 C, and 12.91 (+4.1%) at ff with high R and C, 85 C, while the
+*   locked corners read 12.27 to 12.58 (tuned deck at 44891c3 on the crossings'
+*   configuration)
+*   gate and junction: follow the process, not the cap corner: a larger gate share makes
+*   Cs move less than sqrt(C1*C2) with C, taking back the R terms, but moves f0 with the
+*   process: at about 45% gate f0 read 12.19 and 12.51 MHz at those two crossings, but
+*   11.97 MHz at ss_hot and 12.84 at ff_hot (-3.4 and +3.5%); at this share (about 27%
+*   gate, the MIM two thirds) the tuned deck read, before the last +0.5% on Cs, 12.02
+*   (ss, low R and C, 85 C) to 12.64 MHz (ff, high R and C, 85 C) over the crossings and
+*   12.15 (ss_hot) to 12.59 MHz (ff_hot) over the locked corners
+*   the fixed load: 0.5 pF of C1's, the bench's, which nothing here follows
+*   K as Cs sees it: +3.6% at tt (8.29 against 8), 8.21 to 8.38 over corners and crossings
+*   the replica's compression at dV: about 1.1 to 0.45% over temperature (dV 9.3 mV)
+*   the servo's systematic offset: p - n -1.1 mV at tt (-0.8% of the locked gm), to -5 mV
+*   at ss_cold
 * phase 1: ta to kn, tb to kp; phase 2: ta to p, tb to n. Transmission gates n w 4 (L 0.15),
 * p w 4 (L 0.35), lvt: of 01v8 devices (L 0.15) the pfet was near off at mid-rail at ss_hot
 * (1.62 V) and the nfet had 0.25 V of overdrive, but at ss_cold both were near off and Cs
@@ -221,10 +238,10 @@ xa2n ta ph2 p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xa2p ta ph2b p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2n tb ph2 n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb2p tb ph2b n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsa ta vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xcsb tb vss sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xcga vss ta vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xcgb vss tb vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcsa ta vss sky130_fd_pr__cap_mim_m3_1 w=11.76 l=11.76
+xcsb tb vss sky130_fd_pr__cap_mim_m3_1 w=11.76 l=11.76
+xcga vss ta vss vss sky130_fd_pr__nfet_01v8_lvt w=4.22 l=4 ad=1.2238 as=1.2238 pd=9.02 ps=9.02
+xcgb vss tb vss vss sky130_fd_pr__nfet_01v8_lvt w=4.22 l=4 ad=1.2238 as=1.2238 pd=9.02 ps=9.02
 
 * SERVO
 * p and n: 1.5 pF between them and 1 pF each to VSS. The dumps are differential (land on
