@@ -1259,3 +1259,38 @@ What remains
   Rows lock_tune_ends and lock_final_tune_ends stay in signoff/pending with 16.3 us. The
   headroom is the integrator cell's and VCM's (drawn blocks): more of it at 1.62 V would
   serve the slaves at that corner as well.
+
+f0 in TUNE = 1 at the crossings (tune)
+--------------------------------------
+
+What failed
+  With Cs 82 % MIM, f0 at code 0 in TUNE = 1 read 11.83 MHz (-4.6 %) at ss with low R and C,
+  85 C, 11.83 (-4.6 %) at ff, 1.62 V, 85 C with low R and C, 11.93 (-3.8 %) at ss, low R and
+  C, -40 C, and 12.91 MHz (+4.1 %) at ff, high R and C, 85 C, against +-3 % of 12.4 MHz, while
+  the locked corners read 12.27 to 12.58 (the tuned deck on the crossings' configuration at
+  44891c3, ``signoff sim crossings/crossings.toml tuned_ac --corner CORNER --samples 0 --at
+  full=0``).
+
+Cause
+  The crossings take R and C low or high together. Cs followed the cap corner as sqrt(C1*C2)
+  does (0.82 against 0.83 of it), so the cap corner left f0 alone, but the res corner did
+  not: at low R, L0 falls (the constant-gm reference's G0, about -1.9 % in f0) and K as Cs
+  sees it falls (about -1 %), and the replica's gm over K*fclk*Cs moves with the process.
+
+Fix
+  A Cs that follows the cap corner less than sqrt(C1*C2), so that the cap corner takes back
+  the res corner's terms: a larger share of lvt gate capacitance, which follows the process
+  instead. Attempts, each the same command at every corner and crossing on a scratch copy of
+  tune:
+
+  1. MIM 10.8 um and gate w 6 l 4 (about 45 % gate): the crossings within -1.3/+1.3 % of tt,
+     but Cs 2.6 % large; scaled to MIM 10.65 um and gate w 5.85 l 4: 12.19 and 12.51 MHz at
+     the two worst crossings, but 11.97 MHz (-3.4 %) at ss_hot and 12.84 (+3.5 %) at ff_hot:
+     the gate's capacitance moves with the process (at ss the plates, 0.74 to 0.9 V, leave
+     the lvt channel less inverted);
+  2. MIM 11.73 um and gate w 4.2 l 4 (about 27 % gate): 12.02 (-3.06 %, ss, low R and C,
+     85 C) to 12.64 MHz (+1.94 %) over the crossings, 12.15 to 12.59 MHz over the locked
+     corners, 12.33 at tt;
+  3. as built: the same mix with Cs 0.5 % larger (MIM 11.76 um, gate w 4.22 l 4), which
+     moves every f0 up alike, to about -2.6/+2.4 %; ``make crossings`` and the sign-off run
+     read it (doc/crossings.rst, README).
