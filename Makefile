@@ -12,7 +12,13 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 CROSSINGS := crossings/crossings.toml
-CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac
+CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac model_caps cs_parts
+# the benches run one corner at a time, with their arguments: the tuned deck (TUNE = 1, the ac
+# runs alone) and tune's block bench, the two long transients, and hd3 (its row is locked at tt)
+CROSSING_CORNER_RUNS := "tuned_ac --at full=0" "tune" "hd3"
+# where the runs go, and the cores that each bench of CROSSING_BENCHES may take
+CROSSED ?= build/crossings
+CROSSINGS_JOBS ?= 4
 PLOT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: tune-lock tuned all venv gmid sim layout figures crossings characterise breakdown core-only ctrl-tran signoff unit model-check datasheet test clean flow flow-orfs flow-corners
@@ -51,23 +57,32 @@ signoff: layout
 	$(REVISION)
 	signoff run $(CONFIG)
 
-# once, outside CI: the blocks' short benches and the ac bench where the specification's
-# ranges cross outside the locked corners; the table goes to doc/crossings.rst. The hd3
-# row is locked at tt alone, so its bench runs one corner at a time.
+# once, outside CI: the blocks' short benches, the ac bench, tune's block bench and the tuned
+# deck (TUNE = 1) where the specification's ranges cross outside the locked corners, with the
+# capacitor decks of the budget of f0 at code 0 in TUNE = 1; the revision and each command
+# beside the runs, the tables to doc/crossings.rst. The hd3 row is locked at tt, so its bench
+# runs one corner at a time, as do the two long transients (about 1.5 and 2 CPU-minutes a
+# corner at tt)
 crossings: layout
-	rm -rf build/crossings && mkdir -p build/crossings/runs
-	git describe --always --dirty > build/crossings/revision 2>/dev/null || echo "not a git checkout" > build/crossings/revision
-	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(CROSSINGS) $$bench --samples 0 > build/crossings/$$bench.txt 2>&1 || exit 1; \
-	    cp -r build/signoff/crossings.sim.$$bench/spec/$$bench build/crossings/runs/; \
-	done
-	mkdir -p build/crossings/runs/hd3
+	rm -rf $(CROSSED) && mkdir -p $(CROSSED)/runs
+	git describe --always --dirty > $(CROSSED)/revision 2>/dev/null || echo "not a git checkout" > $(CROSSED)/revision
 	corners=$$($(PYTHON) -m shadowband.crossings corners) || exit 1; \
-	for corner in $$corners; do \
-	    signoff sim $(CROSSINGS) hd3 --corner $$corner --samples 0 > build/crossings/hd3.$$corner.txt 2>&1 || exit 1; \
-	    cp -r build/signoff/crossings.sim.hd3/spec/hd3/$$corner build/crossings/runs/hd3/; \
+	for run in $(CROSSING_CORNER_RUNS); do \
+	    set -- $$run; bench=$$1; shift; mkdir -p $(CROSSED)/runs/$$bench; \
+	    for corner in $$corners; do \
+	        command="signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$* -j 1 --out $(CROSSED)/sim/$$bench.$$corner"; \
+	        echo "$$command"; echo "$$command" >> $(CROSSED)/$$bench.cmd; \
+	        $$command > $(CROSSED)/$$bench.$$corner.txt 2>&1 || { cat $(CROSSED)/$$bench.$$corner.txt; exit 1; }; \
+	        cp -r $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$$corner $(CROSSED)/runs/$$bench/; \
+	    done; \
 	done
-	$(PYTHON) -m shadowband.crossings build/crossings doc/crossings.rst
+	for bench in $(CROSSING_BENCHES); do \
+	    command="signoff sim $(CROSSINGS) $$bench --samples 0 -j $(CROSSINGS_JOBS) --out $(CROSSED)/sim/$$bench"; \
+	    echo "$$command"; echo "$$command" > $(CROSSED)/$$bench.cmd; \
+	    $$command > $(CROSSED)/$$bench.txt 2>&1 || { cat $(CROSSED)/$$bench.txt; exit 1; }; \
+	    cp -r $(CROSSED)/sim/$$bench/spec/$$bench $(CROSSED)/runs/; \
+	done
+	$(PYTHON) -m shadowband.crossings $(CROSSED) doc/crossings.rst
 
 # once, outside CI: the macro's figures that no row gates (supply to output, distortion
 # against code and amplitude, the logic pins' thresholds), with the revision they are made
