@@ -14,7 +14,8 @@ export TMPDIR ?= /tmp
 CROSSINGS := crossings/crossings.toml
 CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac model_caps cs_parts
 # the benches run one corner at a time, with their arguments: the tuned deck (TUNE = 1, the ac
-# runs alone) and tune's block bench, the two long transients, and hd3 (its row is locked at tt)
+# runs alone) and tune's block bench, the two long transients, and hd3 (its row is locked at tt);
+# signoff names a run under --at CORNER_NAME_VALUE, copied to runs/BENCH/CORNER
 CROSSING_CORNER_RUNS := "tuned_ac --at full=0" "tune" "hd3"
 # where the runs go, and the cores that each bench of CROSSING_BENCHES may take
 CROSSED ?= build/crossings
@@ -73,7 +74,9 @@ crossings: layout
 	        command="signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$* -j 1 --out $(CROSSED)/sim/$$bench.$$corner"; \
 	        echo "$$command"; echo "$$command" >> $(CROSSED)/$$bench.cmd; \
 	        $$command > $(CROSSED)/$$bench.$$corner.txt 2>&1 || { cat $(CROSSED)/$$bench.$$corner.txt; exit 1; }; \
-	        cp -r $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$$corner $(CROSSED)/runs/$$bench/; \
+	        found=$$(ls -d $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$$corner*); \
+	        test $$(echo $$found | wc -w) = 1 || { echo "$$bench at $$corner: no single run folder ($$found)"; exit 1; }; \
+	        cp -r $$found $(CROSSED)/runs/$$bench/$$corner; \
 	    done; \
 	done
 	for bench in $(CROSSING_BENCHES); do \

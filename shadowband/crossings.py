@@ -2,16 +2,21 @@
 
 Usage: python -m shadowband.crossings build/crossings doc/crossings.rst
        python -m shadowband.crossings corners     (the corner names, for the make target)
+       python -m shadowband.crossings budget build/crossings   (the budget table alone)
 The corners come from crossings/crossings.toml and the files it includes. The figures are
 read from each run's own log (the "name = number" lines of the deck and its post script);
-the rows' verdicts are signoff's own lines, copied as printed.
+the rows' verdicts are signoff's own lines, copied as printed. The budget of f0 at code 0
+in TUNE = 1 is computed from the runs at each corner (see budget_terms); a missing run or
+figure fails.
 """
 
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+from shadowband import model, modelbench
 from shadowband.spread import read_figures
 
 CONFIG = Path("crossings/crossings.toml")
@@ -66,6 +71,228 @@ def table(runs, bench, names):
         lines += [f"     - {values[name]:.4g}" for name, _ in columns]
     return lines + [""]
 
+
+
+# THE BUDGET OF f0 AT CODE 0 IN TUNE = 1
+#
+# The loop holds the integrators' gm at g = K*fclk*Cs (tune's bench reads the locked gm, Cs
+# as its meter reads it, K as Cs is charged, dV and the servo's p - n), so that
+#     f0 = g*sqrt(1 + L0)/(2*pi*sqrt(C1*C2)) * (the model's own terms)
+# and, with K = 8, fclk = 16 MHz and the plan's L0 = 1.1, f0 sits at 12.4 MHz for one ratio
+# Cs/sqrt(C1*C2). Each term is 100 times the natural log of its factor, so the terms add to
+# 100*ln(f0/12.4 MHz): the ratio at the reference corner against that one (the centring),
+# each capacitor part's move from the reference corner, L0 against 1.1, K as Cs sees it
+# against 8, the servo's offset p - n against 2*K*dV, the rest of the locked gm over
+# K*fclk*Cs (the replica's compression and what else the loop adds), the model's terms
+# beyond C1, C2, g and L0 (Rz, delays, losses, node 2's strays: the model at tune's gm
+# against the bare formula), and the transistors against the model.
+
+K_COUNT = 8
+FCLK = 16e6
+REFERENCE = "tt"
+TOLERANCE_PCT = 3.0
+TUNE_FIGURES = ["cs_pf", "k_sampled", "k_loaded", "dv_mv", "gm_us", "g_target_us", "gm_err_pct", "pn_mv"]
+CS_FIGURES = ["cs_mim_pf", "cs_gate_pf", "cs_switch_gate_pf", "cs_junction_pf"]
+TUNED_FIGURES = ["f0_c0_mhz", "f0_c0_iref_mhz", "vctl_drift_mv"]
+
+# the capacitor parts, in pF: (capacitor, part, the word in the table)
+PARTS = [
+    ("cs", "mim", "Cs: MIM"),
+    ("cs", "gate", "Cs: nfet gate"),
+    ("cs", "switch_gate", "Cs: switches' channels and overlaps"),
+    ("cs", "junction", "Cs: switches' junctions"),
+    ("cs", "rest", "Cs: the meter's rest (tap nodes through phase 1's switches)"),
+    ("c1", "mim", "C1: MIM"),
+    ("c1", "devices", "C1: transistors (next stage's gate, OTA pins, units)"),
+    ("c1", "fixed", "C1: the fixed 0.5 pF load and wiring"),
+    ("c2", "mim", "C2: MIM"),
+    ("c2", "fixed", "C2: wiring"),
+]
+WEIGHT = {"cs": 1.0, "c1": -0.5, "c2": -0.5}
+LOOP_TERMS = [
+    ("l0", "L0 against 1.1"),
+    ("k", "K as Cs sees it, against 8"),
+    ("offset", "the servo's offset, p - n against 2*K*dV"),
+    ("compression", "the replica's compression and the loop's remainder"),
+    ("model", "the model beyond C1, C2, g, L0 (Rz, delays, losses)"),
+    ("transistors", "the transistors against the model"),
+]
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise KeyError(f"{where}: no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise ValueError(f"{where}: {', '.join(bad)} not a number")
+    return {name: found[name] for name in names}
+
+
+def corner_point(runs, corner):
+    """What the runs at one corner give the budget: capacitor parts (pF), the loop's figures,
+    the model's f0 at tune's locked gm, the tuned f0 (MHz)."""
+    runs = Path(runs)
+    tune = need(read_figures(runs / "tune" / corner["name"]), TUNE_FIGURES, runs / "tune" / corner["name"])
+    cs = need(read_figures(runs / "cs_parts" / corner["name"]), CS_FIGURES, runs / "cs_parts" / corner["name"])
+    tuned = need(read_figures(runs / "tuned_ac" / corner["name"]), TUNED_FIGURES, runs / "tuned_ac" / corner["name"])
+    design = corner_design(runs, corner)
+    gm = tune["gm_us"] * 1e-6
+    f0_model = model.bandpass(model.tuned(design, gm), 0)["f0"]
+    fixed1 = design.c_load + design.c1_wire
+    return dict(
+        cs=dict(mim=cs["cs_mim_pf"], gate=cs["cs_gate_pf"], switch_gate=cs["cs_switch_gate_pf"],
+                junction=cs["cs_junction_pf"],
+                rest=tune["cs_pf"] - cs["cs_mim_pf"] - cs["cs_gate_pf"] - cs["cs_switch_gate_pf"] - cs["cs_junction_pf"]),
+        c1=dict(mim=design.c1_mim * 1e12, devices=(design.c1() - design.c1_mim - fixed1) * 1e12,
+                fixed=fixed1 * 1e12),
+        c2=dict(mim=design.c2_mim * 1e12, fixed=design.cz_wire * 1e12),
+        l0=design.gain[0] * design.gx.gm / design.g2.gm,
+        k_sampled=tune["k_sampled"], dv_mv=tune["dv_mv"], pn_mv=tune["pn_mv"], gm_us=tune["gm_us"],
+        gm_err_pct=tune["gm_err_pct"], f0_model_mhz=f0_model / 1e6, f0_mhz=tuned["f0_c0_mhz"],
+        f0_iref_mhz=tuned["f0_c0_iref_mhz"], drift_mv=tuned["vctl_drift_mv"],
+    )
+
+
+def corner_design(runs, corner):
+    """The model's Design at one corner, as the model bench makes it: the block benches, the
+    capacitor deck and the parts of the netlist that the ac bench simulated."""
+    name = corner["name"]
+    blocks = {bench: read_figures(runs / bench / name) for bench in modelbench.BLOCK_DECKS}
+    caps = read_figures(runs / "model_caps" / name)
+    parts = modelbench.parts_of(modelbench.run_cells(runs / "ac" / name))
+    return modelbench.design_from(blocks, caps, parts, float(corner["temp"]))
+
+
+def ideal_f0(point):
+    """f0 = g*sqrt(1 + L0)/(2*pi*sqrt(C1*C2)), in MHz, g being tune's locked gm."""
+    c1 = sum(point["c1"].values()) * 1e-12
+    c2 = sum(point["c2"].values()) * 1e-12
+    return point["gm_us"] * 1e-6 * math.sqrt(1 + point["l0"]) / (2 * math.pi * math.sqrt(c1 * c2)) / 1e6
+
+
+def centred_ratio():
+    """Cs/sqrt(C1*C2) that puts f0 at code 0 on the plan's centre with K, fclk and L0 at
+    their plan's values."""
+    return model.CENTRE0 * 2 * math.pi / (K_COUNT * FCLK * math.sqrt(1 + model.LOOP0))
+
+
+def _log_split(now, then):
+    """Each part's share of 100*ln(sum(now)/sum(then)): its move over the logarithmic mean
+    of the two sums, so that the shares add up to the whole."""
+    total_now, total_then = sum(now.values()), sum(then.values())
+    if total_now <= 0 or total_then <= 0:
+        raise ValueError("a capacitor's parts do not add to a positive total")
+    if abs(total_now - total_then) < 1e-12 * total_then:
+        mean = total_then
+    else:
+        mean = (total_now - total_then) / math.log(total_now / total_then)
+    return {part: 100 * (now[part] - then[part]) / mean for part in now}
+
+
+def budget_terms(point, reference):
+    """The terms (percent, 100*ln of each factor) of f0 at code 0 in TUNE = 1 at one corner,
+    which add up to 100*ln(f0/12.4 MHz) exactly."""
+    terms = {}
+    ratio = sum(reference["cs"].values()) / math.sqrt(sum(reference["c1"].values()) * sum(reference["c2"].values()))
+    terms["centre"] = 100 * math.log(ratio / centred_ratio())
+    for cap in ("cs", "c1", "c2"):
+        for part, value in _log_split(point[cap], reference[cap]).items():
+            terms[f"{cap}_{part}"] = WEIGHT[cap] * value
+    terms["l0"] = 50 * math.log((1 + point["l0"]) / (1 + model.LOOP0))
+    terms["k"] = 100 * math.log(point["k_sampled"] / K_COUNT)
+    gm_over = point["gm_us"] * 1e-6 / (point["k_sampled"] * FCLK * sum(point["cs"].values()) * 1e-12)
+    terms["offset"] = 100 * math.log(1 + point["pn_mv"] / (2 * point["k_sampled"] * point["dv_mv"]))
+    terms["compression"] = 100 * math.log(gm_over) - terms["offset"]
+    terms["model"] = 100 * math.log(point["f0_model_mhz"] / ideal_f0(point))
+    terms["transistors"] = 100 * math.log(point["f0_mhz"] / point["f0_model_mhz"])
+    return terms
+
+
+def budget_rows(points, names, reference=REFERENCE):
+    """The budget, a term a row and a corner a column, with the sums and the measured f0."""
+    if reference not in points:
+        raise KeyError(f"no runs at the reference corner {reference}")
+    table = {name: budget_terms(points[name], points[reference]) for name in names}
+    keys = ["centre"] + [f"{cap}_{part}" for cap, part, _ in PARTS] + [key for key, _ in LOOP_TERMS]
+    words = dict([("centre", f"Cs/sqrt(C1*C2) at {reference} against the ratio that centres f0")]
+                 + [(f"{cap}_{part}", word) for cap, part, word in PARTS] + LOOP_TERMS)
+    rows = [(words[key], [table[name][key] for name in names]) for key in keys]
+    sums = [sum(table[name].values()) for name in names]
+    measured = [100 * math.log(points[name]["f0_mhz"] * 1e6 / model.CENTRE0) for name in names]
+    for total, found, name in zip(sums, measured, names):
+        if abs(total - found) > 1e-6:
+            raise ValueError(f"{name}: the budget's terms add to {total:.4f}, not {found:.4f}")
+    error = [100 * (points[name]["f0_mhz"] * 1e6 / model.CENTRE0 - 1) for name in names]
+    return rows, sums, error
+
+
+def budget_table(points, names):
+    rows, sums, error = budget_rows(points, names)
+    lines = [".. list-table:: f0 at code 0 in TUNE = 1, term by term (percent, 100 times the natural log of each factor)",
+             "   :header-rows: 1", "", "   * - term"] + [f"     - {name}" for name in names]
+    for word, values in rows:
+        lines.append(f"   * - {word}")
+        lines += [f"     - {value:+.2f}" for value in values]
+    lines.append("   * - sum: 100*ln(f0/12.4 MHz)")
+    lines += [f"     - {value:+.2f}" for value in sums]
+    lines.append("   * - f0 against 12.4 MHz (%)")
+    lines += [f"     - {value:+.2f}" for value in error]
+    return lines + [""]
+
+
+def parts_table(points, names):
+    columns = [
+        ("f0 TUNE = 1 (MHz)", lambda p: p["f0_mhz"]),
+        ("model at tune's gm (MHz)", lambda p: p["f0_model_mhz"]),
+        ("Cs meter (fF)", lambda p: 1e3 * sum(p["cs"].values())),
+        ("Cs MIM (fF)", lambda p: 1e3 * p["cs"]["mim"]),
+        ("Cs nfet gate (fF)", lambda p: 1e3 * p["cs"]["gate"]),
+        ("Cs switches' gate (fF)", lambda p: 1e3 * p["cs"]["switch_gate"]),
+        ("Cs junctions (fF)", lambda p: 1e3 * p["cs"]["junction"]),
+        ("Cs meter's rest (fF)", lambda p: 1e3 * p["cs"]["rest"]),
+        ("C1 MIM (pF)", lambda p: p["c1"]["mim"]),
+        ("C1 transistors (fF)", lambda p: 1e3 * p["c1"]["devices"]),
+        ("C1 load and wiring (pF)", lambda p: p["c1"]["fixed"]),
+        ("C2 (pF)", lambda p: p["c2"]["mim"] + p["c2"]["fixed"]),
+        ("L0", lambda p: p["l0"]),
+        ("K as Cs sees it", lambda p: p["k_sampled"]),
+        ("dV (mV)", lambda p: p["dv_mv"]),
+        ("p - n (mV)", lambda p: p["pn_mv"]),
+        ("locked gm (uS)", lambda p: p["gm_us"]),
+    ]
+    lines = [".. list-table:: the budget's figures from the runs", "   :header-rows: 1", "",
+             "   * - figure"] + [f"     - {name}" for name in names]
+    for title, value in columns:
+        lines.append(f"   * - {title}")
+        lines += [f"     - {value(points[name]):.4g}" for name in names]
+    return lines + [""]
+
+
+def tuned_table(points, corners_listed):
+    lines = [".. list-table:: f0 at code 0 in TUNE = 1", "   :header-rows: 1", "",
+             "   * - corner", "     - process, supply, temperature, R and C",
+             "     - f0 TUNE = 1 (MHz)", "     - against 12.4 MHz (%)", f"     - within +-{TOLERANCE_PCT:g}%",
+             "     - f0 on IREF, same run (MHz)", "     - vctl's drift (mV)"]
+    for corner in corners_listed:
+        point = points[corner["name"]]
+        error = 100 * (point["f0_mhz"] * 1e6 / model.CENTRE0 - 1)
+        lines += [f"   * - {corner['name']}", f"     - {words(corner)}", f"     - {point['f0_mhz']:.4g}",
+                  f"     - {error:+.2f}", f"     - {'yes' if abs(error) <= TOLERANCE_PCT else 'no'}",
+                  f"     - {point['f0_iref_mhz']:.4g}", f"     - {point['drift_mv']:.3g}"]
+    return lines + [""]
+
+
+def points_at(runs, corners_listed):
+    return {corner["name"]: corner_point(runs, corner) for corner in corners_listed}
+
+
+def largest_terms(points, name, count=3):
+    terms = budget_terms(points[name], points[REFERENCE])
+    terms.pop("centre")
+    words = dict([(f"{cap}_{part}", word) for cap, part, word in PARTS] + LOOP_TERMS)
+    ranked = sorted(terms.items(), key=lambda item: -abs(item[1]))[:count]
+    return ", ".join(f"{words[key]} {value:+.2f}" for key, value in ranked)
 
 def extracted(folder):
     """The blocks that every run of the whole macro's ac bench simulated extracted."""

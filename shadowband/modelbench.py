@@ -229,7 +229,11 @@ def core_parts(paths):
     the transistor gates on VF over the integrator cell's input halves, so a flat
     extraction counts them as the schematic does.
     """
-    cells = subcircuits(paths)
+    return parts_of(subcircuits(paths))
+
+
+def parts_of(cells):
+    """core_parts from the subcircuits already read (run_cells of a run folder)."""
     devices = flatten(cells)
     rz = [(nodes, params) for model_name, nodes, params, _ in devices
           if model_name == RZ and NODE2 in nodes]
