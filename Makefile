@@ -61,9 +61,10 @@ signoff: layout
 # once, outside CI: the blocks' short benches, the ac bench, tune's block bench and the tuned
 # deck (TUNE = 1) where the specification's ranges cross outside the locked corners, with the
 # capacitor decks of the budget of f0 at code 0 in TUNE = 1; the revision and each command
-# beside the runs, the tables to doc/crossings.rst. The hd3 row is locked at tt, so its bench
-# runs one corner at a time, as do the two long transients (about 1.5 and 2 CPU-minutes a
-# corner at tt)
+# beside the runs, the budget printed and kept there (budget.txt), the tables to
+# doc/crossings.rst. The hd3 row is locked at tt, so its bench runs one corner at a time, as
+# do the two long transients (about 1.5 and 2.5 CPU-minutes a corner at tt); at b8e1fe6 the
+# whole target took 103 minutes of wall time with CROSSINGS_JOBS=1 on a shared machine
 crossings: layout
 	rm -rf $(CROSSED) && mkdir -p $(CROSSED)/runs
 	git describe --always --dirty > $(CROSSED)/revision 2>/dev/null || echo "not a git checkout" > $(CROSSED)/revision
@@ -85,6 +86,7 @@ crossings: layout
 	    $$command > $(CROSSED)/$$bench.txt 2>&1 || { cat $(CROSSED)/$$bench.txt; exit 1; }; \
 	    cp -r $(CROSSED)/sim/$$bench/spec/$$bench $(CROSSED)/runs/; \
 	done
+	$(PYTHON) -m shadowband.crossings budget $(CROSSED) > $(CROSSED)/budget.txt || exit 1; cat $(CROSSED)/budget.txt
 	$(PYTHON) -m shadowband.crossings $(CROSSED) doc/crossings.rst
 
 # once, outside CI: the macro's figures that no row gates (supply to output, distortion

@@ -1122,3 +1122,66 @@ Fix
   a 3 us record; KLU on hop and step. CI on a clean clone of 55c6e2e took 23 minutes 16 s,
   6,969 s of user and 154 s of system time, with the same rows met; clockvout (27.5 us from
   a wake, 612 s) is now the longest run.
+
+f0 in TUNE = 1 at the crossings
+-------------------------------
+
+What failed
+  f0 at code 0 in TUNE = 1 against 12.4 MHz +-3 % (architecture, section 13, "Revision 6"),
+  from ``make crossings`` at b8e1fe6 (the tuned deck with ``--at full=0`` at each corner, one
+  corner at a time; every analog block but tune and ctrl extracted; doc/crossings.rst):
+  11.82 MHz (-4.64 %) at ss_lowrc_hot, 11.83 (-4.59 %) at ff_lv_hot, 11.93 (-3.79 %) at
+  ss_lowrc_cold and 12.91 (+4.14 %) at ff_highrc_hot; ff_highrc_cold reads +2.94 %, the
+  locked corners 12.27 to 12.58 MHz (-1.06 to +1.44 %).
+
+Cause
+  The budget in doc/crossings.rst, every term from a run at the corner, adds up to the
+  measured f0 at each corner. Against tt, the worst crossings move by L0 (fbamp's G at code
+  0: -2.55 % at ss_lowrc_hot, -2.08 at ss_lowrc_cold, -1.00 at ff_lv_hot, +1.79 at
+  ff_highrc_hot), K as Cs sees it (-1.00 to +1.13 %: its excess over the count goes as the
+  string's R times Cs), the servo's offset (-2.06 to +1.29 % over all corners, largest at ss
+  and 1.62 V) and the transistors against the model at tune's locked gm (-2.74 % at
+  ff_lv_hot, against -1.30 % at ff_hot, which differs from it only by the supply). L0 and
+  K follow the R corner, which the kit's corners move with the C corner. Cs's own
+  composition is not what sets them: the MIM's three places (Cs, C1, C2) net -0.56 to
+  +0.53 %, Cs's nfet gate and the switches' channels and junctions -0.43 to +0.11 %, since
+  Cs's MIM share (0.81) matches sqrt(C1*C2)'s and the nfet gate moves only -2.5 to +1.9 % over
+  the process and not with the C corner (benches/cs_parts.sp and a scratch deck of the
+  kit's n+ diode and the gate at the same levels, at every corner). The meter's rest
+  (what tune's Cs meter reads beyond the plates' own parts, 28 fF at tt: the charge taps'
+  nodes seen through phase 1's switches, of which a scratch variant of the small deck, one
+  plate's tap loaded with its two resistors, gave 5 fF at tt) moves -2.5 to +1.9 %, lowest at ss and 1.62 V, and the locked
+  gm's remainder over K*fclk*Cs moves against it; the two together add +0.8 to +2.9 %
+  against tt.
+
+Fix (proposed; tried at three crossings and one locked corner, not committed)
+  Let Cs follow the C corner less than sqrt(C1*C2) does, so that the C corner stands in for
+  the R-driven L0 and K: a smaller MIM share, the rest the nfet gate, which moves with
+  neither. Per plate MIM 11.6 x 11.6 um (from 13.2) and the gate w 3 l 6 (from l 2.3): Cs
+  0.882 pF at tt (0.880), its MIM share 0.63 (0.81). The first-order prediction from the
+  runs above (f0 as Cs, K's excess over 8 as Cs; the MIM from model_caps' densities, the
+  gate from the scratch deck) puts every corner within -2.5 to +2.5 %: tt -0.08,
+  ss_cold -0.65, ss_hot -1.99, ff_hot +2.50, ff_cold +2.02, ss_hv_cold +0.56, ff_lv_hot
+  -2.28, ss_lowrc_cold -1.24, ss_lowrc_hot -2.47, ff_highrc_cold +1.40, ff_highrc_hot
+  +2.34. A scratch copy of spice/tune.spice with those four sizes changed, on b8e1fe6, run
+  by ``signoff sim crossings/crossings.toml tuned_ac --corner C --samples 0 --at full=0 -j 1``
+  (and tune's bench at the first two):
+
+  ============= ========== ============ ============ ========================
+  corner        f0 before  f0 trial     predicted    tune's bench
+  ============= ========== ============ ============ ========================
+  ss_lowrc_hot  -4.64 %    -2.44 %      -2.47 %      Cs +2.15 %, gm +2.29 %
+  ff_lv_hot     -4.59 %    -1.28 %      -2.28 %      Cs +2.26 %, gm +2.36 %
+  ff_highrc_hot +4.14 %    +2.29 %      +2.34 %
+  ff_hot        -0.37 %    +2.43 %      +2.50 %
+  ============= ========== ============ ============ ========================
+
+  (12.098, 12.241, 12.684 and 12.701 MHz; every lock settled, vctl's 1 us averages within
+  0.65 mV). At ff_lv_hot f0 rose 1.1 % more than tune's gm, which is not explained here.
+  Adding the kit's n+ diode to Cs (20 um2 a plate) narrows the prediction to +-2.3 % only.
+  Not committed: the other locked corners and crossings were not run with it, ff_hot, a
+  locked corner, stands at +2.43 %, within the budget by 0.6 %; it needs the tuned deck at
+  every corner, ``make tune-lock`` and the rows of TUNE = 1 rerun, and it holds only while
+  the kit's corners move R and C together. The terms at their source lie outside Cs: L0's
+  spread in fbamp's reference (signoff/pending, loop_spread_crossings), the servo's offset
+  (a chopped servo pair) and the supply dependence at ff, 85 C.

@@ -287,12 +287,47 @@ def points_at(runs, corners_listed):
     return {corner["name"]: corner_point(runs, corner) for corner in corners_listed}
 
 
-def largest_terms(points, name, count=3):
-    terms = budget_terms(points[name], points[REFERENCE])
-    terms.pop("centre")
-    words = dict([(f"{cap}_{part}", word) for cap, part, word in PARTS] + LOOP_TERMS)
-    ranked = sorted(terms.items(), key=lambda item: -abs(item[1]))[:count]
-    return ", ".join(f"{words[key]} {value:+.2f}" for key, value in ranked)
+# the terms in groups, for the moves from the reference corner: the MIM's three places
+# cancel but for the shares of MIM in Cs and in sqrt(C1*C2); the meter's rest and the loop's
+# remainder come from one reading (the meter's Cs), so they are shown together too
+GROUPS = [
+    ("MIM, net of Cs, C1 and C2", ["cs_mim", "c1_mim", "c2_mim"]),
+    ("Cs's nfet gate and switches", ["cs_gate", "cs_switch_gate", "cs_junction"]),
+    ("C1's transistors", ["c1_devices"]),
+    ("the fixed load and wiring", ["c1_fixed", "c2_fixed"]),
+    ("L0", ["l0"]),
+    ("K as Cs sees it", ["k"]),
+    ("the servo's offset", ["offset"]),
+    ("the meter's rest and the loop's remainder", ["cs_rest", "compression"]),
+    ("the model's own terms", ["model"]),
+    ("the transistors against the model", ["transistors"]),
+]
+
+
+def group_moves(points, name, reference=REFERENCE):
+    """Each group's move from the reference corner (percent of f0, as 100*ln)."""
+    here = budget_terms(points[name], points[reference])
+    there = budget_terms(points[reference], points[reference])
+    return {group: sum(here[key] - there[key] for key in keys) for group, keys in GROUPS}
+
+
+def moves_table(points, names):
+    lines = [f".. list-table:: moves from {REFERENCE}, by group of terms (percent of f0, as 100*ln)",
+             "   :header-rows: 1", "", "   * - group"] + [f"     - {name}" for name in names]
+    moves = {name: group_moves(points, name) for name in names}
+    for group, _ in GROUPS:
+        lines.append(f"   * - {group}")
+        lines += [f"     - {moves[name][group]:+.2f}" for name in names]
+    lines.append(f"   * - f0's move from {REFERENCE}")
+    lines += [f"     - {100 * math.log(points[name]['f0_mhz'] / points[REFERENCE]['f0_mhz']):+.2f}"
+              for name in names]
+    return lines + [""]
+
+
+def largest_moves(points, name, count=3):
+    ranked = sorted(group_moves(points, name).items(), key=lambda item: -abs(item[1]))[:count]
+    return ", ".join(f"{group} {value:+.2f}" for group, value in ranked)
+
 
 def extracted(folder):
     """The blocks that every run of the whole macro's ac bench simulated extracted."""
@@ -305,9 +340,114 @@ def extracted(folder):
     return list(found.pop())
 
 
+def tune_section(outputs, every, own):
+    """TUNE = 1 at every corner: the tuned deck's f0 at code 0, and its budget term by term."""
+    runs = outputs / "runs"
+    drawn = extracted(runs / "tuned_ac")
+    points = points_at(runs, every)
+    names = [corner["name"] for corner in every]
+    commands = {bench: _command(outputs, bench) for bench in ("tuned_ac", "tune", "cs_parts", "model_caps")}
+    text = [
+        "TUNE = 1: f0 at code 0",
+        "----------------------",
+        "",
+        "The tuned deck (``benches/tuned.sp``, bench ``tuned_ac``, ``--at full=0``: the wake, the",
+        "loop's lock, the hold and the ac runs alone) at every corner, one corner at a time",
+        f"(``{commands['tuned_ac']}`` for each corner), with {', '.join(drawn)} as Magic extracted",
+        "them and tune and ctrl as schematics. The lock starts from tune's locked control at the",
+        "locked corner of the same supply and temperature and is read settled (vctl's last two",
+        "1 us averages within 1 mV, printed as its drift). f0 on IREF is the same run's ac at code 0",
+        "with the selects moved to IREF and vctl still held.",
+        "",
+    ]
+    text += tuned_table(points, every)
+    outside = [corner["name"] for corner in every
+               if abs(100 * (points[corner["name"]]["f0_mhz"] * 1e6 / model.CENTRE0 - 1)) > TOLERANCE_PCT]
+    if outside:
+        text += [f"Outside 12.4 MHz +-{TOLERANCE_PCT:g}% (architecture, section 13, \"Revision 6\"): "
+                 f"{', '.join(outside)}.", ""]
+    else:
+        text += [f"Every corner is within 12.4 MHz +-{TOLERANCE_PCT:g}% (architecture, section 13, "
+                 "\"Revision 6\").", ""]
+    text += [
+        "The budget of f0 at code 0 in TUNE = 1",
+        "--------------------------------------",
+        "",
+        "The loop holds the integrators' gm at g = K*fclk*Cs, so",
+        "f0 = g*sqrt(1 + L0)/(2*pi*sqrt(C1*C2)), and f0 sits at 12.4 MHz, with K = 8, fclk = 16 MHz",
+        "and the plan's L0 = 1.1, for one ratio Cs/sqrt(C1*C2). Each term below is 100 times the",
+        "natural log of its factor, so the terms add up to 100*ln(f0/12.4 MHz) exactly (checked by",
+        "the generator); the last row is f0's error in percent. Every term comes from a run at the",
+        "corner:",
+        "",
+        f"- Cs: tune's bench's meter reads it whole (``{commands['tune']}`` for each corner: each top",
+        "  plate at 5 GHz, the clock stopped high). ``benches/cs_parts.sp`` reads its parts alone at",
+        "  the plates' levels in that state (the MIM unit, the nfet gate, the switches' channels",
+        "  and overlaps, their junctions from the devices' own junction capacitance), "
+        f"``{commands['cs_parts']}``;",
+        "  the meter's rest is the difference, what the meter sees of the charge taps' nodes",
+        "  through phase 1's switches.",
+        "- C1 and C2: the model bench's parts, read as it reads them: the MIM units and wiring by",
+        "  net name from the netlist that the ac run simulated, their densities and the next",
+        f"  stage's gate from ``benches/model_caps.sp`` (``{commands['model_caps']}``), the OTAs'",
+        "  pins and the feedback units' inputs from the block benches, the fixed 0.5 pF load of the",
+        "  benches. Each part's term is its move from tt, weighted -1/2 for C1 and C2 and +1 for",
+        "  Cs; the first row holds the ratio at tt against the one that centres f0.",
+        "- L0 = G0*gx/g2 as the model bench prints it (loop_c0: the fbamp bench's G at code 0",
+        "  times the count of gx's cells in the netlist), against the plan's 1.1.",
+        "- K as Cs sees it: tune's bench's k_sampled (the top plates at the end of phase 1 against",
+        "  dV) against the count, 8.",
+        "- The servo's offset: tune's bench's p - n against 2*K*dV. The replica's compression and",
+        "  the loop's remainder: the rest of the locked gm over K*fclk*Cs (tune's bench's gm on its",
+        "  stand-in integrators).",
+        "- The model beyond C1, C2, g and L0: the model (``shadowband/model.py``) at tune's locked gm",
+        "  against the bare formula (Rz, the delays, the losses, node 2's strays). The transistors",
+        "  against the model: the tuned deck's f0 against the model's.",
+        "",
+    ]
+    text += budget_table(points, names)
+    text += [f"The same terms as moves from {REFERENCE}, in groups: the MIM's three places cancel but for",
+             "the shares of MIM in Cs and in sqrt(C1*C2); the meter's rest and the loop's remainder",
+             "come from one reading, the meter's Cs, and partly offset each other.", ""]
+    text += moves_table(points, names)
+    text += parts_table(points, names)
+    crossings_only = [corner["name"] for corner in own]
+    errors = {name: 100 * (points[name]["f0_mhz"] * 1e6 / model.CENTRE0 - 1) for name in crossings_only}
+    low = min(errors, key=errors.get)
+    high = max(errors, key=errors.get)
+    text += [
+        f"The lowest crossing is {low} ({errors[low]:+.2f}%), its largest moves from {REFERENCE}:",
+        f"{largest_moves(points, low)}. The highest is {high} ({errors[high]:+.2f}%):",
+        f"{largest_moves(points, high)}.",
+        "",
+    ]
+    return text
+
+
+def _command(outputs, bench):
+    """The first command that make crossings recorded for a bench, its corner left out."""
+    path = outputs / f"{bench}.cmd"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file; make crossings records each command")
+    first = " ".join(path.read_text().splitlines()[0].split())
+    return re.sub(r"--corner \S+", "--corner CORNER", re.sub(r"(--out \S+?)\.[A-Za-z0-9_]+$", r"\1.CORNER", first))
+
+
 def main(argv):
     if argv == ["corners"]:
         print(" ".join(corner["name"] for corner in corners()))
+        return 0
+    if len(argv) == 2 and argv[0] == "budget":
+        every = corners()
+        names = [corner["name"] for corner in every]
+        points = points_at(Path(argv[1]) / "runs", every)
+        rows, sums, error = budget_rows(points, names)
+        width = max(len(word) for word, _ in rows)
+        print(f"{'term':{width}s} " + " ".join(f"{name:>14s}" for name in names))
+        for word, values in rows:
+            print(f"{word:{width}s} " + " ".join(f"{value:+14.2f}" for value in values))
+        print(f"{'sum: 100*ln(f0/12.4 MHz)':{width}s} " + " ".join(f"{value:+14.2f}" for value in sums))
+        print(f"{'f0 against 12.4 MHz (%)':{width}s} " + " ".join(f"{value:+14.2f}" for value in error))
         return 0
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
@@ -327,31 +467,34 @@ def main(argv):
         "",
         "The locked corners pair slow transistors with low supply and high R and C, and fast",
         "transistors with high supply and low R and C. Each block's shortest bench, the whole",
-        "macro's ``ac`` bench and the ``hd3`` bench also ran at the crossings of the",
-        "specification's ranges that those corners leave out:",
+        "macro's ``ac`` bench, the ``hd3`` bench, tune's block bench and the tuned deck",
+        "(TUNE = 1) also ran at the crossings of the specification's ranges that those corners",
+        "leave out:",
         "",
     ]
     text += [f"- ``{corner['name']}``: {words(corner)}" for corner in own]
     text += [
         "",
         "Every figure below is from ``make crossings`` (``signoff sim crossings/crossings.toml",
-        "BENCH --samples 0`` for each bench at every corner, and for ``hd3`` one corner at a",
-        "time, since its row is locked at tt), with the drawn blocks as Magic extracted them",
+        "BENCH --samples 0`` for each bench at every corner, and for ``hd3``, tune's bench and",
+        "the tuned deck one corner at a time: the hd3 row is locked at tt, the other two are long",
+        "transients), with the drawn blocks as Magic extracted them",
         f"({', '.join(drawn)}, wherever a bench instantiates them) and the other blocks as",
         f"schematics. The {len(every) - len(own)} locked corners are repeated for",
         f"comparison. This file is generated by ``shadowband/crossings.py`` from that run, made on",
-        f"revision {revision}.",
+        f"revision {revision}; each bench's commands are kept beside its runs.",
         "",
     ]
     for bench in SHOWN:
         text += table(outputs / "runs", bench, names)
+    text += tune_section(outputs, every, own)
     text += ["Verdicts", "--------", "",
              "The rows of the specification that these benches print, as signoff judged them over",
-             "all eleven corners, in its words. It labels these runs \"on the schematic\"; each",
-             "run's netlist (``cells.spice`` in its folder) holds the drawn blocks as Magic",
-             "extracted them.",
+             "all eleven corners, or one corner at a time, in its words. It labels these runs",
+             "\"on the schematic\"; each run's netlist (``cells.spice`` in its folder) holds the drawn",
+             "blocks as Magic extracted them.",
              ""]
-    for bench in SHOWN:
+    for bench in list(SHOWN) + ["tune"]:
         found = sorted(outputs.glob(f"{bench}.txt")) + sorted(outputs.glob(f"{bench}.*.txt"))
         if not found:
             raise FileNotFoundError(f"{outputs}: no output of the {bench} crossings")

@@ -10,7 +10,7 @@ their capacitors stay untouched. Nothing is trimmed.
 The loop's input gx is three copies of the integrator's own cell, so gx/g2 = 3 is a count
 of like cells, and the units' tail current comes from a constant-gm reference whose
 resistor Rb is res_high_po of R2's width beside R2, so G = N*gu*R2 goes as R2/Rb. The
-code-3 to code-0 ratio is then 2.09 to 2.12 at every locked corner and at least 2.05 at
+code-3 to code-0 ratio is then 2.09 to 2.12 at every locked corner and at least 2.04 at
 every crossing, above the specification's stretch of 2.0.
 
 Every block is transistors and the kit's resistors and capacitors. The five analog
@@ -209,7 +209,8 @@ The output noise at tt, 281.5 uVrms, splits by block as the noise bench prints i
 summer 182.8 uVrms (gin and the three gx cells), the core 149.8, the damping OTA 103.1, the
 units 86.0, R2 60.7, the bias block 39.7 and the 1 kOhm source 11.5.
 
-doc/crossings.rst holds the block benches at every corner and crossing.
+doc/crossings.rst holds the block benches, tune's bench and the tuned deck at every corner
+and crossing, with the budget of f0 at code 0 in TUNE = 1.
 
 ### Mode TUNE
 
@@ -420,17 +421,34 @@ ends 11 fF each).
 The crossings of the specification's ranges outside the locked corners (slow transistors
 at high supply and cold, fast at low supply and hot, passives against transistors) are
 run by `make crossings` and tabulated in doc/crossings.rst, with the revision they ran on
-(158d16f, every analog block extracted). Every row holds there. The worst ratio over the
-locked corners and the crossings is 2.052, with ss transistors and low R and C at 85 C; Q
-peaks at 6.47 (ss, low R and C, -40 C) and HD3 at -53.8 dBc there.
+(b8e1fe6, every analog block extracted, tune and ctrl schematics; 103 minutes of wall time
+on a shared machine, one simulation at a time, the tuned deck and tune's bench one corner at
+a time). Every
+row that those benches print holds there. The worst ratio over the locked corners and the
+crossings is 2.046, with ss transistors and low R and C at 85 C; Q peaks at 6.44 (ss, low R
+and C, -40 C) and HD3 at -53.9 dBc there.
 
-The loop factor misses the plan's spread of 3 % at the crossings: G0 runs from 0.338
-(ss, low R and C, 85 C) to 0.391 (ff, high R and C, 85 C), so L0 from 1.01 to 1.17,
+The loop factor misses the plan's spread of 3 % at the crossings: G0 runs from 0.331
+(ss, low R and C, 85 C) to 0.395 (ff, high R and C, -40 C), so L0 from 0.99 to 1.18,
 about 7 % either side, against about 2 % over the locked corners. Where R moves against the
 transistors, the reference's current moves about twice as far as R, and a beta
 multiplier's gm*Rb falls as its devices move from weak toward strong inversion (ln 8 at
 the one end, 2(1 - 1/sqrt 8) at the other). The ratio still holds 2.0 with margin there.
 This item is listed in signoff/pending.
+
+In TUNE = 1, f0 at code 0 misses 12.4 MHz +-3 % at four crossings: 11.82 MHz (-4.64 %) at
+ss, low R and C, 85 C; 11.83 (-4.59 %) at ff, 1.62 V, 85 C, low R and C; 11.93 (-3.79 %) at
+ss, low R and C, -40 C; 12.91 (+4.14 %) at ff, high R and C, 85 C; the locked corners read
+12.27 to 12.58 MHz. doc/crossings.rst budgets it term by term at every corner, each term
+from a run (Cs's parts, C1's and C2's, L0, K as Cs sees it, the servo's offset, the loop's
+remainder, the model's terms and the transistors against the model), and the terms add up
+to the measured f0. L0 and K, which follow the R corner, the servo's offset and the
+transistors against the model at 1.62 V set the worst crossings; Cs's own composition moves
+f0 by at most about 1 %. A Cs of a smaller MIM share (MIM 11.6 um a plate, the nfet gate
+w 3 l 6), tried in a scratch copy of tune, lets the C corner answer for the R-driven terms:
+-2.44 %, -1.28 % and +2.29 % at the first, second and fourth of those crossings, +2.43 % at
+ff_hot (doc/failures.rst, "f0 in TUNE = 1 at the crossings"); it is not committed, since the
+other corners were not run with it. This item is listed in signoff/pending.
 
 ### Characterisation
 
@@ -475,7 +493,9 @@ tune-lock` runs tune's block bench at every locked corner and writes benches/tun
 change to tune or bias, and commit the table with the change.
 `make layout` runs every block's script under layout/ into build/gds/, `make sim BENCH=ac CORNER=tt`
 runs one bench at one corner, `make gmid` builds the gm/ID tables in build/gmid, `make
-crossings` runs the crossings (outside CI), `make breakdown` the power-down current by
+crossings` runs the crossings (outside CI; `CROSSED=DIR` puts its runs elsewhere than
+build/crossings, `CROSSINGS_JOBS=N` gives the benches that run every corner at once N cores, and
+`python3 -m shadowband.crossings budget DIR` prints the budget of f0 in TUNE = 1 from its runs), `make breakdown` the power-down current by
 branch (a schematic run, doc/power_breakdown.rst), `make core-only` the rows held on
 extracted blocks with the core alone drawn, and `make figures` redraws the layout pictures
 (with a Python that has the klayout module, `PYTHON_EXE` by default). `make flow` takes the
