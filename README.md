@@ -429,9 +429,9 @@ crossings is 2.046, with ss transistors and low R and C at 85 C; Q peaks at 6.44
 and C, -40 C) and HD3 at -53.9 dBc there.
 
 The loop factor misses the plan's spread of 3 % at the crossings: G0 runs from 0.331
-(ss, low R and C, 85 C) to 0.395 (ff, high R and C, -40 C), so L0 from 0.99 to 1.18,
-about 7 % either side, against about 2 % over the locked corners. Where R moves against the
-transistors, the reference's current moves about twice as far as R, and a beta
+(ss, low R and C, 85 C) to 0.395 (ff, high R and C, -40 C), so L0 from 0.99 to 1.18, 10 %
+below and 8 % above the plan's 1.1, against about 2 % over the locked corners. Where R
+moves against the transistors, the reference's current moves about twice as far as R, and a beta
 multiplier's gm*Rb falls as its devices move from weak toward strong inversion (ln 8 at
 the one end, 2(1 - 1/sqrt 8) at the other). The ratio still holds 2.0 with margin there.
 This item is listed in signoff/pending.
