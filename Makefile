@@ -16,7 +16,7 @@ CROSSING_BENCHES := ota_int ota_gd fbamp bias startup ac model_caps cs_parts
 # the benches run one corner at a time, with their arguments: the tuned deck (TUNE = 1, the ac
 # runs alone) and tune's block bench, the two long transients, and hd3 (its row is locked at tt);
 # signoff names a run under --at CORNER_NAME_VALUE, copied to runs/BENCH/CORNER
-CROSSING_CORNER_RUNS := "tuned_ac --at full=0" "tune" "hd3"
+CROSSING_CORNER_RUNS := "tuned_ac --at full=0 --at wake=0" "tune" "hd3"
 # where the runs go, and the cores that each bench of CROSSING_BENCHES may take
 CROSSED ?= build/crossings
 CROSSINGS_JOBS ?= 4
@@ -62,9 +62,10 @@ signoff: layout
 # deck (TUNE = 1) where the specification's ranges cross outside the locked corners, with the
 # capacitor decks of the budget of f0 at code 0 in TUNE = 1; the revision and each command
 # beside the runs, the budget printed and kept there (budget.txt), the tables to
-# doc/crossings.rst. The hd3 row is locked at tt, so its bench runs one corner at a time, as
-# do the two long transients (about 1.5 and 2.5 CPU-minutes a corner at tt); at b8e1fe6 the
-# whole target took 103 minutes of wall time with CROSSINGS_JOBS=1 on a shared machine
+# doc/crossings.rst. The hd3 row is locked at tt, so its bench runs one run a corner, as do
+# the two long transients (about 1.5 and 2.5 CPU-minutes a corner at tt), each corner a run
+# folder and a single-threaded signoff sim of its own, all the corners of one bench at once;
+# at b8e1fe6 the whole target, then one corner at a time, took 103 minutes of wall time
 crossings: layout
 	rm -rf $(CROSSED) && mkdir -p $(CROSSED)/runs
 	git describe --always --dirty > $(CROSSED)/revision 2>/dev/null || echo "not a git checkout" > $(CROSSED)/revision
@@ -74,7 +75,11 @@ crossings: layout
 	    for corner in $$corners; do \
 	        command="signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$* -j 1 --out $(CROSSED)/sim/$$bench.$$corner"; \
 	        echo "$$command"; echo "$$command" >> $(CROSSED)/$$bench.cmd; \
-	        $$command > $(CROSSED)/$$bench.$$corner.txt 2>&1 || { cat $(CROSSED)/$$bench.$$corner.txt; exit 1; }; \
+	        { $$command > $(CROSSED)/$$bench.$$corner.txt 2>&1; echo $$? > $(CROSSED)/$$bench.$$corner.status; } & \
+	    done; \
+	    wait; \
+	    for corner in $$corners; do \
+	        test "$$(cat $(CROSSED)/$$bench.$$corner.status)" = 0 || { cat $(CROSSED)/$$bench.$$corner.txt; exit 1; }; \
 	        found=$$(ls -d $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$$corner*); \
 	        test $$(echo $$found | wc -w) = 1 || { echo "$$bench at $$corner: no single run folder ($$found)"; exit 1; }; \
 	        cp -r $$found $(CROSSED)/runs/$$bench/$$corner; \
