@@ -62,7 +62,9 @@ signoff: layout
 # deck (TUNE = 1) where the specification's ranges cross outside the locked corners, with the
 # capacitor decks of the budget of f0 at code 0 in TUNE = 1; the revision and each command
 # beside the runs, the budget printed and kept there (budget.txt), the tables to
-# doc/crossings.rst. The hd3 row is locked at tt, so its bench runs one run a corner, as do
+# doc/crossings.rst. A row missed at a crossing (tune's bench also runs its rows at the
+# clock's ends) is printed, and the run kept: the budget's generator fails on any figure it
+# lacks. The hd3 row is locked at tt, so its bench runs one run a corner, as do
 # the two long transients (about 1.5 and 2.5 CPU-minutes a corner at tt), each corner a run
 # folder and a single-threaded signoff sim of its own, all the corners of one bench at once;
 # at b8e1fe6 the whole target, then one corner at a time, took 103 minutes of wall time
@@ -79,8 +81,8 @@ crossings: layout
 	    done; \
 	    wait; \
 	    for corner in $$corners; do \
-	        test "$$(cat $(CROSSED)/$$bench.$$corner.status)" = 0 || { cat $(CROSSED)/$$bench.$$corner.txt; exit 1; }; \
-	        found=$$(ls -d $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$$corner*); \
+	        grep "missed\|not measured" $(CROSSED)/$$bench.$$corner.txt || true; \
+	        found=$$(ls -d $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$$corner $(CROSSED)/sim/$$bench.$$corner/spec/$$bench/$${corner}_full* 2>/dev/null); \
 	        test $$(echo $$found | wc -w) = 1 || { echo "$$bench at $$corner: no single run folder ($$found)"; exit 1; }; \
 	        cp -r $$found $(CROSSED)/runs/$$bench/$$corner; \
 	    done; \

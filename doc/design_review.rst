@@ -358,3 +358,60 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - CLK gated by PD at ctrl's input; tuned figures from .ac with the loop held.
      - Row ``ipd_tune`` (power_pd_tune at ff_hot, CLK running); f0 against fclk: ``make tuned``
        at c9ad3e5 (doc/tuned.rst).
+   * - R33
+     - f0 at code 0 in TUNE = 1 over the 30 samples at tt: sigma 4.9 % against 3.1 % untuned;
+       one replica's gain error enters at full weight, chopping removes only its offset.
+     - high
+     - The tuned deck reads f0 at code 0 on ITUNE and, in the same run, on IREF;
+       ``make loop-share`` tabulates the loop's groups (doc/loop_share.rst); the loop closed
+       on VBN (R39) and the servo's pair and mirror at four times their area. Three
+       averaged replicas were tried and not kept (doc/failures.rst, "Attempts on the loop's
+       share").
+     - ``make tuned`` (doc/tuned.rst): at dc177a5: tuned 4.05 % against untuned 4.08 % on the
+       same draws, the loop's share 4.71 % (pending ``tuned_spread``: its 1.5 % is out of reach
+       while the ratio carries the test set's mirror and VBN's diode); row ``gm_tune_spread``
+       (tune_gm, 30 samples at tt), pending at @GMSPREAD@ against the table's 6.3 %.
+   * - R34
+     - f0 at code 0 in TUNE = 1 at the crossings -4.7/+4.1 %: Cs, 82 % MIM, follows the
+       cap corner while C1's fixed load does not, and the res corner moves L0 and K as Cs
+       sees it the same way as the cap corner moves Cs.
+     - high
+     - Cs two thirds MIM and a third lvt gate (MIM 11.76 um a plate, gate w 4.22 l 4), so that it follows the cap corner less than sqrt(C1*C2) and the cap corner takes back the res corner's terms; the terms of the budget beside Cs in spice/tune.spice, each from a run.
+     - ``make crossings`` (doc/crossings.rst): f0 at code 0 in TUNE = 1 at every crossing,
+       12.08 to 12.70 MHz over the crossings and 12.22 to 12.66 MHz over the locked corners (-2.6/+2.4 %), the tuned deck's stage of ``make crossings`` at 68d1917 (doc/crossings.rst's budget is of b8e1fe6).
+   * - R35
+     - At ss_hot with CLK at 17.6 MHz the loop still creeps at 13 us.
+     - medium
+     - fclk a parameter of tune's bench, the tuned deck and the lock table; tune's bench
+       prints the slaves' stand-in's tail and pair VDS margins.
+     - Rows ``gm_tune_ends``, ``lock_tune_ends`` and ``lock_final_tune_ends`` (tune's bench at
+       14.4 and 17.6 MHz, every corner): the lock at ss_hot, 17.6 MHz, stays pending at
+       16.3 us, the tails' VDS margin there 6.7 mV (doc/failures.rst, "Lock at the top of
+       the clock's range at ss_hot"); f0 at both ends at every corner: ``make tuned``.
+   * - R38
+     - The model in TUNE = 1 is 2.3 to 8.1 % from the transistors.
+     - low
+     - The model takes the locked gm from tune's bench at the corner.
+     - Row ``model_tune`` (model bench with tune, every corner): @MODEL@.
+   * - R39
+     - ITUNE replaces only IREF at VBN's diode, so VBN's diode and the ITUNE copy stay out
+       of the loop.
+     - high
+     - Once handed over, the replica's tails move from VBNT to VBN (break-before-make on the
+       selects); VBNT keeps the loop locked while TUNE = 0.
+     - doc/loop_share.rst: VBN's diode and the ITUNE copy move the slaves' gm by 0.02 and
+       -0.03 % for one sigma; rows ``vbn_modes``, ``mode_changes`` and ``clock_vout`` with the
+       kicks now on VBN (bench modes and clockvout, tt).
+   * - R40
+     - The lock was read as VBNT within 1 % (about 10 % of ITUNE); tune's bench wrote 16 MHz
+       into its target.
+     - high
+     - The lock read as ITUNE within 1 % of its final value, the final value five time
+       constants later (a 24 us record); fclk a parameter of the target K*fclk*Cs.
+     - Rows ``lock_tune`` and ``lock_final_tune`` at 16 MHz and their ``_ends`` at 14.4 and
+       17.6 MHz (tune's bench, every corner).
+   * - R42
+     - A larger dV or K against the servo's offset breaks the corner budget.
+     - medium
+     - dV and K kept (9.3 mV, K = 8); the servo's offset cut by area instead.
+     - Row ``f0_tune`` at every locked corner; ``make crossings``.

@@ -1204,9 +1204,9 @@ What failed
      wider, the dV taps decoupled, and the servo's pair and mirror at four times their area
      (a scratch copy of 0c69ebe's tune): tuned 4.14 %, untuned 3.11 %, the ratio 3.78 %;
   3. one replica, the servo's pair and mirror at four times their area (as built; the same
-     command on a scratch copy of 0c69ebe's tune with that change, and ``make tuned`` on the
-     commit that carries it, sample for sample alike): tuned 4.03 %, untuned 4.08 %, the ratio
-     4.68 %.
+     command on a scratch copy of 0c69ebe's tune with that change): tuned 4.03 %, untuned
+     4.08 %, the ratio 4.68 %; with Cs two thirds MIM (``make tuned`` at dc177a5): tuned
+     4.05 %, untuned 4.08 %, the ratio 4.71 %.
 
   The budget is tuned no larger than untuned, met by the third within 1 %, and the ratio at
   most 1.5 %, met by none. The untuned sigma moves with the draws (4.44, 3.11 and 4.08 %
