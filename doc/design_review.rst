@@ -386,7 +386,7 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
        prints the slaves' stand-in's tail and pair VDS margins.
      - Rows ``gm_tune_ends``, ``lock_tune_ends`` and ``lock_final_tune_ends`` (tune's bench at
        14.4 and 17.6 MHz, every corner): the lock at ss_hot, 17.6 MHz, stays pending at
-       16.3 us, the tails' VDS margin there 6.7 mV (doc/failures.rst, "Lock at the top of
+       13.7 us, the tails' VDS margin there 15 mV (doc/failures.rst, "Lock at the top of
        the clock's range at ss_hot"); f0 at both ends at every corner: ``make tuned``.
    * - R38
      - The model in TUNE = 1 is 2.3 to 8.1 % from the transistors.

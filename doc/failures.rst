@@ -1245,18 +1245,19 @@ What failed
   settled in the record, and at ss_cold with 17.6 MHz vctl ran to its rail and locked the
   replica's gm 39 % low; the servo's zero and the low-pass to vctl moved (330 and 165 kOhm)
   with the 3 uA tail: ss_hot at 16 MHz no faster (9.7 us) and ff_cold at 14.4 MHz ringing.
-  As built, 16.3 us in make tune-lock's 24 us record (its final value only 1.4 time
-  constants after the lock).
+  With the servo at four times its area, 16.3 us in make tune-lock's 24 us record (its final
+  value only 1.4 time constants after the lock, at 0c69ebe); with Cs two thirds MIM, which
+  asks 3 % less current there, 13.7 us and 2.5 time constants (make tune-lock at dfe2fe5).
 
 Cause
   At 1.62 V and 85 C the tails carry 1.8 times their nominal current at 17.6 MHz, and their
-  VDS margin is 6.7 mV (tune's bench's probe integrator): the replica's gm flattens against
+  VDS margin is 6.7 mV (15 mV with the present Cs; tune's bench's probe integrator): the replica's gm flattens against
   its current, and the loop's gain with it, so ITUNE creeps. A larger loop gain that speeds
   this corner makes the cold, fast corners ring: the loop's gain spreads about five times
   over the corners (time constants 0.45 us at ss_cold to 2.5 us at ss_hot at 16 MHz).
 
 What remains
-  Rows lock_tune_ends and lock_final_tune_ends stay in signoff/pending with 16.3 us. The
+  Rows lock_tune_ends and lock_final_tune_ends stay in signoff/pending with 13.7 us. The
   headroom is the integrator cell's and VCM's (drawn blocks): more of it at 1.62 V would
   serve the slaves at that corner as well.
 
