@@ -387,12 +387,14 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - Rows ``gm_tune_ends``, ``lock_tune_ends`` and ``lock_final_tune_ends`` (tune's bench at
        14.4 and 17.6 MHz, every corner): the lock at ss_hot, 17.6 MHz, stays pending at
        13.7 us, the tails' VDS margin there 15 mV (doc/failures.rst, "Lock at the top of
-       the clock's range at ss_hot"); f0 at both ends at every corner: ``make tuned``.
+       the clock's range at ss_hot"); f0 at code 0 at both ends at every locked corner within
+       -2.3/+2.5 % of 12.4 MHz * fclk/16 MHz: ``make tuned`` at dc177a5 (doc/tuned.rst).
    * - R38
      - The model in TUNE = 1 is 2.3 to 8.1 % from the transistors.
      - low
      - The model takes the locked gm from tune's bench at the corner.
-     - Row ``model_tune`` (model bench with tune, every corner): @MODEL@.
+     - Row ``model_tune`` (model bench with tune, every corner): 0.85 % (tt) to 1.32 %
+       (ff_hot) in ``make tuned`` at dc177a5.
    * - R39
      - ITUNE replaces only IREF at VBN's diode, so VBN's diode and the ITUNE copy stay out
        of the loop.

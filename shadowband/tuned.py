@@ -60,12 +60,13 @@ def mismatch(folder):
 def fclk(folder):
     """f0 at each code at each locked corner and clock, and code 0's error against
     12.4 MHz * fclk/16 MHz."""
-    # signoff names each run CORNER_fclk_VALUE under --at
+    # signoff names each run CORNER_fclk_VALUE under --at, with NAME_VALUE after it for
+    # each further --at (CORNER_fclk_VALUE_full_0.0)
     runs = {}
     for path in folder.glob("*_fclk_*"):
-        corner, _, value = path.name.partition("_fclk_")
+        corner, _, rest = path.name.partition("_fclk_")
         try:
-            runs[(corner, float(value))] = path
+            runs[(corner, float(rest.split("_")[0]))] = path
         except ValueError:
             raise ValueError(f"{path}: no clock frequency in the run's name") from None
     rows = []

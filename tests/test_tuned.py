@@ -47,7 +47,7 @@ def clock_runs(folder, skip=None):
         for clock in tuned.FCLK:
             if (corner, clock) == skip:
                 continue
-            run = folder / f"{corner}_fclk_{clock}"
+            run = folder / f"{corner}_fclk_{clock}_full_0.0"
             run.mkdir(parents=True)
             f0 = 12.4 * clock / 16e6 * (1.02 if corner == "ss_hot" else 1.0)
             run.joinpath("post.log").write_text("".join(f"f0_c{code}_mhz = {f0 * (1 + 0.3 * code)}\n" for code in range(4)))
