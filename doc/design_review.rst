@@ -370,7 +370,8 @@ run of c19678a); R24 stays open until the macro is drawn whole (the plan's secti
      - ``make tuned`` (doc/tuned.rst): at dc177a5: tuned 4.05 % against untuned 4.08 % on the
        same draws, the loop's share 4.71 % (pending ``tuned_spread``: its 1.5 % is out of reach
        while the ratio carries the test set's mirror and VBN's diode); row ``gm_tune_spread``
-       (tune_gm, 30 samples at tt), pending at @GMSPREAD@ against the table's 6.3 %.
+       (tune_gm, 30 samples at tt), pending at 8.12 % (the sign-off run of 498954d) against the
+       table's 6.3 %.
    * - R34
      - f0 at code 0 in TUNE = 1 at the crossings -4.7/+4.1 %: Cs, 82 % MIM, follows the
        cap corner while C1's fixed load does not, and the res corner moves L0 and K as Cs

@@ -58,6 +58,7 @@ SOURCES = {
     "modes": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "clockvout": "transistors, {drawn}, TUNE = 1 (tune, ctrl schematics)",
     "tune": "transistors, tune's block bench (schematic)",
+    "tune_gm": "transistors, tune's block bench locked, 30 mismatch samples (schematic)",
 }
 
 
