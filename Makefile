@@ -130,19 +130,21 @@ breakdown: venv
 # a recorded run outside CI: the target's RUN folder emptied, the revision, then its
 # RUN_COMMAND echoed, kept beside the run as RUN/command and run, its output to RUN/run.txt
 # (printed if it fails)
-define recorded_run
+define recorded_run_start
 rm -rf $(RUN) && mkdir -p $(RUN)
 git describe --always --dirty > $(RUN)/revision
 echo "$(RUN_COMMAND)"; echo "$(RUN_COMMAND)" > $(RUN)/command
+endef
+
+define recorded_run
+$(recorded_run_start)
 $(RUN_COMMAND) > $(RUN)/run.txt 2>&1 || { cat $(RUN)/run.txt; exit 1; }
 endef
 
 # the same, for a run whose rows may miss (signoff sim then exits 1): its exit status is
 # recorded and its missed rows printed, and what the run is for checks every figure it takes
 define recorded_run_rows_may_miss
-rm -rf $(RUN) && mkdir -p $(RUN)
-git describe --always --dirty > $(RUN)/revision
-echo "$(RUN_COMMAND)"; echo "$(RUN_COMMAND)" > $(RUN)/command
+$(recorded_run_start)
 $(RUN_COMMAND) > $(RUN)/run.txt 2>&1; echo $$? > $(RUN)/status
 grep "missed\|not measured" $(RUN)/run.txt || true
 endef
