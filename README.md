@@ -268,12 +268,13 @@ selects the right current (4 of 4); through all of it VOUT moves 7.0 mV at most.
 bench starts locked and handed over, with the chopper's flip-flop set so that the clock
 stops in the phase that sags VBN more (0.889 and 7.0 mV; the other phase, and the earlier
 36 us record from a wake, read 0.917 and 5.9 to 6.0 mV: `signoff sim` at tt, analog blocks
-extracted, tune and ctrl schematics, on the deck c31db12 committed and on that of 0d93b2a). The clock's tones at VOUT at fclk
-and 2 fclk, input at rest, are 14.7 uV peak at worst against 100 uV, with the chopper's kicks
-on the replica's tails now on VBN itself. The chopper's tone at fclk/2, inside the pass band,
-is not in this figure. That record wakes the macro and lets the counter hand VBN over (16.0 us after
-the wake). In TUNE = 1 the supply current at code 3 is 0.479 mA at tt (from the same record), and the power-down current with CLK running 0.073 uA
-at ff_hot.
+extracted, tune and ctrl schematics, on the deck c31db12 committed and on that of 0d93b2a).
+The clock's tones at VOUT at fclk and 2 fclk, input at rest, are 14.7 uV peak at worst
+against 100 uV, with the chopper's kicks on the replica's tails on VBN itself. The
+chopper's tone at fclk/2, inside the pass band, is not in this figure. That record wakes
+the macro and lets the counter hand VBN over (16.0 us after the wake). In TUNE = 1 the
+supply current at code 3 is 0.479 mA at tt (from the same record), and the power-down
+current with CLK running 0.073 uA at ff_hot.
 
 Once the lock counter hands over, the replica's tails move from its own line VBNT to VBN
 (break-before-make on ctrl's selects), so the loop closes through VBN's diode and the ITUNE
